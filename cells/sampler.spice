@@ -1,0 +1,68 @@
+* input sampling, int2 input and DAC capacitors on the OTA terminals, reference decoupling
+* xp/xn chopped input, vip/vin OTA inputs, vop/von OTA outputs
+.subckt sampler xp xn vip vin vop von vcm vrefp vrefn phi1 phi1b phi2 phi1e phi2e dacp dacpb dacn dacnb avdd vss
+
+* Cs1, input sampled in phi1 on the bottom plate
+xcs1p t1p b1p cap_cmim w=28.8u l=28.8u         $ 1.25 pF, kT/C sets the noise floor
+xcs1n t1n b1n cap_cmim w=28.8u l=28.8u
+xi1n xp phi1 b1p vss sg13_lv_nmos w=4u l=0.5u   $ 0.1 to 0.5 V input, CMOS
+xi1p xp phi1b b1p avdd sg13_lv_pmos w=4u l=0.5u
+xi2n xn phi1 b1n vss sg13_lv_nmos w=4u l=0.5u
+xi2p xn phi1b b1n avdd sg13_lv_pmos w=4u l=0.5u
+xt1p t1p phi1e vcm vss sg13_lv_nmos w=2u l=0.35u $ top plate at 0.3 V, opens first on phi1e
+xt1n t1n phi1e vcm vss sg13_lv_nmos w=2u l=0.35u
+xt2p t1p phi2 vip vss sg13_lv_nmos w=2u l=0.35u  $ transfer to the OTA input
+xt2n t1n phi2 vin vss sg13_lv_nmos w=2u l=0.35u
+
+* DAC1 on the bottom plate in phi2, d high puts VREFP on the p side
+xd1 vrefp dacp b1p vss sg13_lv_nmos w=2u l=0.5u
+xd2 vrefp dacpb b1p avdd sg13_lv_pmos w=4u l=0.5u  $ PMOS carries the 0.5 V reference
+xd3 vrefn dacp b1n vss sg13_lv_nmos w=2u l=0.5u
+xd4 vrefn dacpb b1n avdd sg13_lv_pmos w=1u l=0.5u  $ kept for symmetric injection, off at 0.1 V
+xd5 vrefn dacn b1p vss sg13_lv_nmos w=2u l=0.5u
+xd6 vrefn dacnb b1p avdd sg13_lv_pmos w=1u l=0.5u
+xd7 vrefp dacn b1n vss sg13_lv_nmos w=2u l=0.5u
+xd8 vrefp dacnb b1n avdd sg13_lv_pmos w=4u l=0.5u
+
+* C2 samples the OTA output in phi2 and returns it to the input of the same side in phi1
+* this undoes the chopper flip between int1's transfer and int2's
+xc2p t2p b2p cap_cmim w=25.8u l=25.8u             $ 1 pF, a2 = 1/2 on Ch2
+xc2n t2n b2n cap_cmim w=25.8u l=25.8u
+xo1 vop phi2 b2p vss sg13_lv_nmos w=2u l=0.5u      $ 0.49 V node at slow, longer channel
+xo2 von phi2 b2n vss sg13_lv_nmos w=2u l=0.5u
+xo3 b2p phi1 vcm vss sg13_lv_nmos w=2u l=0.35u
+xo4 b2n phi1 vcm vss sg13_lv_nmos w=2u l=0.35u
+xo5 t2p phi2e vcm vss sg13_lv_nmos w=1u l=0.35u
+xo6 t2n phi2e vcm vss sg13_lv_nmos w=1u l=0.35u
+xo7 t2p phi1 vip vss sg13_lv_nmos w=1u l=0.35u
+xo8 t2n phi1 vin vss sg13_lv_nmos w=1u l=0.35u
+
+* C3, DAC level sampled in phi2, same polarity and side as C2
+xc3p t3p b3p cap_cmim w=9.05u l=9.05u             $ 0.125 pF, a3 = a1 a2 = 1/16
+xc3n t3n b3n cap_cmim w=9.05u l=9.05u
+xr1 vrefp dacp b3p vss sg13_lv_nmos w=1u l=0.5u
+xr2 vrefp dacpb b3p avdd sg13_lv_pmos w=2u l=0.5u
+xr3 vrefn dacp b3n vss sg13_lv_nmos w=1u l=0.5u
+xr4 vrefn dacn b3p vss sg13_lv_nmos w=1u l=0.5u
+xr5 vrefp dacn b3n vss sg13_lv_nmos w=1u l=0.5u
+xr6 vrefp dacnb b3n avdd sg13_lv_pmos w=2u l=0.5u
+xr7 b3p phi1 vcm vss sg13_lv_nmos w=1u l=0.35u
+xr8 b3n phi1 vcm vss sg13_lv_nmos w=1u l=0.35u
+xr9 t3p phi2e vcm vss sg13_lv_nmos w=0.5u l=0.35u
+xr10 t3n phi2e vcm vss sg13_lv_nmos w=0.5u l=0.35u
+xr11 t3p phi1 vip vss sg13_lv_nmos w=0.5u l=0.35u
+xr12 t3n phi1 vin vss sg13_lv_nmos w=0.5u l=0.35u
+
+* reference decoupling
+xdp vrefp vss cap_cmim w=81.6u l=81.6u           $ 10 pF holds the reference against each DAC step
+xdn vrefn vss cap_cmim w=81.6u l=81.6u
+xdc vcm vss cap_cmim w=81.6u l=81.6u
+
+* summing nodes and plates
+xw1 vip vss cparasitic c=20f
+xw2 vin vss cparasitic c=20f
+xw3 b1p vss cparasitic c=10f
+xw4 b1n vss cparasitic c=10f
+xw5 vop vss cparasitic c=20f
+xw6 von vss cparasitic c=20f
+.ends
