@@ -1,4 +1,3 @@
-* modulator input chopper, ci high passes straight through
 .subckt chopper_in inp inn outp outn ci cib avdd vss
 
 * straight

@@ -1,4 +1,3 @@
-* chopper between the OTA terminals and the feedback bus, c high passes straight through
 .subckt chopper_ota ap an bp bn c cb vss
 
 * straight

@@ -1,15 +1,15 @@
-* integrating capacitors Ch1 and Ch2 on the chopped bus, top plates toward the OTA inputs
-* bip/bin face the OTA inputs, bop/bon the OTA outputs
 .subckt feedback bip bin bop bon phi1 phi2e vss
 
 * Ch1, int1 in phi2
 * its switches open on phi2e, so Ch1 is isolated before the transfer switch and every chopper edge
 xs1a bip phi2e h1ai vss sg13_lv_nmos w=6u l=0.35u  $ 0.3 V node, short is enough
 xs1b bon phi2e h1ao vss sg13_lv_nmos w=6u l=0.5u   $ 0.49 V node at slow needs the lower threshold of a longer channel
-xch1a h1ai h1ao cap_cmim w=81.6u l=81.6u           $ 10 pF, a1 = Cs1/Ch1 = 1/8
+xch1a h1ai h1ao cap_cmim w=57.65u l=57.65u         $ two 5 pF plates, the kit's limit is 75 um, a1 = Cs1/Ch1 = 1/8
+xch1a2 h1ai h1ao cap_cmim w=57.65u l=57.65u
 xs1c bin phi2e h1bi vss sg13_lv_nmos w=6u l=0.35u
 xs1d bop phi2e h1bo vss sg13_lv_nmos w=6u l=0.5u
-xch1b h1bi h1bo cap_cmim w=81.6u l=81.6u
+xch1b h1bi h1bo cap_cmim w=57.65u l=57.65u
+xch1b2 h1bi h1bo cap_cmim w=57.65u l=57.65u
 
 * Ch2, int2 in phi1
 xs2a bip phi1 h2ai vss sg13_lv_nmos w=2u l=0.35u   $ 2 pF needs less

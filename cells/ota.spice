@@ -1,25 +1,41 @@
 .subckt ota inp inn outp outn cmc vbp vbpc vbnc vbn avdd vss
 
 * input pair
-xtail tail vbp avdd avdd sg13_lv_pmos w=40u l=2u ng=4 $ 12 uA, four bias units
-xinp foldp inp tail tail sg13_lv_pmos w=40u l=1u ng=8 $ 6 uA in weak inversion for gm and low noise
-xinn foldn inn tail tail sg13_lv_pmos w=40u l=1u ng=8 $ matched to xinp
+xtail tail vbp avdd avdd sg13_lv_pmos w=36u l=2u ng=6 $ six bias units, 18 uA
+xinp foldp inp tail tail sg13_lv_pmos w=40u l=0.5u ng=8 $ 9 uA in weak inversion for gm and low noise
+xinn foldn inn tail tail sg13_lv_pmos w=40u l=0.5u ng=8 $ matched to xinp
 
-* sinks, half on cmc
-xsbp foldp vbn vss vss sg13_lv_nmos w=12u l=2u $ 4.5 uA at the vbn diode density
-xsbn foldn vbn vss vss sg13_lv_nmos w=12u l=2u $ 4.5 uA at the vbn diode density
-xscp foldp cmc vss vss sg13_lv_nmos w=12u l=2u $ cmfb half, raising cmc lowers the output level
-xscn foldn cmc vss vss sg13_lv_nmos w=12u l=2u $ cmfb half
+* sinks
+xsbp foldp vbn vss vss sg13_lv_nmos w=3u l=2u $ 6 uA at the vbn diode density
+xsbn foldn vbn vss vss sg13_lv_nmos w=3u l=2u $ 6 uA at the vbn diode density
+xscp foldp cmc vss vss sg13_lv_nmos w=3u l=2u $ cmfb half, raising cmc lowers the output level
+xscn foldn cmc vss vss sg13_lv_nmos w=3u l=2u $ cmfb half
 
-* nmos cascodes
-xncp outn vbnc foldp vss sg13_lv_nmos w=10u l=1u $ 3 uA in weak inversion, low vdsat at 0.31 V out
-xncn outp vbnc foldn vss sg13_lv_nmos w=10u l=1u $ 3 uA in weak inversion, low vdsat at 0.31 V out
+* nmos cascodes, gain boosted
+* The fold nodes sit near 0.2 V, where a plain cascode gives only about 20, so each
+* cascode gate is driven by a small amplifier that holds its fold node at vbnc.
+xncp outn gbp foldp vss sg13_lv_nmos w=6u l=1u $ 3 uA in weak inversion, low vdsat at 0.31 V out
+xncn outp gbn foldn vss sg13_lv_nmos w=6u l=1u $ 3 uA in weak inversion, low vdsat at 0.31 V out
+
+* booster of foldp
+xbtp btp vbp avdd avdd sg13_lv_pmos w=2u l=2u $ 1 uA, a third of a bias unit
+xbrp bdp vbnc btp btp sg13_lv_pmos w=1u l=2u $ pmos input for the 0.2 V fold level
+xbfp gbp foldp btp btp sg13_lv_pmos w=1u l=2u $ matched to xbrp
+xbdp bdp bdp vss vss sg13_lv_nmos w=1u l=2u $ mirror load
+xbop gbp bdp vss vss sg13_lv_nmos w=1u l=2u $ mirror load
+
+* booster of foldn
+xbtn btn vbp avdd avdd sg13_lv_pmos w=2u l=2u $ as xbtp
+xbrn bdn vbnc btn btn sg13_lv_pmos w=1u l=2u $ as xbrp
+xbfn gbn foldn btn btn sg13_lv_pmos w=1u l=2u $ as xbfp
+xbdn bdn bdn vss vss sg13_lv_nmos w=1u l=2u $ as xbdp
+xbon gbn bdn vss vss sg13_lv_nmos w=1u l=2u $ as xbop
 
 * pmos loads
-xplp loadp vbp avdd avdd sg13_lv_pmos w=10u l=2u $ one bias unit, 3 uA
-xpln loadn vbp avdd avdd sg13_lv_pmos w=10u l=2u $ one bias unit, 3 uA
-xpcp outn vbpc loadp avdd sg13_lv_pmos w=10u l=1u $ cascode for output resistance
-xpcn outp vbpc loadn avdd sg13_lv_pmos w=10u l=1u $ cascode for output resistance
+xplp loadp vbp avdd avdd sg13_lv_pmos w=6u l=2u $ one bias unit, 3 uA
+xpln loadn vbp avdd avdd sg13_lv_pmos w=6u l=2u $ one bias unit, 3 uA
+xpcp outn vbpc loadp avdd sg13_lv_pmos w=12u l=1u $ cascode for output resistance
+xpcn outp vbpc loadn avdd sg13_lv_pmos w=12u l=1u $ cascode for output resistance
 
 * wire loads
 xcw1 foldp vss cparasitic c=5f

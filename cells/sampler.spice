@@ -1,5 +1,3 @@
-* input sampling, int2 input and DAC capacitors on the OTA terminals, reference decoupling
-* xp/xn chopped input, vip/vin OTA inputs, vop/von OTA outputs
 .subckt sampler xp xn vip vin vop von vcm vrefp vrefn phi1 phi1b phi2 phi1e phi2e dacp dacpb dacn dacnb avdd vss
 
 * Cs1, input sampled in phi1 on the bottom plate
@@ -17,12 +15,10 @@ xt2n t1n phi2 vin vss sg13_lv_nmos w=2u l=0.35u
 * DAC1 on the bottom plate in phi2, d high puts VREFP on the p side
 xd1 vrefp dacp b1p vss sg13_lv_nmos w=2u l=0.5u
 xd2 vrefp dacpb b1p avdd sg13_lv_pmos w=4u l=0.5u  $ PMOS carries the 0.5 V reference
-xd3 vrefn dacp b1n vss sg13_lv_nmos w=2u l=0.5u
-xd4 vrefn dacpb b1n avdd sg13_lv_pmos w=1u l=0.5u  $ kept for symmetric injection, off at 0.1 V
-xd5 vrefn dacn b1p vss sg13_lv_nmos w=2u l=0.5u
-xd6 vrefn dacnb b1p avdd sg13_lv_pmos w=1u l=0.5u
-xd7 vrefp dacn b1n vss sg13_lv_nmos w=2u l=0.5u
-xd8 vrefp dacnb b1n avdd sg13_lv_pmos w=4u l=0.5u
+xd3 vrefn dacp b1n vss sg13_lv_nmos w=2u l=0.5u   $ NMOS alone carries 0.1 V
+xd4 vrefn dacn b1p vss sg13_lv_nmos w=2u l=0.5u
+xd5 vrefp dacn b1n vss sg13_lv_nmos w=2u l=0.5u
+xd6 vrefp dacnb b1n avdd sg13_lv_pmos w=4u l=0.5u
 
 * C2 samples the OTA output in phi2 and returns it to the input of the same side in phi1
 * this undoes the chopper flip between int1's transfer and int2's
@@ -54,9 +50,13 @@ xr11 t3p phi1 vip vss sg13_lv_nmos w=0.5u l=0.35u
 xr12 t3n phi1 vin vss sg13_lv_nmos w=0.5u l=0.35u
 
 * reference decoupling
-xdp vrefp vss cap_cmim w=81.6u l=81.6u           $ 10 pF holds the reference against each DAC step
-xdn vrefn vss cap_cmim w=81.6u l=81.6u
-xdc vcm vss cap_cmim w=81.6u l=81.6u
+* The kit models cap_cmim up to 75 um a side, so each 10 pF is two 5 pF plates.
+xdp1 vrefp vss cap_cmim w=57.65u l=57.65u         $ 10 pF holds the reference against each DAC step
+xdp2 vrefp vss cap_cmim w=57.65u l=57.65u
+xdn1 vrefn vss cap_cmim w=57.65u l=57.65u
+xdn2 vrefn vss cap_cmim w=57.65u l=57.65u
+xdc1 vcm vss cap_cmim w=57.65u l=57.65u
+xdc2 vcm vss cap_cmim w=57.65u l=57.65u
 
 * summing nodes and plates
 xw1 vip vss cparasitic c=20f

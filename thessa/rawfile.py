@@ -1,208 +1,113 @@
 import numpy as np
 
+HEADER_KEYS = {
+    "title", "date", "plotname", "flags", "no. variables", "no. points",
+    "dimensions", "command", "option", "variables", "values", "binary",
+}
 
-class RawFileError(Exception):
+
+class RawFileError(ValueError):
     pass
 
 
-class Plot:
-    def __init__(self, title, plotname, names, types, values):
-        self.title = title
-        self.plotname = plotname
-        self.names = names
-        self.types = types
-        self.values = values
-
-    def __getitem__(self, name):
-        return self.values[:, self.names.index(name)]
-
-
 def read(path):
-    """Return the names and columns of the first plot in an ngspice raw file."""
-    plot = read_plots(path)[0]
-    return plot.names, {name: plot[name] for name in plot.names}
-
-
-def read_plots(path):
+    """Vectors of a real ngspice raw file, binary or ascii, by name in file order."""
     with open(path, "rb") as file:
         content = file.read()
 
-    plots = []
-    position = 0
-    while position < len(content):
-        plot, position = _read_plot(content, position)
-        plots.append(plot)
-    if not plots:
-        raise RawFileError(f"{path}: empty file")
-    return plots
-
-
-def _read_plot(content, position):
     header = {}
     names = []
-    types = []
+    position = 0
     while True:
-        end = content.find(b"\n", position)
-        if end < 0:
-            raise RawFileError("header ends before Values: or Binary:")
-        line = content[position:end].decode("latin-1").rstrip("\r")
-        position = end + 1
+        line, position = next_line(content, position, path)
         if not line.strip():
             continue
-
-        key, colon, rest = line.partition(":")
+        key, colon, value = line.partition(":")
         key = key.strip().lower()
-        if not colon:
-            raise RawFileError(f"garbled header line {line!r}")
-
-        if key in ("title", "date", "plotname", "flags", "command", "option", "dimensions"):
-            header.setdefault(key, rest.strip())
-        elif key == "no. variables":
-            header["variables"] = _count(rest, "No. Variables", minimum=1)
-        elif key == "no. points":
-            header["points"] = _count(rest, "No. Points", minimum=0)
-        elif key == "variables":
-            if "variables" not in header:
-                raise RawFileError("Variables: before No. Variables:")
-            for index in range(header["variables"]):
-                end = content.find(b"\n", position)
-                if end < 0:
-                    raise RawFileError("variable list ends early")
-                fields = content[position:end].decode("latin-1").split()
-                position = end + 1
-                if len(fields) < 3 or fields[0] != str(index):
-                    raise RawFileError(f"bad variable line {fields!r}")
-                names.append(fields[1].lower())
-                types.append(fields[2].lower())
-        elif key in ("values", "binary"):
+        if names and line.split()[0].isdigit():
+            raise RawFileError(f"{path}: more variables listed than the {len(names)} of No. Variables")
+        if not colon or key not in HEADER_KEYS:
+            raise RawFileError(f"{path}: garbled header line {line!r}")
+        if key in ("values", "binary"):
             break
+        if key == "variables":
+            names, position = variables(content, position, count(header, "no. variables", path), path)
         else:
-            raise RawFileError(f"unknown header line {line!r}")
+            header[key] = value.strip()
 
-    for needed in ("flags", "variables", "points"):
-        if needed not in header:
-            raise RawFileError(f"header has no {needed} line")
+    points = count(header, "no. points", path)
     if not names:
-        raise RawFileError("header has no Variables: list")
+        raise RawFileError(f"{path}: no Variables: list before the data")
+    flags = header.get("flags", "").lower().split()
+    if "real" not in flags or not set(flags) <= {"real", "padded", "unpadded"}:
+        raise RawFileError(f"{path}: flags {header.get('flags')!r}, only real data can be read")
 
-    complex_data = _flags(header["flags"])
-    shape = (header["points"], header["variables"])
     if key == "binary":
-        values, position = _binary(content, position, shape, complex_data)
+        values = binary_values(content[position:], points, len(names), path)
     else:
-        values, position = _ascii(content, position, shape, complex_data)
-    plot = Plot(header.get("title", ""), header.get("plotname", ""), names, types, values)
-    return plot, position
+        values = ascii_values(content[position:], points, len(names), path)
+    return {name: values[:, index].copy() for index, name in enumerate(names)}
 
 
-def _count(text, label, minimum):
+def next_line(content, position, path):
+    end = content.find(b"\n", position)
+    if end < 0:
+        raise RawFileError(f"{path}: file ends inside the header")
+    return content[position:end].decode("latin-1").rstrip("\r"), end + 1
+
+
+def count(header, key, path):
+    if key not in header:
+        raise RawFileError(f"{path}: header has no {key!r} line")
     try:
-        number = int(text.strip())
+        number = int(header[key])
     except ValueError:
-        raise RawFileError(f"bad number in {label}: {text.strip()!r}") from None
-    if number < minimum:
-        raise RawFileError(f"{label} is {number}")
+        raise RawFileError(f"{path}: garbled {key!r} line {header[key]!r}") from None
+    if number < (1 if key == "no. variables" else 0):
+        raise RawFileError(f"{path}: {key!r} is {number}")
     return number
 
 
-def _flags(text):
-    words = text.lower().split()
-    for word in words:
-        if word not in ("real", "complex", "padded"):
-            raise RawFileError(f"unsupported flag {word!r}")
-    if words.count("real") + words.count("complex") != 1:
-        raise RawFileError(f"flags {text!r} give neither real nor complex")
-    return "complex" in words
+def variables(content, position, number, path):
+    names = []
+    for index in range(number):
+        line, position = next_line(content, position, path)
+        fields = line.split()
+        if len(fields) < 3 or fields[0] != str(index):
+            raise RawFileError(f"{path}: variable {index} of {number} is {line!r}")
+        if fields[1] in names:
+            raise RawFileError(f"{path}: variable {fields[1]} appears twice")
+        names.append(fields[1])
+    return names, position
 
 
-def _binary(content, position, shape, complex_data):
-    points, variables = shape
-    width = 2 if complex_data else 1
-    size = points * variables * width * 8
-    if len(content) - position < size:
-        raise RawFileError(f"binary data holds {len(content) - position} bytes, header needs {size}")
-
-    values = np.frombuffer(content, dtype="<f8", count=points * variables * width, offset=position)
-    values = values.reshape(points, variables * width)
-    if complex_data:
-        values = values[:, 0::2] + 1j * values[:, 1::2]
-    position += size
-
-    # only another plot may follow the data
-    rest = content[position:]
-    if not rest.strip():
-        position = len(content)
-    elif not rest.lower().startswith((b"title:", b"plotname:")):
-        raise RawFileError("unexpected bytes after the binary data")
-    return values.copy(), position
+def binary_values(data, points, width, path):
+    size = points * width * 8
+    if len(data) < size:
+        raise RawFileError(f"{path}: truncated, {len(data)} bytes of data where {points} points need {size}")
+    if data[size:].strip():
+        raise RawFileError(f"{path}: {len(data) - size} bytes follow the {points} points")
+    return np.frombuffer(data, dtype="<f8", count=points * width).reshape(points, width)
 
 
-def _ascii(content, position, shape, complex_data):
-    points, variables = shape
+def ascii_values(data, points, width, path):
+    # every value line ends in a newline, so a file cut inside a number is caught here
+    if points and not data.endswith(b"\n"):
+        raise RawFileError(f"{path}: truncated inside the last value line")
 
-    # value lines are indented, the next plot's header is not
-    end = position
-    while end < len(content) and content[end:end + 1] in (b" ", b"\t", b"\n", b"\r"):
-        end = content.find(b"\n", end)
-        end = len(content) if end < 0 else end + 1
-    text = content[position:end].decode("latin-1")
-    if text and not text.endswith("\n"):
-        raise RawFileError("last value line is cut off")
+    fields = data.decode("latin-1").split()
+    needed = points * (width + 1)
+    if len(fields) < needed:
+        raise RawFileError(f"{path}: truncated, {len(fields) // (width + 1)} of {points} points")
+    if len(fields) > needed:
+        raise RawFileError(f"{path}: {len(fields) - needed} values more than {points} points of {width}")
 
-    tokens = text.split()
-    if len(tokens) != points * (variables + 1):
-        raise RawFileError(f"ASCII data holds {len(tokens)} fields, header needs {points * (variables + 1)}")
-
-    table = np.array(tokens, dtype=object).reshape(points, variables + 1)
+    table = np.array(fields, dtype=object).reshape(points, width + 1)
     try:
-        indices = table[:, 0].astype(int)
-        if complex_data:
-            values = np.array([[_complex(field) for field in row] for row in table[:, 1:]])
-        else:
-            values = table[:, 1:].astype(float)
+        indices = [int(field) for field in table[:, 0]]
+        values = np.array(table[:, 1:], dtype=float)
     except ValueError as error:
-        raise RawFileError(f"unparsable value: {error}") from None
-    if not np.array_equal(indices, np.arange(points)):
-        raise RawFileError("point indices are out of sequence")
-    return values.reshape(points, variables), end
-
-
-def _complex(field):
-    real, comma, imaginary = field.partition(",")
-    if not comma:
-        raise ValueError(f"{field!r} is not a complex pair")
-    return complex(float(real), float(imaginary))
-
-
-def write(path, names, columns, binary=True, types=None, title="thessa", plotname="Transient Analysis"):
-    values = np.column_stack([np.asarray(column) for column in columns])
-    complex_data = np.iscomplexobj(values)
-    types = types or ["time" if name == "time" else "voltage" for name in names]
-
-    lines = [
-        f"Title: {title}",
-        "Date: none",
-        f"Plotname: {plotname}",
-        f"Flags: {'complex' if complex_data else 'real'}",
-        f"No. Variables: {len(names)}",
-        f"No. Points: {len(values)}",
-        "Variables:",
-    ]
-    lines += [f"\t{index}\t{name}\t{kind}" for index, (name, kind) in enumerate(zip(names, types))]
-
-    with open(path, "wb") as file:
-        if binary:
-            file.write(("\n".join(lines) + "\nBinary:\n").encode())
-            data = values.astype(complex if complex_data else float)
-            if complex_data:
-                data = np.stack([data.real, data.imag], axis=-1)
-            file.write(data.astype("<f8").tobytes())
-            return
-
-        file.write(("\n".join(lines) + "\nValues:\n").encode())
-        for index, row in enumerate(values):
-            if complex_data:
-                fields = [f"{value.real:.15e},{value.imag:.15e}" for value in row]
-            else:
-                fields = [f"{value:.15e}" for value in row]
-            file.write((f" {index}\t" + "\n\t".join(fields) + "\n\n").encode())
+        raise RawFileError(f"{path}: garbled value ({error})") from None
+    if indices != list(range(points)):
+        raise RawFileError(f"{path}: point numbers out of sequence")
+    return values.reshape(points, width)

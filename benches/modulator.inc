@@ -1,0 +1,61 @@
+* whole-modulator stimulus, shared by tran_dc and offset
+* the deck sets vdiff (differential input, V) and cycles (clock cycles after the ramp)
+.param tclk=3.90625u tramp=10u
+.param tstop={tramp + (cycles + 0.05)*tclk}
+.option method=gear reltol=1e-4
+.tran 20n {tstop} 0 200n uic
+
+* supplies and references, ramped from zero
+vavdd avdd 0 pwl(0 0 {tramp} {vdd})
+vdvdd dvdd 0 pwl(0 0 {tramp} {dvdd})
+vvss vss 0 0
+vrp vrefps 0 pwl(0 0 {tramp} 0.5)
+rrp vrefps vrefp 100
+vrn vrefns 0 pwl(0 0 {tramp} 0.1)
+rrn vrefns vrefn 100
+vcm vcms 0 pwl(0 0 {tramp} 0.3)
+rcm vcms vcm 100
+iib 0 ibias pwl(0 0 {tramp} 5u)
+rib ibias 0 10meg
+
+* input through its source resistance
+vip inps 0 pwl(0 0 {tramp} {0.3 + vdiff/2})
+rip inps inp 1k
+vin inns 0 pwl(0 0 {tramp} {0.3 - vdiff/2})
+rin inns inn 1k
+
+* clock from the end of the ramp, reset released one cycle later
+vclk clks 0 pulse(0 {dvdd} {tramp} 2n 2n {tclk/2 - 2n} {tclk})
+rclk clks clk 50
+vrst rsts 0 pwl(0 0 {tramp + tclk} 0 {tramp + tclk + 2n} {dvdd})
+rrst rsts rstn 1k
+
+xdut inp inn vrefp vrefn vcm ibias clk rstn dout d avdd dvdd vss thessa
+cdout dout vss 50f
+cd d vss 20f
+
+.control
+set num_threads=1
+save v(xdut.phi1) v(xdut.phi2) v(xdut.c) v(d) v(dout) v(xdut.xfb.h1ai) v(xdut.xfb.h1ao)
++ v(xdut.xfb.h1bi) v(xdut.xfb.h1bo) i(vavdd) i(vdvdd)
+run
+let phi1 = v(xdut.phi1)
+let phi2 = v(xdut.phi2)
+let chop = v(xdut.c)
+let d = v(d)
+let dout = v(dout)
+let w1 = (v(xdut.xfb.h1ao) - v(xdut.xfb.h1ai)) - (v(xdut.xfb.h1bo) - v(xdut.xfb.h1bi))
+settype notype phi1 phi2 chop d dout
+write tran.raw phi1 phi2 chop d dout w1
+let tend = time[length(time) - 1]
+let tstart = tend - 192*3.90625e-6
+if tstart < 20e-6
+  let tstart = 20e-6
+end
+meas tran iavdd avg i(vavdd) from=$&tstart to=$&tend
+meas tran idvdd avg i(vdvdd) from=$&tstart to=$&tend
+let avdd_ua = abs(iavdd)*1e6
+let dvdd_ua = abs(idvdd)*1e6
+echo "avdd_ua = $&avdd_ua"
+echo "dvdd_ua = $&dvdd_ua"
+.endc

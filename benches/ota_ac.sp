@@ -1,0 +1,67 @@
+ota open-loop ac response
+
+* supplies and bias
+vavdd avdd 0 {vdd}
+vota avdd_ota 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+vvss vss 0 0
+iib 0 ibias 5u
+rib ibias 0 10meg
+
+* references through 100 ohm
+vvcm vcms 0 0.3
+rvcm vcms vcm 100
+vvrefp vrefps 0 0.5
+rvrefp vrefps vrefp 100
+
+* differential input about 0.3 V
+vinp inp 0 dc 0.3 ac 0.5
+vinn inn 0 dc 0.3 ac 0.5 180
+
+* cmfb control, set by the search below
+vcmc cmc 0 0.4
+
+xbias ibias vbp vbpc vbnc vbn vbcm vbd avdd vss bias
+xota inp inn outp outn cmc vbp vbpc vbnc vbn avdd_ota vss ota
+
+* cmfb held in phi1, so its sense and switched capacitors all load the outputs
+xcmfb outp outn cmc vbcm vcm vrefp dvdd vss vss dvdd avdd vss cmfb
+
+* load
+cloadp outp 0 2p
+cloadn outn 0 2p
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+save v(outp) v(outn) v(cmc) i(vota) i(vavdd)
+
+* cmfb level that puts the output common mode at 0.4 V
+dc vcmc 0.1 0.8 1m
+let outcm = (v(outp) + v(outn))/2
+meas dc cmc_coarse find v(cmc) when outcm=0.4
+let cmc_low = cmc_coarse - 2m
+let cmc_high = cmc_coarse + 2m
+dc vcmc $&cmc_low $&cmc_high 10u
+let outcm = (v(outp) + v(outn))/2
+meas dc cmc_v find v(cmc) when outcm=0.4
+set cmc_level = "$&cmc_v"
+alter vcmc dc = $cmc_level
+
+op
+let ota_ua = -i(vota)*1e6
+let bias_ua = -i(vavdd)*1e6
+let outcm_v = (v(outp) + v(outn))/2
+print ota_ua bias_ua outcm_v
+echo "cmc_v = $cmc_level"
+
+ac dec 40 1 1g
+let gain = db(v(outp) - v(outn))
+let phase = 180/pi*cph(v(outp) - v(outn))
+meas ac gain_db find gain at=10
+meas ac ugf_hz when gain=0
+meas ac phase_ugf find phase at=ugf_hz
+let pm_deg = 180 + phase_ugf
+print pm_deg
+.endc
+.end
