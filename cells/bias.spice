@@ -13,7 +13,7 @@ xsnc cas vbp avdd avdd sg13_lv_pmos w=2u l=2u $ 1 uA
 xsd vbd vbp avdd avdd sg13_lv_pmos w=2u l=2u $ 1 uA
 
 * nmos gates
-xdn vbn vbn vss vss sg13_lv_nmos w=1.5u l=2u $ 2 uA/um, the density of the ota sinks
+xdn vbn vbn vss vss sg13_lv_nmos w=1.5u l=2u ng=2 $ 2 uA/um, the density of the ota sinks
 xdnc cas cas vss vss sg13_lv_nmos w=0.15u l=1.5u $ dense, one cascode gate above the fold level
 
 * fold level for the cascode boosters

@@ -6,10 +6,10 @@ xinp foldp inp tail tail sg13_lv_pmos w=40u l=0.5u ng=8 $ 9 uA in weak inversion
 xinn foldn inn tail tail sg13_lv_pmos w=40u l=0.5u ng=8 $ matched to xinp
 
 * sinks
-xsbp foldp vbn vss vss sg13_lv_nmos w=3u l=2u $ 6 uA at the vbn diode density
-xsbn foldn vbn vss vss sg13_lv_nmos w=3u l=2u $ 6 uA at the vbn diode density
-xscp foldp cmc vss vss sg13_lv_nmos w=3u l=2u $ cmfb half, raising cmc lowers the output level
-xscn foldn cmc vss vss sg13_lv_nmos w=3u l=2u $ cmfb half
+xsbp foldp vbn vss vss sg13_lv_nmos w=3u l=2u ng=4 $ 6 uA at the vbn diode density
+xsbn foldn vbn vss vss sg13_lv_nmos w=3u l=2u ng=4 $ 6 uA at the vbn diode density
+xscp foldp cmc vss vss sg13_lv_nmos w=3u l=2u ng=4 $ cmfb half, raising cmc lowers the output level
+xscn foldn cmc vss vss sg13_lv_nmos w=3u l=2u ng=4 $ cmfb half
 
 * nmos cascodes, gain boosted
 * The fold nodes sit near 0.2 V, where a plain cascode gives only about 20, so each
