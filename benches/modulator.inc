@@ -25,7 +25,9 @@ vin inns 0 pwl(0 0 {tramp} {0.3 - vdiff/2})
 rin inns inn 1k
 
 * clock from the end of the ramp, reset released one cycle later
-vclk clks 0 pulse(0 {dvdd} {tramp} 2n 2n {tclk/2 - 2n} {tclk})
+* The clock is a repeating PWL. A PULSE source of this period stopped ngspice
+* with 'timestep too small' exactly at its edges after a few cycles.
+vclk clks 0 pwl(0 0 {tramp} 0 {tramp + 2n} {dvdd} {tramp + tclk/2} {dvdd} {tramp + tclk/2 + 2n} 0 {tramp + tclk} 0) r={tramp}
 rclk clks clk 50
 vrst rsts 0 pwl(0 0 {tramp + tclk} 0 {tramp + tclk + 2n} {dvdd})
 rrst rsts rstn 1k

@@ -1,0 +1,5 @@
+Thessa whole modulator, 16 clock cycles for the CPU time per cycle
+.param vdiff=0.2 cycles=16
+.include $ROOT/benches/modulator.inc
+.include $ROOT/cells/thessa.spice
+.end

@@ -1,0 +1,104 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed. Each row below is a
+failing case that the review showed by reading and arithmetic, with the fix
+now in the design and the test or run of this project that covers it. A
+second review of the plan added the cases D1 and D2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With the choppers around the OTA and Ch1 and Ch2 across it, the two
+       modulations cancel and the OTA offset reaches Ch1 as Cs1·Vos every
+       cycle, so the offset row fails for a few percent of mismatch samples.
+     - critical
+     - Mirrored integrators: chopper_ota sits between the OTA terminals and
+       the feedback bus (cells/thessa.spice), so only Ch1 and Ch2 are chopped.
+     - offset bench, three mismatch samples at each corner. The OTA's own
+       offset beside it in the datasheet is still to come.
+   * - R2
+     - A critical chopper flipping just after phi1 rises splits the charge of
+       C2 and C3 between both signs, so int2 leaks and the loop loses 16 to
+       20 dB or rails.
+     - critical
+     - Both chopper_ota instances are driven by c, which the clock generator
+       moves in gap 2 from a current-starved delay after phi2 falls.
+     - tran_dc prints chop_after_phi2_ns and chop_before_phi1_ns at every
+       corner, and the project rows chop_after_phi2 and chop_before_phi1
+       hold them to 3 ns. The model's int2 transfer is still to come.
+   * - R3
+     - Demodulating w1 by c, or shifting y against w1 by one cycle, errs by
+       2 to 8 mV, yet gives no error at inputs whose bit patterns repeat.
+     - major
+     - w1 is the plain plate difference, y[n] = c[n]·d[n] with the bit DAC1
+       applied, and rstn clears the divider (thessa/balance.py).
+     - tests/test_balance.py: 150 µV injected offset, c starting in either
+       state, a one-cycle shift and a flipped w1 term, which must fail.
+   * - R4
+     - With C2 and C3 wired as in a low-pass loop, the chopper flip between
+       phi2 and phi1 inverts int2's input and the loop rails in 3 cycles.
+       An input chopper lagging c inverts the input.
+     - major
+     - C2 and C3 return their charge to the same side of the OTA input after
+       the flip, and the input chopper toggles as phi2 rises.
+     - tran_dc at +0.2 V, sign and size of the estimate (function_typical).
+   * - R5
+     - a3 = 2·a1·a2 belongs to another phase order and costs 1.7 dB.
+     - minor
+     - C3 = 0.125 pF, so a3 = a1·a2 = 1/16 (cells/sampler.spice).
+     - The model's impulse test of the NTF is still to come.
+   * - R6
+     - A clock generator built from delay cells makes a whole-modulator run
+       last 40 minutes or more, past every time-out.
+     - critical
+     - Each long delay is one current-starved stage into a small cap_cmim,
+       DAC1 is gated by the comparator's completion, and the clock generator
+       stays near 100 devices.
+     - The 16-cycle CPU timing at tt and slow, and the CI wall time, in the
+       README.
+   * - R7
+     - Under a Hann window a DC level spreads into bins 0 to 2 and, counted
+       as noise, costs 23 dB of SNDR.
+     - major
+     - The FFT SNDR leaves bins 0 to 2 out.
+     - Still to come with the FFT SNDR and its pytest case.
+   * - R8
+     - With ±1 bits a 16-bit sinc3 output wraps on 94 consecutive ones, so
+       the largest charge reads as the largest discharge.
+     - major
+     - The decimator takes 0/1 bits, with an offset-binary output.
+     - Still to come with the decimator bench and its planted fault.
+   * - R9
+     - The OTA's noise share, recomputed with its excess factor, is 8.6 to
+       9.7 µV, so the 78 dB stretch row would fail.
+     - minor
+     - Cs1 = 1.25 pF, Ch1 = 10 pF, OTA share held to 7 µV.
+     - noise bench (inband_uv). model_sndr with its stretch row is still to
+       come.
+   * - D1
+     - Read as +1 when high, y = c·d is +1 where c equals d. An XOR output
+       is then low in the +1 cycles, so DOUT ships inverted and no bench
+       reads it.
+     - major
+     - DOUT is XNOR(c, d), registered as phi2 falls, before c moves in gap 2.
+       tran_dc saves DOUT and the post counts the cycles where it differs
+       from y of the cycle before.
+     - Project row dout_match on tran_dc.dout_errors, and
+       tests/test_post.py with one wrong DOUT bit.
+   * - D2
+     - Offset, noise, OTA gain and phase margin must hold on the extracted
+       core, yet their benches load only the schematic, so an asymmetric
+       coupling of 1 fF in a drawn chopper (about 1 mV) would pass.
+     - major
+     - When the core is drawn, the offset, noise and ota_ac benches take the
+       extracted netlists of the drawn cells, built earlier in the same CI
+       run, and fail when one is missing, with mismatch kept on.
+     - Still to come with the drawn core, listed in signoff/pending.
