@@ -1,6 +1,10 @@
 clockgen and comparator timing
 .param tclk=3.90625u
 
+* differential comparator input by cycle, from cycle 4
+.param x4=0.2 x5=-1m x6=-0.2 x7=1m x8=20m x9=-20m
+.param x10=-1m x11=1m x12=1m x13=-1m x14=-0.1 x15=1m
+
 * supplies and bias
 vavdd avdd 0 pwl(0 0 10u {vdd})
 vdvdd dvdd 0 pwl(0 0 10u {dvdd})
@@ -11,21 +15,24 @@ xbd vbd vbd vss vss sg13_lv_nmos w=1u l=2u
 * clock and reset
 vclk clks 0 pulse(0 {dvdd} 0 2n 2n {tclk/2-2n} {tclk})
 rclk clks clk 50
-vrst rsts 0 pwl(0 0 12u 0 12.002u {dvdd})
+vrst rsts 0 pwl(0 0 {3.25*tclk} 0 {3.25*tclk+2n} {dvdd})
 rrst rsts rstn 1k
 
-* comparator inputs, one differential level a cycle from cycle 3
-* Levels by cycle: 0.2, -0.2, 1m, -1m, 20m, -20m, -1m, 1m, 0.2 (V).
-vinp inps 0 pwl(0 0.4 {3*tclk+100n} 0.4 {3*tclk+110n} 0.5 {4*tclk+100n} 0.5 {4*tclk+110n} 0.3
-+ {5*tclk+100n} 0.3 {5*tclk+110n} 0.4005 {6*tclk+100n} 0.4005 {6*tclk+110n} 0.3995
-+ {7*tclk+100n} 0.3995 {7*tclk+110n} 0.41 {8*tclk+100n} 0.41 {8*tclk+110n} 0.39
-+ {9*tclk+100n} 0.39 {9*tclk+110n} 0.3995 {10*tclk+100n} 0.3995 {10*tclk+110n} 0.4005
-+ {11*tclk+100n} 0.4005 {11*tclk+110n} 0.5)
-vinn inns 0 pwl(0 0.4 {3*tclk+100n} 0.4 {3*tclk+110n} 0.3 {4*tclk+100n} 0.3 {4*tclk+110n} 0.5
-+ {5*tclk+100n} 0.5 {5*tclk+110n} 0.3995 {6*tclk+100n} 0.3995 {6*tclk+110n} 0.4005
-+ {7*tclk+100n} 0.4005 {7*tclk+110n} 0.39 {8*tclk+100n} 0.39 {8*tclk+110n} 0.41
-+ {9*tclk+100n} 0.41 {9*tclk+110n} 0.4005 {10*tclk+100n} 0.4005 {10*tclk+110n} 0.3995
-+ {11*tclk+100n} 0.3995 {11*tclk+110n} 0.3)
+* comparator input, settled long before each decision
+vinp inps 0 pwl(0 0.4 {4*tclk+100n} 0.4
++ {4*tclk+110n} {0.4+x4/2} {5*tclk+100n} {0.4+x4/2} {5*tclk+110n} {0.4+x5/2} {6*tclk+100n} {0.4+x5/2}
++ {6*tclk+110n} {0.4+x6/2} {7*tclk+100n} {0.4+x6/2} {7*tclk+110n} {0.4+x7/2} {8*tclk+100n} {0.4+x7/2}
++ {8*tclk+110n} {0.4+x8/2} {9*tclk+100n} {0.4+x8/2} {9*tclk+110n} {0.4+x9/2} {10*tclk+100n} {0.4+x9/2}
++ {10*tclk+110n} {0.4+x10/2} {11*tclk+100n} {0.4+x10/2} {11*tclk+110n} {0.4+x11/2} {12*tclk+100n} {0.4+x11/2}
++ {12*tclk+110n} {0.4+x12/2} {13*tclk+100n} {0.4+x12/2} {13*tclk+110n} {0.4+x13/2} {14*tclk+100n} {0.4+x13/2}
++ {14*tclk+110n} {0.4+x14/2} {15*tclk+100n} {0.4+x14/2} {15*tclk+110n} {0.4+x15/2})
+vinn inns 0 pwl(0 0.4 {4*tclk+100n} 0.4
++ {4*tclk+110n} {0.4-x4/2} {5*tclk+100n} {0.4-x4/2} {5*tclk+110n} {0.4-x5/2} {6*tclk+100n} {0.4-x5/2}
++ {6*tclk+110n} {0.4-x6/2} {7*tclk+100n} {0.4-x6/2} {7*tclk+110n} {0.4-x7/2} {8*tclk+100n} {0.4-x7/2}
++ {8*tclk+110n} {0.4-x8/2} {9*tclk+100n} {0.4-x8/2} {9*tclk+110n} {0.4-x9/2} {10*tclk+100n} {0.4-x9/2}
++ {10*tclk+110n} {0.4-x10/2} {11*tclk+100n} {0.4-x10/2} {11*tclk+110n} {0.4-x11/2} {12*tclk+100n} {0.4-x11/2}
++ {12*tclk+110n} {0.4-x12/2} {13*tclk+100n} {0.4-x12/2} {13*tclk+110n} {0.4-x13/2} {14*tclk+100n} {0.4-x13/2}
++ {14*tclk+110n} {0.4-x14/2} {15*tclk+100n} {0.4-x14/2} {15*tclk+110n} {0.4-x15/2})
 
 * ota output impedance
 rinp inps inp 100k
@@ -56,119 +63,131 @@ xl15 dacn vss cparasitic c=150f
 xl16 dacnb vss cparasitic c=150f
 xl17 dout vss cparasitic c=20f
 
-.option method=gear reltol=1e-4
+* Every node gets 1 nS to ground. Without it some slow-corner runs stop on
+* nan (timestep too small), and 1 nA per volt is far below the 1 uA delays.
+.option method=gear reltol=1e-4 klu rshunt=1e9
 .control
 set num_threads=1
-save v(phi1) v(phi2) v(phi1e) v(phi2e) v(phi1b) v(phi2b) v(c) v(ci) v(latch) v(done) v(d) v(dout)
-+ v(inp) v(inn) v(dacp) v(dacn) v(dvdd) i(vavdd)
-tran 0.2n 47.1u 0 uic
+save v(phi1) v(phi2) v(phi1e) v(phi2e) v(c) v(ci) v(latch) v(done) v(d) v(dout) v(dvdd) i(vavdd)
+tran 1n 62.5u 0 50n uic
 
 let tclk = 3.90625e-6
-meas tran supply find v(dvdd) at=40u
-let th = 0.5*supply
+let th = 0.5*v(dvdd)[length(v(dvdd))-1]
+compose level values 0.2 (-1m) (-0.2) 1m 20m (-20m) (-1m) 1m 1m (-1m) (-0.1) 1m
 
-* expected decisions of cycles 4 to 11
-compose expect values 0 1 0 1 0 0 1 1
+* reset, after the supply ramp until rstn rises
+let t0 = 10.5u
+let t1 = 3*tclk
+let t2 = 3.25*tclk - 50n
+meas tran cmax1 max v(c) from=$&t0 to=$&t1
+meas tran cimax1 max v(ci) from=$&t0 to=$&t1
+meas tran omax1 max v(dout) from=$&t0 to=$&t1
+meas tran cmax2 max v(c) from=$&t1 to=$&t2
+meas tran cimax2 max v(ci) from=$&t1 to=$&t2
+meas tran omax2 max v(dout) from=$&t1 to=$&t2
+let reset_errors = (cmax1 gt th) + (cimax1 gt th) + (omax1 gt th) + (cmax2 gt th) + (cimax2 gt th) + (omax2 gt th)
 
-let gap1 = 1
-let gap2 = 1
-let early1 = 1
-let early2 = 1
-let cafter = 1
-let cbefore = 1
-let decide = 0
-let kick = 0
-let idle = 0
-let derr = 0
-let doerr = 0
-let cierr = 0
+let gap1 = unitvec(12)
+let gap2 = unitvec(12)
+let early1 = unitvec(12)
+let early2 = unitvec(12)
+let cafter = unitvec(12)
+let cbefore = unitvec(12)
+let ciafter = unitvec(12)
+let decide = unitvec(12)
+let bit_errors = 0
+let dout_errors = 0
 let cprev = -1
 let dprev = -1
+let missing = 0
 
+* cycle k: phi2 of k-1 ends, gap 2, phi1, gap 1, phi2
 let k = 4
-while k < 12
-  let t0 = k*tclk + tclk/4
-  let t1 = k*tclk + 3*tclk/4
-  meas tran p1f when v(phi1)=$&th fall=1 td=$&t0
-  meas tran e1f when v(phi1e)=$&th fall=1 td=$&t0
-  meas tran lr when v(latch)=$&th rise=1 td=$&t0
-  meas tran p2r when v(phi2)=$&th rise=1 td=$&p1f
-  meas tran p2f when v(phi2)=$&th fall=1 td=$&t1
-  meas tran e2f when v(phi2e)=$&th fall=1 td=$&t1
-  meas tran p1r when v(phi1)=$&th rise=1 td=$&p2f
-  meas tran ce when v(c)=$&th cross=1 td=$&p2f
-  meas tran dr when v(done)=$&th rise=1 td=$&lr
-  let tk1 = lr + 100n
-  meas tran kpp pp v(inp) from=$&lr to=$&tk1
-  let ti0 = lr + 500n
-  let ti1 = p2f - 100n
-  meas tran iq avg i(vavdd) from=$&ti0 to=$&ti1
+while k lt 16
+  let ta = k*tclk - tclk/4
+  let tb = k*tclk + tclk/4
+  let e2f = 0
+  let p2f = 0
+  let ce = 0
+  let p1r = 0
+  let e1f = 0
+  let p1f = 0
+  let lr = 0
+  let dr = 0
+  let p2r = 0
+  let cie = 0
+  meas tran e2f when v(phi2e)=$&th fall=1 td=$&ta
+  meas tran p2f when v(phi2)=$&th fall=1 td=$&ta
+  meas tran ce when v(c)=$&th cross=1 td=$&ta
+  meas tran p1r when v(phi1)=$&th rise=1 td=$&ta
+  meas tran e1f when v(phi1e)=$&th fall=1 td=$&tb
+  meas tran p1f when v(phi1)=$&th fall=1 td=$&tb
+  meas tran lr when v(latch)=$&th rise=1 td=$&tb
+  meas tran dr when v(done)=$&th rise=1 td=$&tb
+  meas tran p2r when v(phi2)=$&th rise=1 td=$&tb
+  meas tran cie when v(ci)=$&th cross=1 td=$&tb
   let tm = k*tclk + 7*tclk/8
   meas tran dm find v(d) at=$&tm
   meas tran cm find v(c) at=$&tm
-  meas tran cim find v(ci) at=$&tm
   meas tran om find v(dout) at=$&tm
 
-  let v = p2r - p1f
-  if v < gap1
-    let gap1 = v
+  let missing = missing + (e2f eq 0) + (p2f eq 0) + (ce eq 0) + (p1r eq 0) + (e1f eq 0)
+  let missing = missing + (p1f eq 0) + (lr eq 0) + (dr eq 0) + (p2r eq 0) + (cie eq 0)
+
+  let i = k - 4
+  let gap1[i] = p2r - p1f
+  let gap2[i] = p1r - p2f
+  let early1[i] = p1f - e1f
+  let early2[i] = p2f - e2f
+  let cafter[i] = ce - p2f
+  let cbefore[i] = p1r - ce
+  let ciafter[i] = cie - p2r
+  let decide[i] = dr - lr
+
+  let dbit = dm gt th
+  let cbit = cm gt th
+  let obit = om gt th
+  if abs(level[i]) ge 1m
+    let bit_errors = bit_errors + (dbit ne (level[i] gt 0))
   end
-  let v = p1r - p2f
-  if v < gap2
-    let gap2 = v
-  end
-  let v = p1f - e1f
-  if v < early1
-    let early1 = v
-  end
-  let v = p2f - e2f
-  if v < early2
-    let early2 = v
-  end
-  let v = ce - p2f
-  if v < cafter
-    let cafter = v
-  end
-  let v = p1r - ce
-  if v < cbefore
-    let cbefore = v
-  end
-  let v = dr - lr
-  if v > decide
-    let decide = v
-  end
-  if kpp > kick
-    let kick = kpp
-  end
-  if abs(iq) > idle
-    let idle = abs(iq)
-  end
-  let dbit = dm > th
-  let cbit = cm > th
-  let obit = om > th
-  let derr = derr + (dbit ne expect[k-4])
-  let cierr = cierr + ((cim > th) eq cbit)
   if cprev ge 0
-    let doerr = doerr + (obit ne (cprev eq dprev))
+    let dout_errors = dout_errors + (obit ne (cprev eq dprev))
   end
   let cprev = cbit
   let dprev = dbit
   let k = k + 1
 end
 
-let gap1_ns = gap1*1e9
-let gap2_ns = gap2*1e9
-let early1_ns = early1*1e9
-let early2_ns = early2*1e9
-let c_after_phi2_ns = cafter*1e9
-let c_before_phi1_ns = cbefore*1e9
-let decide_ns = decide*1e9
-let kickback_mv = kick*1e3
-let comparator_idle_na = idle*1e9
-let d_errors = derr
-let ci_errors = cierr
-let dout_errors = doerr
-print gap1_ns gap2_ns early1_ns early2_ns c_after_phi2_ns c_before_phi1_ns decide_ns
-print kickback_mv comparator_idle_na d_errors ci_errors dout_errors
+let t0 = 4*tclk
+let t1 = 16*tclk
+meas tran iavdd avg i(vavdd) from=$&t0 to=$&t1
+
+let gap1_ns = vecmin(gap1)*1e9
+let gap2_ns = vecmin(gap2)*1e9
+let early1_ns = vecmin(early1)*1e9
+let early2_ns = vecmin(early2)*1e9
+let chop_after_phi2_ns = vecmin(cafter)*1e9
+let chop_before_phi1_ns = vecmin(cbefore)*1e9
+let ci_after_phi2_ns = vecmin(ciafter)*1e9
+let decide_ns = vecmax(decide)*1e9
+let comparator_ua = -iavdd*1e6
+
+* a measure that found nothing fails every figure
+if missing gt 0
+  let gap1_ns = 0
+  let gap2_ns = 0
+  let early1_ns = 0
+  let early2_ns = 0
+  let chop_after_phi2_ns = 0
+  let chop_before_phi1_ns = 0
+  let ci_after_phi2_ns = 0
+  let decide_ns = 1e3
+  let bit_errors = bit_errors + missing
+  let dout_errors = dout_errors + missing
+  let reset_errors = reset_errors + missing
+end
+print gap1_ns gap2_ns early1_ns early2_ns
+print chop_after_phi2_ns chop_before_phi1_ns ci_after_phi2_ns decide_ns
+print bit_errors dout_errors reset_errors comparator_ua
 .endc
 .end

@@ -18,8 +18,12 @@ rvrefp vrefps vrefp 100
 vinp inp 0 dc 0.3 ac 0.5
 vinn inn 0 dc 0.3 ac 0.5 180
 
-* cmfb control, set by the search below
-vcmc cmc 0 0.4
+* cmfb control
+* For the search, ecmc closes the common-mode loop with a gain of 10, so the
+* operating point needs no stepping. The ac run then holds cmc where it settled.
+vcmc cmc hold 0
+ecmc hold vbcm outcm 0 10
+eoutcm outcm 0 poly(2) outp 0 outn 0 -0.4 0.5 0.5
 
 xbias ibias vbp vbpc vbnc vbn vbcm vbd avdd vss bias
 xota inp inn outp outn cmc vbp vbpc vbnc vbn avdd_ota vss ota
@@ -34,26 +38,21 @@ cloadn outn 0 2p
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(outp) v(outn) v(cmc) i(vota) i(vavdd)
+save v(outp) v(outn) v(cmc) v(vbcm) i(vota) i(vavdd)
 
 * cmfb level that puts the output common mode at 0.4 V
-dc vcmc 0.1 0.8 1m
-let outcm = (v(outp) + v(outn))/2
-meas dc cmc_coarse find v(cmc) when outcm=0.4
-let cmc_low = cmc_coarse - 2m
-let cmc_high = cmc_coarse + 2m
-dc vcmc $&cmc_low $&cmc_high 10u
-let outcm = (v(outp) + v(outn))/2
-meas dc cmc_v find v(cmc) when outcm=0.4
-set cmc_level = "$&cmc_v"
-alter vcmc dc = $cmc_level
+op
+let offset = v(cmc) - v(vbcm)
+alter ecmc gain = 0
+alter vcmc dc = offset
 
 op
 let ota_ua = -i(vota)*1e6
 let bias_ua = -i(vavdd)*1e6
 let outcm_v = (v(outp) + v(outn))/2
 print ota_ua bias_ua outcm_v
-echo "cmc_v = $cmc_level"
+let cmc_v = v(cmc)
+print cmc_v
 
 ac dec 40 1 1g
 let gain = db(v(outp) - v(outn))

@@ -1,36 +1,53 @@
 .subckt cmfb outp outn cmc vbcm vcm vrefp phi1 phi1b phi2 phi2b avdd vss
 
 * sense
-xsp outp cmc cap_cmim w=11.5u l=11.5u $ 200 fF, twice the switched capacitance per side
-xsn outn cmc cap_cmim w=11.5u l=11.5u $ 200 fF
+xsp cmc outp cap_cmim w=16.3u l=16.3u $ 400 fF, twice the switched capacitance of one side
+xsn cmc outn cap_cmim w=16.3u l=16.3u $ 400 fF, as xsp
 
-* Each side carries one capacitor charged to vcm and one to vrefp, so
-* both outputs see the same charge and the average reference is 0.4 V.
-xcpl tpl bpl cap_cmim w=5.7u l=5.7u $ 50 fF, vcm half of the outp side
-xcph tph bph cap_cmim w=5.7u l=5.7u $ 50 fF, vrefp half of the outp side
-xcnl tnl bnl cap_cmim w=5.7u l=5.7u $ 50 fF, vcm half of the outn side
-xcnh tnh bnh cap_cmim w=5.7u l=5.7u $ 50 fF, vrefp half of the outn side
+* switched capacitors
+* Each side carries one capacitor charged to vcm and one to vrefp, so both outputs
+* see the same charge and the mean reference is 0.4 V.
+xcpl tpl bpl cap_cmim w=8.1u l=8.1u $ 100 fF, vcm half of the outp side
+xcph tph bph cap_cmim w=8.1u l=8.1u $ 100 fF, vrefp half of the outp side
+xcnl tnl bnl cap_cmim w=8.1u l=8.1u $ 100 fF, vcm half of the outn side
+xcnh tnh bnh cap_cmim w=8.1u l=8.1u $ 100 fF, vrefp half of the outn side
 
-* sample the references in phi2
-xrpl tpl phi2 vcm vss sg13_lv_nmos w=0.3u l=0.5u $ small for low injection, 0.5 V worst source
-xrph tph phi2 vrefp vss sg13_lv_nmos w=0.3u l=0.5u $ small, longer than minimum for the 0.5 V level
-xrnl tnl phi2 vcm vss sg13_lv_nmos w=0.3u l=0.5u $ as xrpl
-xrnh tnh phi2 vrefp vss sg13_lv_nmos w=0.3u l=0.5u $ as xrph
-xbpl bpl phi2 vbcm vss sg13_lv_nmos w=0.3u l=0.5u $ same as the top switch so the injection cancels
-xbph bph phi2 vbcm vss sg13_lv_nmos w=0.3u l=0.5u $ same as the top switch
-xbnl bnl phi2 vbcm vss sg13_lv_nmos w=0.3u l=0.5u $ same as the top switch
-xbnh bnh phi2 vbcm vss sg13_lv_nmos w=0.3u l=0.5u $ same as the top switch
+* references in phi2
+xrpl tpl phi2 vcm vss sg13_lv_nmos w=0.15u l=0.5u $ narrowest, for the least charge on the plates
+xrph tph phi2 vrefp vss sg13_lv_nmos w=0.15u l=0.5u $ as xrpl
+xrnl tnl phi2 vcm vss sg13_lv_nmos w=0.15u l=0.5u $ as xrpl
+xrnh tnh phi2 vrefp vss sg13_lv_nmos w=0.15u l=0.5u $ as xrpl
+xbpl bpl phi2 vbcm vss sg13_lv_nmos w=0.15u l=0.5u $ as xrpl
+xbph bph phi2 vbcm vss sg13_lv_nmos w=0.15u l=0.5u $ as xrpl
+xbnl bnl phi2 vbcm vss sg13_lv_nmos w=0.15u l=0.5u $ as xrpl
+xbnh bnh phi2 vbcm vss sg13_lv_nmos w=0.15u l=0.5u $ as xrpl
 
-* share with the sense capacitors in phi1
-xopl tpl phi1 outp vss sg13_lv_nmos w=0.3u l=0.5u $ output up to 0.49 V
-xoph tph phi1 outp vss sg13_lv_nmos w=0.3u l=0.5u $ output up to 0.49 V
-xonl tnl phi1 outn vss sg13_lv_nmos w=0.3u l=0.5u $ output up to 0.49 V
-xonh tnh phi1 outn vss sg13_lv_nmos w=0.3u l=0.5u $ output up to 0.49 V
-xcpl2 bpl phi1 cmc vss sg13_lv_nmos w=0.3u l=0.5u $ same as the output switch
-xcph2 bph phi1 cmc vss sg13_lv_nmos w=0.3u l=0.5u $ same as the output switch
-xcnl2 bnl phi1 cmc vss sg13_lv_nmos w=0.3u l=0.5u $ same as the output switch
-xcnh2 bnh phi1 cmc vss sg13_lv_nmos w=0.3u l=0.5u $ same as the output switch
+* outputs in phi1
+xopl tpl phi1 outp vss sg13_lv_nmos w=0.15u l=0.5u $ long channel, 150 kohm at 0.55 V slow
+xoph tph phi1 outp vss sg13_lv_nmos w=0.15u l=0.5u $ as xopl
+xonl tnl phi1 outn vss sg13_lv_nmos w=0.15u l=0.5u $ as xopl
+xonh tnh phi1 outn vss sg13_lv_nmos w=0.15u l=0.5u $ as xopl
+xcpl2 bpl phi1 cmc vss sg13_lv_nmos w=0.15u l=0.5u $ as xopl
+xcph2 bph phi1 cmc vss sg13_lv_nmos w=0.15u l=0.5u $ as xopl
+xcnl2 bnl phi1 cmc vss sg13_lv_nmos w=0.15u l=0.5u $ as xopl
+xcnh2 bnh phi1 cmc vss sg13_lv_nmos w=0.15u l=0.5u $ as xopl
+
+* dummies on cmc
+* Each takes back about the half channel that an output-phase switch leaves on
+* cmc as phi1 falls, which would otherwise lift the output common mode.
+xdpl cmc phi1b cmc vss sg13_lv_nmos w=0.15u l=0.25u $ half the gate area of xcpl2
+xdph cmc phi1b cmc vss sg13_lv_nmos w=0.15u l=0.25u $ as xdpl
+xdnl cmc phi1b cmc vss sg13_lv_nmos w=0.15u l=0.25u $ as xdpl
+xdnh cmc phi1b cmc vss sg13_lv_nmos w=0.15u l=0.25u $ as xdpl
 
 * wire loads
 xcw1 cmc vss cparasitic c=5f
+xcw2 tpl vss cparasitic c=2f
+xcw3 tph vss cparasitic c=2f
+xcw4 tnl vss cparasitic c=2f
+xcw5 tnh vss cparasitic c=2f
+xcw6 bpl vss cparasitic c=2f
+xcw7 bph vss cparasitic c=2f
+xcw8 bnl vss cparasitic c=2f
+xcw9 bnh vss cparasitic c=2f
 .ends

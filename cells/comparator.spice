@@ -7,8 +7,12 @@ xlbn latchb latch vss vss sg13_lv_nmos w=0.5u l=0.13u $ half the pmos
 * input stage
 * The pair sits in its own well tied to the tail, so body effect takes no
 * overdrive from the 0.4 V inputs at 1.08 V and -40 C.
+* xinp is 0.5 % wider on purpose. With equal inputs, as at every start-up, a
+* perfectly symmetric schematic sits at the metastable point for many ns,
+* and ngspice fails when it finally resolves. The 0.25 mV of offset this
+* costs is shaped away by the loop.
 xtail tail latchb avdd avdd sg13_lv_pmos w=4u l=0.13u $ tail current sets the integration speed
-xinp sp inp tail tail sg13_lv_pmos w=4u l=0.5u $ longer than minimum for its lower threshold
+xinp sp inp tail tail sg13_lv_pmos w=4.02u l=0.5u $ longer than minimum for its lower threshold, see below
 xinn sn inn tail tail sg13_lv_pmos w=4u l=0.5u $ matches xinp
 
 * regeneration
@@ -54,9 +58,9 @@ xdn3 dn1 omb vss vss sg13_lv_nmos w=0.3u l=0.13u $ minimum
 xdn4 dn1 d vss vss sg13_lv_nmos w=0.3u l=0.13u $ parallel with xdn3
 
 * wiring
-xcwop op vss cparasitic c=2f
-xcwom om vss cparasitic c=2f
-xcwd d vss cparasitic c=5f
-xcwdb db vss cparasitic c=5f
-xcwdn done vss cparasitic c=5f
+xcwop op vss cparasitic c=2f $ short local wire
+xcwom om vss cparasitic c=2f $ short local wire
+xcwd d vss cparasitic c=5f $ runs to clockgen
+xcwdb db vss cparasitic c=5f $ matches d
+xcwdn done vss cparasitic c=5f $ runs to clockgen
 .ends comparator
