@@ -2,8 +2,10 @@
 * the deck sets vdiff (differential input, V) and cycles (clock cycles after the ramp)
 .param tclk=3.90625u tramp=10u
 .param tstop={tramp + (cycles + 0.05)*tclk}
-.option method=gear reltol=1e-4
-.tran 20n {tstop} 0 200n uic
+* Without trtol=1, KLU and a 1 G shunt on every node, ngspice stopped on NaN
+* at clock edges (first free node reported, usually vrefp).
+.option method=gear reltol=1e-4 trtol=1 klu rshunt=1e9
+.tran 20n {tstop} 0 50n uic
 
 * supplies and references, ramped from zero
 vavdd avdd 0 pwl(0 0 {tramp} {vdd})

@@ -63,4 +63,9 @@ xcwom om vss cparasitic c=2f $ short local wire
 xcwd d vss cparasitic c=5f $ runs to clockgen
 xcwdb db vss cparasitic c=5f $ matches d
 xcwdn done vss cparasitic c=5f $ runs to clockgen
+* The tail floats in reset on junctions alone, and ngspice then stopped on NaN
+* as phi1 rose. The pair's well and tail wire are about this much.
+xcwt tail vss cparasitic c=5f $ well and tail wire
+xcwsp sp vss cparasitic c=2f $ short local wire
+xcwsn sn vss cparasitic c=2f $ matches sp
 .ends comparator

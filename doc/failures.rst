@@ -30,3 +30,62 @@ MIM capacitors above the model's range
 Ch1 and the 10 pF decoupling capacitors were first drawn as single
 81.6 µm plates, but the kit models cap_cmim from 7 µm to 75 µm a side. Each is
 now two 57.65 µm plates in parallel.
+
+NaN at clock edges in the whole modulator
+-----------------------------------------
+
+With the clock fixed, tran_dc and the timing bench still stopped with
+"timestep too small" at clock edges, at all three corners. The node that
+ngspice names is only the first free node of the matrix (vrefp, or vrefn when
+vrefp was driven ideally), because the whole solution had turned to NaN. The
+comparator's tail, which floats on junctions alone in reset, was one source,
+and now carries its well and wire capacitance (5 fF). The modulator benches
+also run with trtol=1, KLU and rshunt=1e9, without which the 16-cycle run at
+slow still stopped. The 1 GΩ shunt leaks 0.4 nA from a plate at 0.4 V, which
+moves Ch1 by less than 0.2 mV a cycle and equally on both sides.
+
+Clock generator
+---------------
+
+- Every transmission gate of the first cut had gate and source swapped, so the
+  divider never toggled. The cell was rewritten in drain, gate, source order.
+- With only the bias diode on vbd, each current-starved edge moved vbd by
+  20 mV, about a third of the sink current. vbd now has 1 pF.
+- Positive-feedback pull-downs on the delay nodes made ngspice stop. They were
+  removed.
+- Restoring inverters with a few fF of load made ngspice stop on NaN, or flip
+  latches with nothing driving them, when they tripped inside a long step.
+  enable1, enable2 and the chopper clock carry 100 fF.
+- The master latch of the DOUT register flipped in gap 2. DOUT is now one
+  latch, open during phi1e, which takes the bit of the cycle before from d and
+  the complement of the new c.
+- Gap 2 reached 47.5 ns at slow. Its delay capacitor was cut to 42 fF and the
+  restoring inverters widened.
+
+Comparator
+----------
+
+With exactly zero input, as at every start-up, the symmetric comparator stayed
+metastable for many ns and ngspice stopped at slow during the supply ramp. One
+input device is 0.5 % wider (about 0.25 mV of offset, shaped twice by the
+loop), and latch is held low while rstn is low.
+
+OTA, CMFB and bias
+------------------
+
+- A plain NMOS cascode gave 43 to 56 dB, because it gains only about 20 with
+  0.2 V across it. The cascodes are now gain-boosted by small PMOS-input
+  amplifiers that hold the fold nodes at vbnc. Their input devices at
+  L = 1 µm left 66 dB at fast, and L = 2 µm gives 70.5 dB.
+- The first cascode-bias diode put the fold nodes at 0.13 V, with the sinks in
+  triode. A denser diode and a follower moved them to 0.2 V.
+- vbcm from a plain diode copy of vbn put the output common mode up to 10 mV
+  off. It now comes from a quarter-size replica of a fold node, and every sink
+  finger is 0.75 µm wide so that the replica matches despite the narrow-width
+  effect.
+- Charge injection of the CMFB's bottom-plate switches raised the output common
+  mode by 11 mV (phi1) to 20 mV (phi2). The switches are now 0.15/0.5 µm, the
+  capacitors larger, and half-size dummies on cmc are driven by phi1b.
+- In ota_ac, a .dc sweep of cmc from a rail left ngspice on its transient
+  operating point. A temporary common-mode loop now finds the operating point,
+  and cmc is held there for the AC run.
