@@ -2,9 +2,10 @@
 * the deck sets vdiff (differential input, V) and cycles (clock cycles after the ramp)
 .param tclk=3.90625u tramp=10u
 .param tstop={tramp + (cycles + 0.05)*tclk}
-* Without trtol=1, KLU and a 1 G shunt on every node, ngspice stopped on NaN
-* at clock edges (first free node reported, usually vrefp).
-.option method=gear reltol=1e-4 trtol=1 klu rshunt=1e9
+* Without trtol=1, KLU, and 1 G and 2 fF from every node to ground, ngspice
+* stopped on NaN at a clock edge after 75 to 110 cycles (it names the first
+* free node, vrefp). The 2 fF stand for the least wiring of any node.
+.option method=gear reltol=1e-4 trtol=1 klu rshunt=1e9 cshunt=2f
 .tran 20n {tstop} 0 50n uic
 
 * supplies and references, ramped from zero

@@ -88,9 +88,11 @@ second review of the plan added the cases D1 and D2.
        is then low in the +1 cycles, so DOUT ships inverted and no bench
        reads it.
      - major
-     - DOUT is XNOR(c, d), registered as phi2 falls, before c moves in gap 2.
-       tran_dc saves DOUT and the post counts the cycles where it differs
-       from y of the cycle before.
+     - DOUT carries y = XNOR(c, d) of each cycle. Its latch is open in the
+       next phi1e, after c has toggled and before the comparator decides,
+       and takes the complement of XNOR of the new c and the held d, which
+       is y of the cycle before. tran_dc saves DOUT and the post counts the
+       cycles where it differs from y of the cycle before.
      - Project row dout_match on tran_dc.dout_errors, and
        tests/test_post.py with one wrong DOUT bit.
    * - D2

@@ -19,14 +19,14 @@ chopped back to baseband in logic (y = c·d).
             C2 1 pF, C3 0.125 pF --phi1----------+-- ota -----+-- chopper_ota (output) --------+
                      ^                                |
                      +-- OTA output (phi2) ---- cmfb, comparator (reads int2 at the end of phi1)
- comparator d -> DAC1 (Cs1 bottom plate, phi2), DAC2 (C3), clockgen: dout = XNOR(c, d) registered on phi2's fall
+ comparator d -> DAC1 (Cs1 bottom plate, phi2), DAC2 (C3), clockgen: dout = y = XNOR(c, d), latched in the next phi1
 ```
 
 ## Blocks
 
 | Cell | Function |
 |---|---|
-| clockgen | non-overlapping phi1/phi2 with early phases, chopper states ci and c, DAC gating on the comparator's completion, DOUT register, reset |
+| clockgen | non-overlapping phi1/phi2 with early phases, chopper states ci and c, DAC gating on the comparator's completion, DOUT latch, reset |
 | chopper_in | input chopper, CMOS switches |
 | sampler | Cs1, C2, C3 with their switches and the DAC, 10 pF decoupling on VREFP, VREFN and VCM |
 | ota | folded-cascode OTA, PMOS input pair |
