@@ -89,3 +89,13 @@ OTA, CMFB and bias
 - In ota_ac, a .dc sweep of cmc from a rail left ngspice on its transient
   operating point. A temporary common-mode loop now finds the operating point,
   and cmc is held there for the AC run.
+
+NaN at slow and in mismatch samples (open)
+------------------------------------------
+
+With the options above, the whole modulator runs 208 cycles at tt and fast,
+but in the CI run of 2026-12-22 tran_dc at slow stopped after 28 cycles, and
+three of the nine offset runs (tt sample 2, slow samples 1 and 2) also stopped,
+each exactly at the start of a rising clock edge. gmin=1e-9 did not change the
+failure of tran_dc at slow. Runs with tmax = 10 ns, or with maxord=1, passed
+the point of failure but were stopped unfinished. The cause is not found.

@@ -52,7 +52,49 @@ chopped back to baseband in logic (y = c·d).
 
 ## Results
 
-RESULTS_TABLE
+The table below is written by `python3 -m thessa.results --run "CI, 2026-12-22"`
+from `build/signoff/thessa/spec/values.csv` of the CI run of 2026-12-22 in a
+clean clone (`.ci/run`). Every figure comes from the schematic with estimated
+wire loads. No layout is drawn yet, so no figure comes from an extracted
+netlist, and no figure comes from the model, which is not built yet. Each
+figure is the worst over the row's corners (and mismatch samples).
+
+| Row | Limit | Figure | Corner | Source | Status | Run |
+|---|---|---|---|---|---|---|
+| offset | ≤ 500 uV | no value | | | open | |
+| sndr | ≥ 72 dB | no value | | | open | |
+| noise | ≤ 25 uV | 13.858 | fast temp=105 | schematic | met | CI, 2026-12-22 |
+| ota_gain | ≥ 55 dB | 70.535 | fast | schematic | met | CI, 2026-12-22 |
+| ota_pm | ≥ 60 deg | 83.046 | fast | schematic | met | CI, 2026-12-22 |
+| supply | ≤ 120 uA | 44.778 | tt | schematic | met | CI, 2026-12-22 |
+| model_agreement | ≤ 0.1 %FS | no value | | | open | |
+| sndr_stretch | ≥ 78 dB | no value | | | open | |
+| offset_stretch | ≤ 150 uV | no value | | | open | |
+| function_typical | ≤ 2000 uV | 98.17 | tt | schematic | met | CI, 2026-12-22 |
+| function | ≤ 2000 uV | no value | | | open | |
+| cmfb_settle | ≤ 16 cycles | 5 | slow | schematic | met | CI, 2026-12-22 |
+| cmfb_overshoot | ≤ 30 % | 0 | tt | schematic | met | CI, 2026-12-22 |
+| decimator_bench | ≤ 0 outputs | no value | | | open | |
+| decimator_outputs | ≥ 1000 outputs | no value | | | open | |
+| decimator_reset | ≤ 0 outputs | no value | | | open | |
+| decimator_reset_checks | ≥ 100 outputs | no value | | | open | |
+| flow_setup | ≥ 0 ns | no value | | | open | |
+| flow_hold | ≥ 0 ns | no value | | | open | |
+| flow_route | ≤ 0 violations | no value | | | open | |
+| flow_derate | ≥ 5 % | no value | | | open | |
+| flow_period | ≤ 3906.25 ns | no value | | | open | |
+| dout_match | ≤ 0 cycles | no value | | | open | |
+| chop_after_phi2 | ≥ 3 ns | no value | | | open | |
+| chop_before_phi1 | ≥ 3 ns | no value | | | open | |
+
+A row with a run that stopped has no value in the table. In that CI run the
+measured runs gave: offset 86.7 and 256.3 µV at tt, 126.3 µV at slow and
+251.7, 318.4 and 387.8 µV at fast (three samples of nine stopped); function
+error 98.2 µV at tt and 361.8 µV at fast; DOUT errors 0 at tt and fast; the
+chopper edge 13.7 ns after phi2's fall and 10.2 ns before phi1's rise at tt,
+10.4 ns and 10.1 ns at fast. Every run at slow but one offset sample, and one
+offset sample at tt, stopped in ngspice with NaN at a clock edge
+(`doc/failures.rst`). These rows stand in `signoff/pending`.
 
 ## Running
 
@@ -67,6 +109,18 @@ failure stands in `signoff/pending`.
 | `make` | runs the whole modulator at tt (+0.2 V in) and prints its rows |
 | `.ci/run` | installs pytest and NumPy, then `make check`: pytest, `signoff run signoff/thessa.toml` and the pending list |
 | `make timing` | CPU time of the timing bench (ramp and 16 cycles) at tt and slow |
+
+## Run time
+
+`make timing` runs the supply ramp and 16 clock cycles of the whole modulator
+on one core. On 2026-12-22 it took 103.9 s of CPU at tt and 116.5 s at slow,
+which is 6.5 s and 7.3 s per cycle, against the plan's budget of 1.5 s per
+cycle at slow. The budget is missed and stands in `signoff/pending`. Most of
+the time goes into the clock generator's self-timed edges, which the
+simulator follows with trtol=1 to stay clear of NaN.
+
+The whole CI run (`.ci/run` in a clean clone, 8 cores) took 32.6 minutes of
+wall time and 195.5 minutes of CPU on 2026-12-22.
 
 ## Documents
 
