@@ -14,15 +14,16 @@ VREFN (0.1 V), where it is never on. Removing those two devices let the
 source was changed (next entry), so these PMOS devices are not shown to be the
 cause. They stay out, because the NMOS alone carries 0.1 V at every corner.
 
-PULSE clock source stops the transient
---------------------------------------
+Clock source
+------------
 
-tran_dc at tt stopped with "timestep too small" exactly at a rising clock
-edge (37.34375 µs and 60.78125 µs, both 10 µs plus a whole number of periods),
-whatever the tolerances, the solver, gmin, rshunt or minbreak. The reported
-node was always a reference. Replacing the PULSE source of the bench clock
-with a repeating PWL of the same 2 ns edges let the same run finish. The cause
-inside ngspice was not found.
+tran_dc at tt stopped with "timestep too small" exactly at rising clock edges
+(37.34375 µs and 60.78125 µs, both 10 µs plus a whole number of periods),
+whatever the tolerances, the solver, gmin, rshunt or minbreak. The PULSE
+source of the bench clock was replaced by a repeating PWL with the same 2 ns
+edges, and one reduced test deck then finished, but later runs still stopped
+at the PWL's rising edges (see the entries below). The PWL stays. A clock
+without breakpoints (tanh of a sine) stopped earlier still.
 
 MIM capacitors above the model's range
 --------------------------------------
@@ -34,14 +35,15 @@ now two 57.65 µm plates in parallel.
 NaN at clock edges in the whole modulator
 -----------------------------------------
 
-With the clock fixed, tran_dc and the timing bench still stopped with
+With the PWL clock, tran_dc and the timing bench still stopped with
 "timestep too small" at clock edges, at all three corners. The node that
 ngspice names is only the first free node of the matrix (vrefp, or vrefn when
 vrefp was driven ideally), because the whole solution had turned to NaN. The
 comparator's tail, which floats on junctions alone in reset, was one source,
 and now carries its well and wire capacitance (5 fF). The modulator benches
 also run with trtol=1, KLU and rshunt=1e9, without which the 16-cycle run at
-slow still stopped. The 1 GΩ shunt leaks 0.4 nA from a plate at 0.4 V, which
+slow still stopped, and with cshunt=2f, with which the 208-cycle run at tt
+finished where it had stopped after 86 cycles. The 1 GΩ shunt leaks 0.4 nA from a plate at 0.4 V, which
 moves Ch1 by less than 0.2 mV a cycle and equally on both sides.
 
 Clock generator
@@ -97,5 +99,6 @@ With the options above, the whole modulator runs 208 cycles at tt and fast,
 but in the CI run of 2026-12-22 tran_dc at slow stopped after 28 cycles, and
 three of the nine offset runs (tt sample 2, slow samples 1 and 2) also stopped,
 each exactly at the start of a rising clock edge. gmin=1e-9 did not change the
-failure of tran_dc at slow. Runs with tmax = 10 ns, or with maxord=1, passed
-the point of failure but were stopped unfinished. The cause is not found.
+failure of tran_dc at slow. Runs with tmax = 10 ns, or with maxord=1, ran for
+23 minutes without stopping and were then ended unfinished, so neither is
+shown to cure it. The cause is not found.

@@ -114,7 +114,7 @@ failure stands in `signoff/pending`.
 
 `make timing` runs the supply ramp and 16 clock cycles of the whole modulator
 on one core. On 2026-12-22 it took 103.9 s of CPU at tt and 116.5 s at slow,
-which is 6.5 s and 7.3 s per cycle, against the plan's budget of 1.5 s per
+which is 6.5 s and 7.3 s per cycle, against a budget of 1.5 s per
 cycle at slow. The budget is missed and stands in `signoff/pending`. Most of
 the time goes into the clock generator's self-timed edges, which the
 simulator follows with trtol=1 to stay clear of NaN.
@@ -124,5 +124,5 @@ wall time and 195.5 minutes of CPU on 2026-12-22.
 
 ## Documents
 
-`doc/design_review.rst` holds the review table of the plan with the test that
+`doc/design_review.rst` holds the design review table with the test that
 covers each case, and `doc/failures.rst` the design failures met so far.
