@@ -119,8 +119,8 @@ cycle at slow. The budget is missed and stands in `signoff/pending`. Most of
 the time goes into the clock generator's self-timed edges, which the
 simulator follows with trtol=1 to stay clear of NaN.
 
-The whole CI run (`.ci/run` in a clean clone, 8 cores) took 32.6 minutes of
-wall time and 195.5 minutes of CPU on 2026-12-22.
+The whole CI run (`.ci/run` in a clean clone, 8 cores) took 29.5 minutes of
+wall time and 190.4 minutes of CPU on 2026-12-22, and ended SIGNOFF OPEN.
 
 ## Documents
 
