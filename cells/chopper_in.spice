@@ -11,8 +11,4 @@ xn3 inp cib outn vss sg13_lv_nmos w=4u l=0.5u
 xp3 inp ci outn avdd sg13_lv_pmos w=4u l=0.5u
 xn4 inn cib outp vss sg13_lv_nmos w=4u l=0.5u
 xp4 inn ci outp avdd sg13_lv_pmos w=4u l=0.5u
-
-* wiring to the sampler
-xwp outp vss cparasitic c=10f
-xwn outn vss cparasitic c=10f
 .ends

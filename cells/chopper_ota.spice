@@ -7,8 +7,4 @@ xs2 an c bn vss sg13_lv_nmos w=6u l=0.5u
 * crossed
 xs3 ap cb bn vss sg13_lv_nmos w=6u l=0.5u
 xs4 an cb bp vss sg13_lv_nmos w=6u l=0.5u
-
-* bus wiring
-xwp bp vss cparasitic c=15f
-xwn bn vss cparasitic c=15f
 .ends

@@ -39,15 +39,4 @@ xdpl cmc phi1b cmc vss sg13_lv_nmos w=0.15u l=0.25u $ half the gate area of xcpl
 xdph cmc phi1b cmc vss sg13_lv_nmos w=0.15u l=0.25u $ as xdpl
 xdnl cmc phi1b cmc vss sg13_lv_nmos w=0.15u l=0.25u $ as xdpl
 xdnh cmc phi1b cmc vss sg13_lv_nmos w=0.15u l=0.25u $ as xdpl
-
-* wire loads
-xcw1 cmc vss cparasitic c=5f
-xcw2 tpl vss cparasitic c=2f
-xcw3 tph vss cparasitic c=2f
-xcw4 tnl vss cparasitic c=2f
-xcw5 tnh vss cparasitic c=2f
-xcw6 bpl vss cparasitic c=2f
-xcw7 bph vss cparasitic c=2f
-xcw8 bnl vss cparasitic c=2f
-xcw9 bnh vss cparasitic c=2f
 .ends

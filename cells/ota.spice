@@ -36,10 +36,4 @@ xplp loadp vbp avdd avdd sg13_lv_pmos w=6u l=2u $ one bias unit, 3 uA
 xpln loadn vbp avdd avdd sg13_lv_pmos w=6u l=2u $ as xplp
 xpcp outn vbpc loadp avdd sg13_lv_pmos w=12u l=1u $ cascode, wide for a small vsg under the 0.49 V output
 xpcn outp vbpc loadn avdd sg13_lv_pmos w=12u l=1u $ as xpcp
-
-* wire loads
-xcw1 foldp vss cparasitic c=5f
-xcw2 foldn vss cparasitic c=5f
-xcw3 outp vss cparasitic c=5f
-xcw4 outn vss cparasitic c=5f
 .ends

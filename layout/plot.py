@@ -1,0 +1,34 @@
+import klayout.db as db
+import klayout.lay as lay
+
+CELLS = ["ota", "cmfb", "chopper_ota", "chopper_in"]
+SHOWN = {
+    (1, 0): "#00c000", (5, 0): "#d00000", (31, 0): "#e8e0a0", (8, 0): "#2040ff",
+    (10, 0): "#a0a0a0", (30, 0): "#ff8000", (67, 0): "#8040c0", (126, 0): "#40a0a0",
+}
+
+layout = db.Layout()
+core = layout.create_cell("core")
+x = 0.0
+for name in CELLS:
+    layout.read(f"build/gds/{name}.gds")
+    cell = layout.cell(name)
+    box = cell.dbbox()
+    core.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x - box.left, -box.bottom)))
+    x += box.width() + 10.0
+
+view = lay.LayoutView()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "false")
+index = view.show_layout(layout, False)
+view.active_cellview().cell = core
+for (number, datatype), colour in SHOWN.items():
+    props = lay.LayerPropertiesNode()
+    props.source = f"{number}/{datatype}@{index + 1}"
+    props.fill_color = props.frame_color = int(colour[1:], 16)
+    props.dither_pattern = 1
+    view.insert_layer(view.end_layers(), props)
+view.max_hier()
+view.zoom_fit()
+view.save_image_with_options("doc/core.png", 1600, 600, 0, 0, 0, db.DBox(), False)
