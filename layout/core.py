@@ -96,11 +96,12 @@ class Block:
             top_y.setdefault(net, base + wide + 0.9 + index * TRACK_PITCH)
             self.track(net, base + wide + 0.9 + index * TRACK_PITCH, -0.5)
         gate_y = {net: base + bar - 0.6 - index * TRACK_PITCH for index, net in enumerate(gates)}
+        highest, lowest = max(top_y.values()) + 0.105, min(gate_y.values()) - 0.105
         x = 0.0
 
         def tap(x):
             place(cell, pcell("ntap1" if pmos else "ptap1", w="1u", l="1u"), x, base)
-            rect(cell, "metal1", x + 0.35, base + 0.9, x + 0.65, top_y[tap_net])
+            rect(cell, "metal1", x + 0.35, base + 0.9, x + 0.65, highest)
             via1(cell, x + 0.5, top_y[tap_net])
 
         tap(x)
@@ -115,10 +116,12 @@ class Block:
             strips = sorted({(box.left + box.right) / 2 for box in boxes(device, "cont")})
             top = max(box.top for box in boxes(device, "metal1"))
             for strip, net in zip(strips, fet.strips()):
-                rect(cell, "metal1", x + strip - 0.08, base + top - 0.01, x + strip + 0.08, top_y[net])
+                rect(cell, "metal1", x + strip - 0.08, base + top - 0.01, x + strip + 0.08, highest)
                 via1(cell, x + strip, top_y[net])
 
             # gate bar and contact
+            # Every strip and gate wire runs across all the row's tracks, so that mirrored
+            # devices see the same wiring whichever track they reach.
             fingers = boxes(device, "poly")
             middle = x + strips[len(strips) // 2] if fet.ng > 1 else x + (fingers[0].left + fingers[0].right) / 2
             for finger in fingers:
@@ -127,7 +130,7 @@ class Block:
             right = max(x + fingers[-1].right, middle + 0.15)
             rect(cell, "poly", left, base + bar - 0.3, right, base + bar)
             rect(cell, "cont", middle - 0.08, base + bar - 0.23, middle + 0.08, base + bar - 0.07)
-            rect(cell, "metal1", middle - 0.13, base + bar - 0.07, middle + 0.13, gate_y[fet.gate])
+            rect(cell, "metal1", middle - 0.13, base + bar - 0.07, middle + 0.13, lowest)
             via1(cell, middle, gate_y[fet.gate])
             x += boxes(device, "activ")[0].width() + UNIT_GAP
         tap(x - UNIT_GAP + TAP_GAP)
