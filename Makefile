@@ -1,19 +1,26 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
+PDK_ROOT ?= /opt/pdk
 CONFIG = signoff/thessa.toml
 CORNERS = tt,slow,fast
 CROSSINGS = ss_cold,ff_hot_low,ff_wcs,ss_bcs
 
-.PHONY: all typical check test signoff pending robust timing budget crossings clean
+.PHONY: all typical check test layout signoff pending robust timing budget crossings clean
 
 all: typical
 
-typical:
+typical: layout
 	$(SIGNOFF) sim $(CONFIG) tran_dc --corner tt
 	@cat build/signoff/thessa.sim.tran_dc/spec/table.md
 
-check: test
-	$(SIGNOFF) run $(CONFIG); status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+check: test layout
+	$(SIGNOFF) run signoff/core.toml; core=$$?; \
+	$(SIGNOFF) run $(CONFIG); status=$$?; \
+	$(MAKE) --no-print-directory pending; \
+	[ $$core -eq 0 ] && [ $$status -eq 0 ]
+
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -26,10 +33,13 @@ pending:
 robust:
 	$(SIGNOFF) sim $(CONFIG) clockgen timing --corner $(CORNERS) -j 6 --out build/robust
 
+# CPU time of the ramp and 16 cycles, charged to the 16 cycles
 timing:
+	@mkdir -p build/timing
 	@for corner in tt slow; do \
-	    /usr/bin/time -f "timing $$corner: %U s of CPU for the ramp and 16 cycles" \
-	        $(SIGNOFF) sim $(CONFIG) timing --corner $$corner --out build/timing/$$corner || exit 1; \
+	    /usr/bin/time -o build/timing/$$corner.cpu -f "%U" \
+	        $(SIGNOFF) sim $(CONFIG) timing --corner $$corner --out build/timing/$$corner >/dev/null || exit 1; \
+	    awk -v corner=$$corner '{ printf "timing %s: %.1f s of CPU, %.2f s per cycle\n", corner, $$1, $$1/16 }' build/timing/$$corner.cpu; \
 	done
 
 # offset at tt with mismatch on one block at a time
