@@ -2,10 +2,7 @@
 * the deck sets vdiff (differential input, V) and cycles (clock cycles after the ramp)
 .param tclk=3.90625u tramp=10u
 .param tstop={tramp + (cycles + 0.05)*tclk}
-* Without trtol=1, KLU, and 1 G and 2 fF from every node to ground, ngspice
-* stopped on NaN at a clock edge after 75 to 110 cycles (it names the first
-* free node, vrefp). The 2 fF stand for the least wiring of any node.
-.option method=gear reltol=1e-4 trtol=1 klu rshunt=1e9 cshunt=2f
+.option method=gear
 .tran 20n {tstop} 0 50n uic
 
 * supplies and references, ramped from zero
@@ -42,7 +39,8 @@ cd d vss 20f
 .control
 set num_threads=1
 save v(xdut.phi1) v(xdut.phi2) v(xdut.c) v(d) v(dout) v(xdut.xfb.h1ai) v(xdut.xfb.h1ao)
-+ v(xdut.xfb.h1bi) v(xdut.xfb.h1bo) i(vavdd) i(vdvdd)
++ v(xdut.xfb.h1bi) v(xdut.xfb.h1bo) v(xdut.xfb.h2ai) v(xdut.xfb.h2ao) v(xdut.xfb.h2bi)
++ v(xdut.xfb.h2bo) i(vavdd) i(vdvdd)
 run
 let phi1 = v(xdut.phi1)
 let phi2 = v(xdut.phi2)
@@ -63,4 +61,21 @@ let avdd_ua = abs(iavdd)*1e6
 let dvdd_ua = abs(idvdd)*1e6
 echo "avdd_ua = $&avdd_ua"
 echo "dvdd_ua = $&dvdd_ua"
+
+* extremes of the Ch1 and Ch2 plates from the release of reset
+let trelease = 10e-6 + 3.90625e-6
+let plate_min_v = 10
+let plate_max_v = -10
+foreach plate h1ai h1ao h1bi h1bo h2ai h2ao h2bi h2bo
+  meas tran low min v(xdut.xfb.$plate) from=$&trelease to=$&tend
+  meas tran high max v(xdut.xfb.$plate) from=$&trelease to=$&tend
+  if low < plate_min_v
+    let plate_min_v = low
+  end
+  if high > plate_max_v
+    let plate_max_v = high
+  end
+end
+echo "plate_min_v = $&plate_min_v"
+echo "plate_max_v = $&plate_max_v"
 .endc

@@ -24,4 +24,18 @@ xw1 h1ai vss cparasitic c=5f
 xw2 h1bi vss cparasitic c=5f
 xw3 h1ao vss cparasitic c=5f
 xw4 h1bo vss cparasitic c=5f
+xw5 h2ai vss cparasitic c=5f
+xw6 h2bi vss cparasitic c=5f
+xw7 h2ao vss cparasitic c=5f
+xw8 h2bo vss cparasitic c=5f
+
+* bottom plates
+* The kit's cap_cmim has no parasitic of its own. The Metal5 bottom plates (minus
+* pin, output side) are estimated from the kit's 7.1 aF/um2 and 27.5 aF/um with
+* 0.6 um of enclosure. An isolated pair holds its common mode on them against the
+* switch charge, which took Ch2's inner plates 130 mV below ground at slow.
+xb1 h1ao vss cparasitic c=62f $ two 58.85 um plates
+xb2 h1bo vss cparasitic c=62f
+xb3 h2ao vss cparasitic c=14f $ one 37.7 um plate
+xb4 h2bo vss cparasitic c=14f
 .ends

@@ -31,6 +31,14 @@ xbfn gbn foldn btn btn sg13_lv_pmos w=1u l=2u $ as xbfp
 xbdn bdn bdn vss vss sg13_lv_nmos w=1u l=2u $ as xbdp
 xbon gbn bdn vss vss sg13_lv_nmos w=1u l=2u $ as xbop
 
+* fold clamps
+* The sinks carry 12 uA against the 18 uA tail, so a phase step that steers the
+* pair fully cuts one cascode off. Its fold node then ran up to the tail with the
+* input device in triode, and ngspice stopped on NaN there. The clamps hold it
+* below about 0.65 V and leak at most 45 nA at the 0.2 V fold level.
+xclp foldp foldp vss vss sg13_lv_nmos w=0.5u l=0.13u $ short for its high threshold, 6 uA at 0.66 V slow
+xcln foldn foldn vss vss sg13_lv_nmos w=0.5u l=0.13u $ as xclp
+
 * pmos loads
 xplp loadp vbp avdd avdd sg13_lv_pmos w=6u l=2u $ one bias unit, 3 uA
 xpln loadn vbp avdd avdd sg13_lv_pmos w=6u l=2u $ as xplp

@@ -65,4 +65,13 @@ xw3 b1p vss cparasitic c=10f
 xw4 b1n vss cparasitic c=10f
 xw5 vop vss cparasitic c=20f
 xw6 von vss cparasitic c=20f
+
+* bottom plates of C2 and C3
+* As with Cs1 (xw3, xw4), the Metal5 bottom plate to substrate, which the kit's
+* cap_cmim leaves out. Each pair floats in both gaps and holds its common mode
+* on this capacitance alone.
+xw7 b2p vss cparasitic c=8f $ 27 um plate
+xw8 b2n vss cparasitic c=8f
+xw9 b3p vss cparasitic c=2f $ 10.25 um plate
+xw10 b3n vss cparasitic c=2f
 .ends

@@ -40,11 +40,11 @@ With the PWL clock, tran_dc and the timing bench still stopped with
 ngspice names is only the first free node of the matrix (vrefp, or vrefn when
 vrefp was driven ideally), because the whole solution had turned to NaN. The
 comparator's tail, which floats on junctions alone in reset, was one source,
-and now carries its well and wire capacitance (5 fF). The modulator benches
-also run with trtol=1, KLU and rshunt=1e9, without which the 16-cycle run at
-slow still stopped, and with cshunt=2f, with which the 208-cycle run at tt
-finished where it had stopped after 86 cycles. The 1 GΩ shunt leaks 0.4 nA from a plate at 0.4 V, which
-moves Ch1 by less than 0.2 mV a cycle and equally on both sides.
+and now carries its well and wire capacitance (5 fF). For a while the
+modulator benches ran with trtol=1, KLU, rshunt=1e9 and cshunt=2f, which only
+postponed the failure and leaked Ch1 through the shunt. They were removed once
+the analog path ran at the default tolerances (see the entries on the fold
+nodes and the isolated plates below).
 
 Clock generator
 ---------------
@@ -102,3 +102,58 @@ each exactly at the start of a rising clock edge. gmin=1e-9 did not change the
 failure of tran_dc at slow. Runs with tmax = 10 ns, or with maxord=1, ran for
 23 minutes without stopping and were then ended unfinished, so neither is
 shown to cure it. The cause is not found.
+
+Analog path on bench phases
+---------------------------
+
+To separate the analog path from the clock path, a scratch deck drives bias,
+chopper_in, sampler, ota, cmfb, both chopper_ota instances, feedback and the
+comparator with PWL phases of 2 ns edges at the timing of the architecture,
+with only method=gear. Its first runs were wrong in two ways that belong to the
+bench. The comparator's latch was high during the supply ramp, so the
+comparator sat metastable on equal inputs and ngspice stopped at 6.5 µs (slow),
+and latch is now held low until the release of reset, as clockgen does. A
+behavioural stand-in for the comparator with a gain of 200/V stopped ngspice
+where vop and von crossed (tt), and 50/V with a 1 ns pole did not.
+
+OTA fold nodes
+--------------
+
+With the original cells, the deck stopped with "timestep too small" about
+150 ns into phi2, at slow in cycle 23 and, with the plate capacitances below,
+at tt in cycle 3. The whole modulator stopped at the same point (tt, cycle 1).
+In each case a fold node of the OTA was running up to the tail (0.86 V at
+slow), because the sinks carry 12 µA against the 18 µA tail. A phase step
+that steers the input pair fully cuts one cascode off, its booster rails, and
+the excess current lifts the fold node until the input device is in triode.
+Neither 20 fF on the booster outputs (slow, cycle 35) nor 20 fF on the
+comparator's sp and sn (slow, cycle 3) helped. 20 fF on the fold nodes did,
+but is no real wire load and was not kept. A diode-connected NMOS
+(0.5/0.13 µm) on each fold node now holds it below 0.6 V and leaks at most
+45 nA at the 0.2 V fold level. The OTA gain at fast fell from 70.5 dB to
+69.6 dB. With it, the deck runs 40 cycles at tt, slow and fast with the
+comparator as it is, at vdiff 0.2 V and 0 V and with tmax 40 ns.
+
+Isolated Ch1 and Ch2 plates
+---------------------------
+
+While isolated, a capacitor pair holds its common mode on junctions and
+wiring alone, because the kit's cap_cmim has no bottom-plate capacitance. The
+charge of the opening switches took Ch2's inner plates to -130 mV (slow) and
+Ch1's inner plates to 51 mV, and C2's top plates to 0 V. The Metal5 bottom
+plates are now estimated with cparasitic from the kit's 7.1 aF/µm² and
+27.5 aF/µm to substrate: 62 fF on each outer plate of Ch1, 14 fF on Ch2,
+8 fF on C2 and 2 fF on C3, with 5 fF of wiring on every Ch2 plate. Over
+40 cycles the Ch1 and Ch2 plates now stay between 119 mV and 535 mV at every
+corner.
+
+Whole modulator at the default tolerances (open)
+------------------------------------------------
+
+With the fixes above and only method=gear, the timing bench at slow stops in
+cycle 3, where the restoring inverter of enable2 trips, and the stack nodes
+a2 and k1 of clockgen move with it. With 20 fF on the clock path's stack nodes
+the 16-cycle runs still stop in gap 2 as enable1 trips (slow, cycle 2; tt,
+cycle 8). The analog nodes are quiet at each of these points, so the
+remaining cause is in the clock path. KLU made the analog deck at slow twice
+as slow and is not used.
