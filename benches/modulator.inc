@@ -40,7 +40,7 @@ cd d vss 20f
 set num_threads=1
 save v(xdut.phi1) v(xdut.phi2) v(xdut.c) v(d) v(dout) v(xdut.xfb.h1ai) v(xdut.xfb.h1ao)
 + v(xdut.xfb.h1bi) v(xdut.xfb.h1bo) v(xdut.xfb.h2ai) v(xdut.xfb.h2ao) v(xdut.xfb.h2bi)
-+ v(xdut.xfb.h2bo) i(vavdd) i(vdvdd)
++ v(xdut.xfb.h2bo) v(avdd) i(vavdd) i(vdvdd)
 run
 let phi1 = v(xdut.phi1)
 let phi2 = v(xdut.phi2)
@@ -62,13 +62,12 @@ let dvdd_ua = abs(idvdd)*1e6
 echo "avdd_ua = $&avdd_ua"
 echo "dvdd_ua = $&dvdd_ua"
 
-* extremes of the Ch1 and Ch2 plates from the release of reset
-let trelease = 10e-6 + 3.90625e-6
+* extremes of the Ch1 and Ch2 plates over the measured cycles
 let plate_min_v = 10
 let plate_max_v = -10
 foreach plate h1ai h1ao h1bi h1bo h2ai h2ao h2bi h2bo
-  meas tran low min v(xdut.xfb.$plate) from=$&trelease to=$&tend
-  meas tran high max v(xdut.xfb.$plate) from=$&trelease to=$&tend
+  meas tran low min v(xdut.xfb.$plate) from=$&tstart to=$&tend
+  meas tran high max v(xdut.xfb.$plate) from=$&tstart to=$&tend
   if low < plate_min_v
     let plate_min_v = low
   end
@@ -78,4 +77,7 @@ foreach plate h1ai h1ao h1bi h1bo h2ai h2ao h2bi h2bo
 end
 echo "plate_min_v = $&plate_min_v"
 echo "plate_max_v = $&plate_max_v"
+let rail = v(avdd)[length(time) - 1]
+let plate_margin_mv = 1e3*min(plate_min_v, rail - plate_max_v)
+echo "plate_margin_mv = $&plate_margin_mv"
 .endc

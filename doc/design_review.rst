@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit was designed. Each row below is a
 failing case that the review showed by reading and arithmetic, with the fix
 now in the design and the test or run of this project that covers it. A
-second review of the plan added the cases D1 and D2.
+second review of the plan added the cases D1 and D2, and a review of the
+first cut, which read its netlists and reran its decks, added V1 to V3.
 
 .. list-table::
    :header-rows: 1
@@ -103,4 +104,36 @@ second review of the plan added the cases D1 and D2.
      - When the core is drawn, the offset, noise and ota_ac benches take the
        extracted netlists of the drawn cells, built earlier in the same CI
        run, and fail when one is missing, with mismatch kept on.
-     - Still to come with the drawn core, listed in signoff/pending.
+     - signoff/thessa.toml gives ota, cmfb, chopper_ota and chopper_in their
+       layout in build/gds, which `make layout` writes before `signoff run`.
+       Every bench then simulates their extracted netlists, and a missing
+       GDS leaves the rows unmeasured, so the run fails. Mismatch samples
+       stay on in the offset bench.
+   * - V1
+     - The whole-modulator transient stopped with "timestep too small" at a
+       clock edge. Nodes inside series stacks and delay feet floated with
+       both devices off on junction capacitance alone, and the benches hid
+       it behind tightened tolerances that cost 6.5 to 7.3 s of CPU a cycle.
+     - critical
+     - The failing nodes were found with short decks at default tolerances
+       and fixed in the circuits (doc/failures.rst). The benches keep only
+       method=gear.
+     - `make robust` (the clock generator bench and the 16-cycle timing
+       bench at tt, slow and fast, default tolerances) and `make timing`
+       (CPU time a cycle at slow).
+   * - V2
+     - rshunt = 1 GΩ on every node leaked Ch1, and the comparator carried a
+       deliberate 0.5 % skew to dodge a simulator metastability.
+     - major
+     - Both removed. A start-up that needs an asymmetry gets it from the
+       bench.
+     - The benches and cells carry neither. function and offset rows.
+   * - V3
+     - Isolated Ch1 and Ch2 plates took their common mode from switch
+       injection on a few fF, and at slow Ch2's inner plates reached
+       -49 mV, which forward-biases the switch junctions.
+     - minor
+     - The bottom-plate capacitance to substrate, which the kit's cap_cmim
+       leaves out, is carried as a wiring estimate on every MIM plate.
+     - tran_dc prints the lowest and highest plate voltage, and the project
+       row plate_margin holds both 50 mV inside the rails at every corner.

@@ -192,6 +192,7 @@ def ota():
     sink = dict(w=0.75, l=2)         # xsbp, xsbn, xscp, xscn, 4 fingers each
     ncas = dict(w=3, l=1)            # xncp and xncn, two halves each
     bload = dict(w=1, l=2)
+    clamp = dict(w=0.5, l=0.13)      # xclp and xcln
 
     block = Block("ota")
 
@@ -207,10 +208,11 @@ def ota():
     end = dummy("nmos", "vss", **sink)
     y = block.row(0, [end, a, b, c, d, d, c, b, a, TAP, a, b, c, d, d, c, b, a, end])
 
-    # nmos cascodes and booster loads
+    # nmos cascodes, fold clamps at the ends, and booster loads
     end = dummy("nmos", "vss", **ncas)
-    y = block.row(y, [end, n("gbp", "foldp", "outn", ncas), n("gbn", "foldn", "outp", ncas),
-                      n("gbn", "foldn", "outp", ncas), n("gbp", "foldp", "outn", ncas), end])
+    y = block.row(y, [end, n("foldp", "vss", "foldp", clamp), n("gbp", "foldp", "outn", ncas),
+                      n("gbn", "foldn", "outp", ncas), n("gbn", "foldn", "outp", ncas),
+                      n("gbp", "foldp", "outn", ncas), n("foldn", "vss", "foldn", clamp), end])
     end = dummy("nmos", "vss", **bload)
     y = block.row(y, [end, n("bdp", "vss", "bdp", bload), n("bdp", "vss", "gbp", bload),
                       n("bdn", "vss", "gbn", bload), n("bdn", "vss", "bdn", bload), end])
