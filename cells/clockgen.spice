@@ -30,6 +30,9 @@ xa1p1 phi1eb clk dvdd dvdd sg13_lv_pmos w=2u l=0.13u $ 300 fF load
 xa1p2 phi1eb enable1 dvdd dvdd sg13_lv_pmos w=2u l=0.13u $ 300 fF load
 xa1n1 phi1eb clk a1 vss sg13_lv_nmos w=2u l=0.13u $ stacked, 300 fF load
 xa1n2 a1 enable1 vss vss sg13_lv_nmos w=2u l=0.13u $ stacked, 300 fF load
+* Every node inside a stack has a tie-off that holds it at a rail while the
+* device next to it is off, so that no node floats on junctions alone.
+xa1t a1 enable1 dvdd dvdd sg13_lv_pmos w=0.15u l=0.13u $ tie-off
 xb1p phi1e phi1eb dvdd dvdd sg13_lv_pmos w=2u l=0.13u $ 300 fF load
 xb1n phi1e phi1eb vss vss sg13_lv_nmos w=1u l=0.13u $ 300 fF load
 
@@ -57,6 +60,7 @@ xa2p1 phi2eb clkb dvdd dvdd sg13_lv_pmos w=2u l=0.13u $ 300 fF load
 xa2p2 phi2eb enable2 dvdd dvdd sg13_lv_pmos w=2u l=0.13u $ 300 fF load
 xa2n1 phi2eb clkb a2 vss sg13_lv_nmos w=2u l=0.13u $ stacked, 300 fF load
 xa2n2 a2 enable2 vss vss sg13_lv_nmos w=2u l=0.13u $ stacked, 300 fF load
+xa2t a2 enable2 dvdd dvdd sg13_lv_pmos w=0.15u l=0.13u $ tie-off
 xb2p phi2e phi2eb dvdd dvdd sg13_lv_pmos w=2u l=0.13u $ 300 fF load
 xb2n phi2e phi2eb vss vss sg13_lv_nmos w=1u l=0.13u $ 300 fF load
 
@@ -75,6 +79,7 @@ xlap1 latch phi1 la dvdd sg13_lv_pmos w=2u l=0.13u $ stacked, one inverter load
 xlap2 la rst dvdd dvdd sg13_lv_pmos w=2u l=0.13u $ stacked, one inverter load
 xlan1 latch phi1 vss vss sg13_lv_nmos w=0.5u l=0.13u $ one inverter load
 xlan2 latch rst vss vss sg13_lv_nmos w=0.5u l=0.13u $ reset
+xlat la rst vss vss sg13_lv_nmos w=0.15u l=0.13u $ tie-off
 
 * chopper clock, mid gap 2
 * The node falls only while phi2 is low and enable2 is high, which is gap 2.
@@ -84,6 +89,7 @@ xkp1 wait3 phi2eb dvdd dvdd sg13_lv_pmos w=0.5u l=0.13u $ recharges within phi2
 xkp2 wait3 enable2 dvdd dvdd sg13_lv_pmos w=0.5u l=0.13u $ holds through phi1 and gap 1
 xkn1 wait3 phi2b k1 vss sg13_lv_nmos w=0.5u l=0.13u $ switch only
 xkn2 k1 enable2 foot5 vss sg13_lv_nmos w=0.5u l=0.13u $ switch only
+xkt k1 enable2 dvdd dvdd sg13_lv_pmos w=0.15u l=0.13u $ tie-off
 xks foot5 vbd vss vss sg13_lv_nmos w=1u l=2u $ copy of the bias diode, 1 uA
 xkc wait3 vss cap_cmim w=3.7u l=3.7u $ 21 fF, about half of gap 2
 xcap chop wait3 dvdd dvdd sg13_lv_pmos w=2u l=0.13u $ restoring, 100 fF load
@@ -94,15 +100,19 @@ xcbn chopb chop vss vss sg13_lv_nmos w=0.3u l=0.13u $ one pass gate
 
 * input chopper state, open in phi2
 * The latches here and below hold their node with a weak inverter that the
-* pass gate overdrives.
+* pass gate overdrives. Each storage node carries 21 fF. With junctions alone,
+* ngspice at default tolerances stopped at fast while the pass gate and the
+* keeper fought.
 xitn cin phi2 c vss sg13_lv_nmos w=0.5u l=0.13u $ overdrives the keeper
 xitp cin phi2b c dvdd sg13_lv_pmos w=0.5u l=0.13u $ overdrives the keeper
 xiop1 ci cin ci1 dvdd sg13_lv_pmos w=2u l=0.13u $ stacked, 150 fF load
 xiop2 ci1 rst dvdd dvdd sg13_lv_pmos w=2u l=0.13u $ stacked, 150 fF load
 xion1 ci cin vss vss sg13_lv_nmos w=0.5u l=0.13u $ 150 fF load
 xion2 ci rst vss vss sg13_lv_nmos w=0.5u l=0.13u $ reset
+xit ci1 rst vss vss sg13_lv_nmos w=0.15u l=0.13u $ tie-off
 xikp cin ci dvdd dvdd sg13_lv_pmos w=0.15u l=1u $ weak keeper
 xikn cin ci vss vss sg13_lv_nmos w=0.15u l=1u $ weak keeper
+xisc cin vss cap_cmim w=3.7u l=3.7u $ 21 fF, see above
 xibp cib ci dvdd dvdd sg13_lv_pmos w=1u l=0.13u $ 150 fF load
 xibn cib ci vss vss sg13_lv_nmos w=0.5u l=0.13u $ 150 fF load
 
@@ -113,8 +123,10 @@ xcop1 c cn c1 dvdd sg13_lv_pmos w=2u l=0.13u $ stacked, 150 fF load
 xcop2 c1 rst dvdd dvdd sg13_lv_pmos w=2u l=0.13u $ stacked, 150 fF load
 xcon1 c cn vss vss sg13_lv_nmos w=0.5u l=0.13u $ 150 fF load
 xcon2 c rst vss vss sg13_lv_nmos w=0.5u l=0.13u $ reset
+xct c1 rst vss vss sg13_lv_nmos w=0.15u l=0.13u $ tie-off
 xckkp cn c dvdd dvdd sg13_lv_pmos w=0.15u l=1u $ weak keeper
 xckkn cn c vss vss sg13_lv_nmos w=0.15u l=1u $ weak keeper
+xcsc cn vss cap_cmim w=3.7u l=3.7u $ 21 fF, see above
 xcbbp cb c dvdd dvdd sg13_lv_pmos w=1u l=0.13u $ 150 fF load
 xcbbn cb c vss vss sg13_lv_nmos w=0.5u l=0.13u $ 150 fF load
 
@@ -127,6 +139,9 @@ xdpp3 dacpb d dvdd dvdd sg13_lv_pmos w=1u l=0.13u $ 150 fF load
 xdpn1 dacpb phi2 dp1 vss sg13_lv_nmos w=1.5u l=0.13u $ stack of three, 150 fF load
 xdpn2 dp1 done dp2 vss sg13_lv_nmos w=1.5u l=0.13u $ stack of three, 150 fF load
 xdpn3 dp2 d vss vss sg13_lv_nmos w=1.5u l=0.13u $ stack of three, 150 fF load
+xdpt1 dp1 done dvdd dvdd sg13_lv_pmos w=0.15u l=0.13u $ tie-off
+xdpt3 dp1 d dvdd dvdd sg13_lv_pmos w=0.15u l=0.13u $ tie-off, the nmos below passes no high level
+xdpt2 dp2 d dvdd dvdd sg13_lv_pmos w=0.15u l=0.13u $ tie-off
 xdpip dacp dacpb dvdd dvdd sg13_lv_pmos w=1u l=0.13u $ 150 fF load
 xdpin dacp dacpb vss vss sg13_lv_nmos w=0.5u l=0.13u $ 150 fF load
 xdnp1 dacnb phi2 dvdd dvdd sg13_lv_pmos w=1u l=0.13u $ 150 fF load
@@ -135,6 +150,9 @@ xdnp3 dacnb dbar dvdd dvdd sg13_lv_pmos w=1u l=0.13u $ 150 fF load
 xdnn1 dacnb phi2 dn1 vss sg13_lv_nmos w=1.5u l=0.13u $ stack of three, 150 fF load
 xdnn2 dn1 done dn2 vss sg13_lv_nmos w=1.5u l=0.13u $ stack of three, 150 fF load
 xdnn3 dn2 dbar vss vss sg13_lv_nmos w=1.5u l=0.13u $ stack of three, 150 fF load
+xdnt1 dn1 done dvdd dvdd sg13_lv_pmos w=0.15u l=0.13u $ tie-off
+xdnt3 dn1 dbar dvdd dvdd sg13_lv_pmos w=0.15u l=0.13u $ tie-off, the nmos below passes no high level
+xdnt2 dn2 dbar dvdd dvdd sg13_lv_pmos w=0.15u l=0.13u $ tie-off
 xdnip dacn dacnb dvdd dvdd sg13_lv_pmos w=1u l=0.13u $ 150 fF load
 xdnin dacn dacnb vss vss sg13_lv_nmos w=0.5u l=0.13u $ 150 fF load
 
@@ -154,8 +172,10 @@ xrop1 dout ys ro dvdd sg13_lv_pmos w=1u l=0.13u $ stacked
 xrop2 ro rst dvdd dvdd sg13_lv_pmos w=1u l=0.13u $ stacked
 xron1 dout ys vss vss sg13_lv_nmos w=0.3u l=0.13u $ one output load
 xron2 dout rst vss vss sg13_lv_nmos w=0.3u l=0.13u $ reset
+xrot ro rst vss vss sg13_lv_nmos w=0.15u l=0.13u $ tie-off
 xrkp ys dout dvdd dvdd sg13_lv_pmos w=0.15u l=1u $ weak keeper
 xrkn ys dout vss vss sg13_lv_nmos w=0.15u l=1u $ weak keeper
+xrsc ys vss cap_cmim w=3.7u l=3.7u $ 21 fF, see above
 
 * wiring
 xw1 wait1 vss cparasitic c=2f $ short local wire

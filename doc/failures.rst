@@ -69,8 +69,9 @@ Comparator
 
 With exactly zero input, as at every start-up, the symmetric comparator stayed
 metastable for many ns and ngspice stopped at slow during the supply ramp. One
-input device is 0.5 % wider (about 0.25 mV of offset, shaped twice by the
-loop), and latch is held low while rstn is low.
+input device was made 0.5 % wider, and latch is held low while rstn is low.
+The wider device is gone again (see the next section), and the clockgen bench
+now starts with 1 mV between the inputs until its stimulus begins.
 
 OTA, CMFB and bias
 ------------------
@@ -91,6 +92,50 @@ OTA, CMFB and bias
 - In ota_ac, a .dc sweep of cmc from a rail left ngspice on its transient
   operating point. A temporary common-mode loop now finds the operating point,
   and cmc is held there for the AC run.
+
+Clock path at default tolerances
+--------------------------------
+
+The clockgen bench was asked to run 64 cycles with method=gear alone. Each run
+below is that bench at the corner named.
+
+- With 20 fF on only the stack nodes, on only the delay feet, or on only the
+  comparator's stack nodes, slow still stopped, each time near 81 µs instead
+  of 51 µs. A linear 1 pF in place of the cap_cmim on vbd moved the stop to
+  135 µs. ngspice names vbd only because it is the first node that fails the
+  convergence test, so none of these showed the cause.
+- At tt and fast the first cut finished, but with 4 and 2 wrong bits and
+  decisions of up to two cycles. Around 1 mV the comparator's regeneration
+  started inside one step of 0.3 to 1 ns, and the backward formula flipped
+  the sign of the few mV it started from, or held the latch at its metastable
+  point. The same cell at reltol=1e-5 decided every cycle right. A double-tail
+  comparator and a slower latch failed the same way. The comparator is now
+  three integrating stages (input pair, a second stage that discharges qp and
+  qm, and a latch) with 21 fF on each of the six dynamic nodes, so the latch
+  starts from a difference many times the input. Both input devices are equal.
+- In a double-tail version the set-reset latch hung on the regenerating nodes
+  and, by its state-dependent load, gave the comparator a memory of its last
+  bit (d stayed low at tt). In the three-stage comparator that load sits on op
+  and om, which start from a large difference.
+- Nodes inside stacks floated with both devices off (clockgen a1, a2, k1, la,
+  ci1, c1, ro, the DAC stacks; comparator d1, db1, lp, lm and the tail in
+  reset). Each has a tie-off now. In the three-device DAC stacks the tie-off
+  gated by done alone left dp1 floating at 1.32 V at tt while d was low, since
+  the nmos below passes no high level, so dp1 and dn1 have a second tie-off
+  gated by d and dbar. A tie-off on the middle node of an and-or-invert done
+  gate drew 20 µA, and the gate was replaced by three nand gates.
+- At fast the run stopped as chop rose and the pass gate of the cn latch
+  fought its keeper on a few fF. cin, cn and ys carry 21 fF.
+- At tt the run stopped exactly at a rising clock edge, with the whole circuit
+  quiet and a step of 6.25e-20 s. The pulse() clock was replaced by a PWL that
+  lists every edge, and the same circuit ran 64 cycles.
+- With the second stage of the comparator 2 µm wide, tt passed but slow and
+  fast stopped at the start of regeneration, qp falling 0.3 V in a 1 ns step.
+  At 0.5 µm the bench runs 64 cycles at every corner. At 1 µm tt and slow
+  stopped again, so the margin is small.
+
+Open: at fast the bench finishes with 10 wrong bits, and the bench costs 2.7 to
+3.2 s of CPU a cycle, twice the budget of the whole modulator.
 
 NaN at slow and in mismatch samples (open)
 ------------------------------------------
