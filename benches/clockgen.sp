@@ -226,9 +226,7 @@ xl2 phi1b vss cparasitic c=300f
 xl3 phi2 vss cparasitic c=300f
 xl4 phi2b vss cparasitic c=300f
 xl5 phi1e vss cparasitic c=300f
-xl6 phi1eb vss cparasitic c=300f
 xl7 phi2e vss cparasitic c=300f
-xl8 phi2eb vss cparasitic c=300f
 xl9 c vss cparasitic c=150f
 xl10 cb vss cparasitic c=150f
 xl11 ci vss cparasitic c=150f

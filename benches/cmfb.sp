@@ -45,9 +45,7 @@ xl2 phi1b vss cparasitic c=300f
 xl3 phi2 vss cparasitic c=300f
 xl4 phi2b vss cparasitic c=300f
 
-* Steps of 10 ns at most with trtol=1. At the default trtol ngspice stops with a
-* timestep too small where clockgen's chopper register flips.
-.option method=gear reltol=1e-4 trtol=1
+.option method=gear
 .control
 set num_threads=1
 save v(outp) v(outn) v(vcm) v(vrefp)

@@ -26,10 +26,10 @@ xe1n enable1 wait1 vss vss sg13_lv_nmos w=1u l=0.13u $ restoring, 100 fF load
 xe1c enable1 vss cap_cmim w=8u l=8u $ 100 fF, see above
 
 * phi1 early
-xa1p1 phi1eb clk dvdd dvdd sg13_lv_pmos w=2u l=0.13u $ 300 fF load
-xa1p2 phi1eb enable1 dvdd dvdd sg13_lv_pmos w=2u l=0.13u $ 300 fF load
-xa1n1 phi1eb clk a1 vss sg13_lv_nmos w=2u l=0.13u $ stacked, 300 fF load
-xa1n2 a1 enable1 vss vss sg13_lv_nmos w=2u l=0.13u $ stacked, 300 fF load
+xa1p1 phi1eb clk dvdd dvdd sg13_lv_pmos w=0.5u l=0.13u $ two inverters, about 10 fF
+xa1p2 phi1eb enable1 dvdd dvdd sg13_lv_pmos w=0.5u l=0.13u $ as xa1p1
+xa1n1 phi1eb clk a1 vss sg13_lv_nmos w=1u l=0.13u $ stacked, matches the pmos
+xa1n2 a1 enable1 vss vss sg13_lv_nmos w=1u l=0.13u $ stacked, matches the pmos
 * Every node inside a stack has a tie-off that holds it at a rail while the
 * device next to it is off, so that no node floats on junctions alone.
 xa1t a1 enable1 dvdd dvdd sg13_lv_pmos w=0.15u l=0.13u $ tie-off
@@ -56,10 +56,10 @@ xe2n enable2 wait2 vss vss sg13_lv_nmos w=1u l=0.13u $ restoring, 100 fF load
 xe2c enable2 vss cap_cmim w=8u l=8u $ 100 fF, as enable1
 
 * phi2 early
-xa2p1 phi2eb clkb dvdd dvdd sg13_lv_pmos w=2u l=0.13u $ 300 fF load
-xa2p2 phi2eb enable2 dvdd dvdd sg13_lv_pmos w=2u l=0.13u $ 300 fF load
-xa2n1 phi2eb clkb a2 vss sg13_lv_nmos w=2u l=0.13u $ stacked, 300 fF load
-xa2n2 a2 enable2 vss vss sg13_lv_nmos w=2u l=0.13u $ stacked, 300 fF load
+xa2p1 phi2eb clkb dvdd dvdd sg13_lv_pmos w=0.5u l=0.13u $ two inverters, about 10 fF
+xa2p2 phi2eb enable2 dvdd dvdd sg13_lv_pmos w=0.5u l=0.13u $ as xa2p1
+xa2n1 phi2eb clkb a2 vss sg13_lv_nmos w=1u l=0.13u $ stacked, matches the pmos
+xa2n2 a2 enable2 vss vss sg13_lv_nmos w=1u l=0.13u $ stacked, matches the pmos
 xa2t a2 enable2 dvdd dvdd sg13_lv_pmos w=0.15u l=0.13u $ tie-off
 xb2p phi2e phi2eb dvdd dvdd sg13_lv_pmos w=2u l=0.13u $ 300 fF load
 xb2n phi2e phi2eb vss vss sg13_lv_nmos w=1u l=0.13u $ 300 fF load
@@ -179,6 +179,8 @@ xrsc ys vss cap_cmim w=3.7u l=3.7u $ 21 fF, see above
 
 * wiring
 xw1 wait1 vss cparasitic c=2f $ short local wire
+xw13 phi1eb vss cparasitic c=3f $ short local wire
+xw14 phi2eb vss cparasitic c=3f $ short local wire
 xw2 wait2 vss cparasitic c=2f $ short local wire
 xw3 hold1 vss cparasitic c=2f $ short local wire
 xw4 hold2 vss cparasitic c=2f $ short local wire
