@@ -195,10 +195,43 @@ corner.
 Whole modulator at the default tolerances (open)
 ------------------------------------------------
 
-With the fixes above and only method=gear, the timing bench at slow stops in
-cycle 3, where the restoring inverter of enable2 trips, and the stack nodes
-a2 and k1 of clockgen move with it. With 20 fF on the clock path's stack nodes
-the 16-cycle runs still stop in gap 2 as enable1 trips (slow, cycle 2; tt,
-cycle 8). The analog nodes are quiet at each of these points, so the
-remaining cause is in the clock path. KLU made the analog deck at slow twice
-as slow and is not used.
+With the analog fixes and the clock path of the previous sections, and only
+method=gear, the timing bench stopped at slow in cycle 3.5 and at tt in
+cycle 13.5, each time 25 to 40 ns after the clock fell, as enable2 tripped and
+phi2eb fell in one step of 0.4 ns. The clockgen bench had loaded phi1eb and
+phi2eb with 300 fF, but in the modulator nothing but two inverters hangs on
+them, so the NAND gates that drive them (sized for 300 fF) switched a few fF
+with 2 µm devices. With 300 fF added on both nets the slow run went past the
+stop, which located it. The NAND devices are now 0.5 µm (PMOS) and 1 µm
+(stacked NMOS) with 3 fF of local wire, and the clockgen bench no longer loads
+those nets. The timing bench then finished at tt and fast, and at slow it
+stopped in cycle 5.5 while the comparator regenerated.
+
+Each stop ends on exactly 6.25e-20 s, one eighth of ngspice's least step, after
+steps of about 0.5 ns in which every saved node is finite. The solution turns
+to NaN at a point where ngspice cannot converge at any step, so a device
+evaluation fails rather than the step control. Runs of the same deck from
+its last stop (slow, to 60 µs) gave:
+
+- the trapezoidal method: past the stop, but the full benches then stopped at
+  every corner and plates rang 55 mV below ground at fast, so it is not used
+- KLU: stopped at 56.9 µs instead of 31.5 µs
+- pivrel = 0.1: stopped at the same point
+- gear with maxord = 1: stopped at 35.4 µs
+
+tran_dc at default tolerances still stops at every corner (tt after 28
+cycles, fast after 24, slow after 5), and the clockgen bench stops at slow
+after 48 cycles. The cause is not found yet.
+
+Drawn CMFB common mode
+----------------------
+
+With the drawn core extracted, the cmfb bench at tt and fast settled 16 mV
+from its reference and never came within 10 mV (34 cycles), where the
+schematic settles in 3 cycles with 4.7 mV. The extraction shows about 12 fF
+between cmc and the switched plates tpl and bpl, against 1 to 4 fF to the
+other three pairs, and 13.8 fF from cmc to outp against 3.2 fF to outn. A
+coupling between cmc and a switched plate acts as one more capacitor in the
+charge balance, so it moves the level the loop settles to. The metal2
+tracks above the capacitors ran cmc beside outp and tpl across the whole
+cell.
