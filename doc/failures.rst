@@ -202,3 +202,47 @@ the 16-cycle runs still stop in gap 2 as enable1 trips (slow, cycle 2; tt,
 cycle 8). The analog nodes are quiet at each of these points, so the
 remaining cause is in the clock path. KLU made the analog deck at slow twice
 as slow and is not used.
+
+Divergence at comparator decisions (open)
+-----------------------------------------
+
+The timing bench at slow stopped at 31.5067 µs, 23 ns after a falling clock
+edge, with a step of 6.25e-20 s at vrefp. To see the Newton iterates, a probe
+module was compiled with OpenVAF that prints the voltages of its 16 terminals
+at every evaluation and adds nothing to the matrix. With one probe on the
+comparator's nodes and one on the top-level nodes, the run stopped at the
+same time.
+
+At the last accepted point qp had fallen to 0.59 V and op was still at
+-9 mV. The next step of 1.16 ns held the whole decision. op rises to
+0.76 V, d and db settle, done rises, and the DAC gates in clockgen switch the
+sampler. Newton did not converge within that step. The iterates moved the
+sampler inputs to -2 V and dacp to -33 V, then d and d1 climbed about 5 V an
+iteration to 215 V, and after 73 iterations every node was near 1e52 V and
+then NaN.
+
+ngspice cannot recover from such a step. It cuts the step by 8 and starts
+Newton again from the last iterate, because OSDI devices read the previous
+solution instead of predicting their terminal voltages from the stored states
+as the built-in models do, and PSP103 has no voltage limiting. Every retry
+therefore started from NaN until the step reached delmin/8. PSP103 returns
+NaN once a junction is forward biased by about 1e7 V (one sg13_lv_nmos at
+-40 °C with its drain at -1e7 V). vrefp is named only because it is the
+first node of the matrix.
+
+The place of the stop moves with any change of the cell, and every variant
+tried at slow stopped earlier, each at a comparator decision:
+
+- without the tie-offs on lp, lm, d1 and db1: 17.85 µs
+- with xqp and xqm at 0.3 µm: 17.86 µs
+- with xlnp and xlnm at 0.3 µm: 25.65 µs
+
+PSP103 compiled again from the kit's Verilog-A with the current OpenVAF
+stops at 25.65 µs with the cell unchanged. There the first iterate of the
+failing step already put 54 V on sampler devices, and the NaN came from a
+clockgen DAC stack node driven to 7.5e7 V. swign, swigate and swgidl set to 0
+on a copy of the model card left the stop at 31.5067 µs. The comparator alone
+on the saved waveforms of its inputs and latch, and the comparator with
+clockgen on replayed inputs, both finish, because the replayed PWL puts a
+breakpoint at every saved point and the steps stay short. The smallest deck
+that fails is still the whole modulator.
