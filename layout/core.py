@@ -145,13 +145,23 @@ class Block:
         self.right = max(self.right, end + 0.5)
         return base + wide + 0.9 + (len(tops) - 1) * TRACK_PITCH + 0.15 + ROW_GAP
 
-    def finish(self, ports, order=()):
-        """Draw the tracks and the columns, which follow order (a net may repeat) and then the names."""
-        nets = list(order) + sorted({net for net, _, _ in self.tracks} | set(ports) - set(order))
+    def finish(self, ports, order=(), trim=False):
+        """Draw the tracks and the columns, which follow order (a net may repeat) and then the names.
+
+        With trim, the columns are order and any net it leaves out, once each, and every
+        track runs only as far as the outermost column of its net."""
+        if trim:
+            nets = list(order) + sorted(({net for net, _, _ in self.tracks} | set(ports)) - set(order))
+        else:
+            nets = list(order) + sorted({net for net, _, _ in self.tracks} | set(ports) - set(order))
         columns = [(net, self.right + 1.0 + index * COLUMN_PITCH) for index, net in enumerate(nets)]
         end = columns[-1][1] + 0.4
         for net, y, x in self.tracks:
-            rect(self.cell, "metal2", x, y - TRACK_WIDTH / 2, end, y + TRACK_WIDTH / 2)
+            left, right = x, end
+            if trim:
+                reach = [column for name, column in columns if name == net]
+                left, right = min(x, min(reach) - 0.4), max(x, max(reach) + 0.4)
+            rect(self.cell, "metal2", left, y - TRACK_WIDTH / 2, right, y + TRACK_WIDTH / 2)
         labelled = set()
         for net, x in columns:
             ys = [y for name, y, _ in self.tracks if name == net]
@@ -166,20 +176,26 @@ class Block:
                 self.cell.shapes(layout.layer(*LAYERS["metal3.label"])).insert(label)
 
 
-def capacitor(block, x, y, w, top, bottom, track_y):
-    """A cmim with its top plate (topmetal1) and bottom plate (metal5) brought down to metal2 tracks."""
+def capacitor(block, x, y, w, top, bottom, track_y, mirror=False):
+    """A cmim with its top plate (topmetal1) and bottom plate (metal5) brought down to metal2 tracks.
+
+    The plates leave at the left edge and their tracks run left, or with mirror at the right
+    edge with tracks running right. The two stubs are two column pitches apart."""
     cell = block.cell
     place(cell, pcell("cmim", w=f"{w}u", l=f"{w}u"), x, y)
     stack_y = y - 1.7
-    place(cell, pcell("via_stack", b_layer="Metal3", t_layer="TopMetal1", vn_columns=1, vn_rows=1), x + 1.1, stack_y)
-    rect(cell, "metal4", x + 0.9, stack_y - 0.2, x + 1.3, stack_y + 0.2)
-    rect(cell, "topmetal1", x + 0.28, stack_y, x + 1.92, y + 1.0)
-    place(cell, pcell("via_stack", b_layer="Metal3", t_layer="Metal5", vn_columns=2, vn_rows=2), x + 3.0, stack_y)
-    rect(cell, "metal5", x + 2.65, stack_y, x + 3.35, y)
-    for stub, net in ((x + 1.1, top), (x + 3.0, bottom)):
+    side = -1 if mirror else 1
+    top_x = x + w - 1.1 if mirror else x + 1.1
+    bottom_x = top_x + side * 2 * COLUMN_PITCH
+    place(cell, pcell("via_stack", b_layer="Metal3", t_layer="TopMetal1", vn_columns=1, vn_rows=1), top_x, stack_y)
+    rect(cell, "metal4", top_x - 0.2, stack_y - 0.2, top_x + 0.2, stack_y + 0.2)
+    rect(cell, "topmetal1", top_x - 0.82, stack_y, top_x + 0.82, y + 1.0)
+    place(cell, pcell("via_stack", b_layer="Metal3", t_layer="Metal5", vn_columns=2, vn_rows=2), bottom_x, stack_y)
+    rect(cell, "metal5", bottom_x - 0.35, stack_y, bottom_x + 0.35, y)
+    for stub, net in ((top_x, top), (bottom_x, bottom)):
         rect(cell, "metal3", stub - 0.15, track_y[net] - 0.2, stub + 0.15, stack_y)
         via2(cell, stub, track_y[net])
-        block.track(net, track_y[net], stub - 0.4)
+        block.track(net, track_y[net], stub - 0.4 if mirror else stub + 0.4)
 
 
 def ota():
@@ -251,37 +267,58 @@ def cmfb():
     half = dict(w=0.15, l=0.25)      # dummies on cmc
     sense = 16.3                     # xsp and xsn
     unit = 8.1                       # switched capacitors
+    gap = 2.5
+    sense_gap = 2.6                  # puts the cmc stubs of xsp and xsn on their columns
 
     block = Block("cmfb")
 
     def n(gate, source, drain, size=switch):
         return Fet("nmos", gate, source, drain, **size)
 
+    # Top and bottom plate tracks are kept in separate groups, because a track between a top
+    # plate and a bottom plate acts as an extra switched capacitor to the wrong reference.
+
     # references in phi2, mirrored about the middle
     end = dummy("nmos", "vss", **switch)
     y = block.row(0, [end, n("phi2", "vcm", "tpl"), n("phi2", "vbcm", "bpl"), n("phi2", "vrefp", "tph"),
                       n("phi2", "vbcm", "bph"), n("phi2", "bnh", "vbcm"), n("phi2", "tnh", "vrefp"),
-                      n("phi2", "bnl", "vbcm"), n("phi2", "tnl", "vcm"), end])
+                      n("phi2", "bnl", "vbcm"), n("phi2", "tnl", "vcm"), end],
+                  order="vss vcm tpl tnl vrefp tph tnh vss vbcm bpl bnl bph bnh vss".split())
 
-    # outputs in phi1 with the cmc dummies, mirrored too
+    # outputs in phi1 with the cmc dummies, cmc on top between vss shields
     y = block.row(y, [end, n("phi1", "outp", "tpl"), n("phi1", "cmc", "bpl"), n("phi1b", "cmc", "cmc", half),
                       n("phi1", "outp", "tph"), n("phi1", "cmc", "bph"), n("phi1b", "cmc", "cmc", half),
                       n("phi1b", "cmc", "cmc", half), n("phi1", "bnh", "cmc"), n("phi1", "tnh", "outn"),
-                      n("phi1b", "cmc", "cmc", half), n("phi1", "bnl", "cmc"), n("phi1", "tnl", "outn"), end])
+                      n("phi1b", "cmc", "cmc", half), n("phi1", "bnl", "cmc"), n("phi1", "tnl", "outn"), end],
+                  order="vss outp tpl tph outn tnh tnl vss bpl bph bnh bnl vss cmc vss".split())
 
-    # capacitors, sense at the ends, switched ones interleaved
-    caps = [(sense, "cmc", "outp"), (unit, "tpl", "bpl"), (unit, "tnh", "bnh"),
-            (unit, "tph", "bph"), (unit, "tnl", "bnl"), (sense, "cmc", "outn")]
-    nets = list(dict.fromkeys(net for _, top, bottom in caps for net in (top, bottom)))
-    track_y = {net: y + index * TRACK_PITCH for index, net in enumerate(nets)}
-    x, cap_y = 0.0, y + len(nets) * TRACK_PITCH + 3.0
-    for size, top, bottom in caps:
-        capacitor(block, x, cap_y, size, top, bottom, track_y)
-        x += size + 2.5
-    block.right = max(block.right, x)
+    # columns, mirrored about phi1b with both cmc columns between vss
+    outside = "avdd phi2b phi2 vcm tpl tph vrefp vss bpl bph vbcm vss outp vss cmc vss phi1".split()
+    swap = dict(tpl="tnl", tph="tnh", bpl="bnl", bph="bnh", outp="outn")
+    columns = outside + ["phi1b"] + [swap.get(net, net) for net in reversed(outside)]
+    middle = block.right + 1.0 + len(outside) * COLUMN_PITCH
 
-    block.finish("outp outn cmc vbcm vcm vrefp phi1 phi1b phi2 phi2b avdd vss".split(),
-                 order="outp outn cmc".split())
+    # capacitor tracks, the p side left of the middle and the n side right of it
+    bundle = "cmc outp outn vss tpl tnl tph tnh vss bpl bnl bph bnh".split()
+    track_y = {}
+    for index, net in enumerate(bundle):
+        if net == "vss":
+            block.track(net, y + index * TRACK_PITCH, middle)
+        else:
+            track_y[net] = y + index * TRACK_PITCH
+
+    # capacitors, sense pair in the middle over the columns, switched ones mirrored outside it
+    cap_y = y + len(bundle) * TRACK_PITCH + 3.0
+    x = middle - sense_gap / 2 - sense
+    capacitor(block, x, cap_y, sense, "cmc", "outp", track_y, mirror=True)
+    capacitor(block, x - gap - unit, cap_y, unit, "tph", "bph", track_y, mirror=True)
+    capacitor(block, x - 2 * (gap + unit), cap_y, unit, "tpl", "bpl", track_y, mirror=True)
+    x = middle + sense_gap / 2
+    capacitor(block, x, cap_y, sense, "cmc", "outn", track_y)
+    capacitor(block, x + sense + gap, cap_y, unit, "tnh", "bnh", track_y)
+    capacitor(block, x + sense + gap + unit + gap, cap_y, unit, "tnl", "bnl", track_y)
+
+    block.finish("outp outn cmc vbcm vcm vrefp phi1 phi1b phi2 phi2b avdd vss".split(), order=columns, trim=True)
     return block
 
 
