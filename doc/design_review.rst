@@ -115,12 +115,16 @@ first cut, which read its netlists and reran its decks, added V1 to V3.
        both devices off on junction capacitance alone, and the benches hid
        it behind tightened tolerances that cost 6.5 to 7.3 s of CPU a cycle.
      - critical
-     - The failing nodes were found with short decks at default tolerances
-       and fixed in the circuits (doc/failures.rst). The benches keep only
-       method=gear.
+     - Every stack node in clockgen and the comparator has a tie-off to a
+       rail, latch storage nodes carry their capacitors, the NAND gates
+       that drive phi1eb and phi2eb are sized for their real load, the OTA
+       fold nodes are clamped, and the benches keep only method=gear. Runs
+       still stop where one step holds a whole comparator decision, because
+       ngspice restarts an OSDI device from the diverged iterate
+       (doc/failures.rst). Open.
      - `make robust` (the clock generator bench and the 16-cycle timing
        bench at tt, slow and fast, default tolerances) and `make timing`
-       (CPU time a cycle at slow).
+       (CPU time a cycle). Both finish at tt and fast and stop at slow.
    * - V2
      - rshunt = 1 GΩ on every node leaked Ch1, and the comparator carried a
        deliberate 0.5 % skew to dodge a simulator metastability.

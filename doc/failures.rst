@@ -279,3 +279,11 @@ on the saved waveforms of its inputs and latch, and the comparator with
 clockgen on replayed inputs, both finish, because the replayed PWL puts a
 breakpoint at every saved point and the steps stay short. The smallest deck
 that fails is still the whole modulator.
+
+Longer latch devices in the comparator, to slow the regeneration below the
+step that ngspice takes before it (slow, run from the same start to 90 µs),
+moved the stop only: the regenerative pairs at L = 0.5 µm stopped at
+33.48 µs, at L = 1 µm at 37.38 µs, and the NMOS pair at 2 µm with the PMOS
+side at 1 µm at 35.43 µs, each at a later clock event. The option newtrunc
+left the stop at 31.51 µs. The cell is unchanged.
+

@@ -26,16 +26,20 @@ chopped back to baseband in logic (y = c·d).
 
 | Cell | Function |
 |---|---|
-| clockgen | non-overlapping phi1/phi2 with early phases, chopper states ci and c, DAC gating on the comparator's completion, DOUT latch, reset |
-| chopper_in | input chopper, CMOS switches |
+| clockgen | non-overlapping phi1/phi2 with early phases, chopper states ci and c, DAC gating on the comparator's completion, DOUT latch, reset; every node inside a series stack has a tie-off to a rail |
+| chopper_in | input chopper, CMOS switches (drawn) |
 | sampler | Cs1, C2, C3 with their switches and the DAC, 10 pF decoupling on VREFP, VREFN and VCM |
-| ota | folded-cascode OTA, PMOS input pair |
-| cmfb | switched-capacitor common-mode feedback, output common mode 0.4 V |
-| chopper_ota | four-switch NMOS chopper, at the OTA input and output |
+| ota | folded-cascode OTA, PMOS input pair, gain-boosted NMOS cascodes, fold-node clamps (drawn) |
+| cmfb | switched-capacitor common-mode feedback, output common mode 0.4 V (drawn) |
+| chopper_ota | four-switch NMOS chopper, at the OTA input and output (drawn) |
 | feedback | Ch1 and Ch2 with their phase switches |
-| comparator | dynamic latched comparator with SR latch and completion output |
+| comparator | three-stage dynamic comparator (PMOS input pair, integrating second stage, latch) with SR latch and completion output |
 | bias | bias voltages mirrored from IBIAS |
 | thessa | top level, wires the blocks (cells/thessa.spice) |
+
+Every MIM plate carries its Metal5 bottom-plate capacitance to substrate as a
+wiring estimate, because the kit's cap_cmim model leaves it out, and an
+isolated capacitor pair holds its common mode on it.
 
 ## Ports
 
@@ -50,30 +54,54 @@ chopped back to baseband in logic (y = c·d).
 | d | output | comparator bit, for test |
 | avdd, dvdd, vss | supply | 1.08 V to 1.32 V |
 
+## Drawn core
+
+ota, cmfb, chopper_ota and chopper_in are drawn by `layout/core.py`, a
+klayout.db script that places the kit's PCells one at a time and writes
+`build/gds/CELL.gds` (`make layout`). The OTA input pair is an ABBA/BAAB array
+in its own well tied to the tail, with a dummy at each end of each row, the
+sinks and loads are interdigitated, both choppers are mirrored with matched
+wiring, and the CMFB capacitors are placed symmetrically about a central
+column bank with cmc shielded by vss. `signoff/core.toml` checks the four
+cells (DRC, LVS, extraction) and holds the extracted OTA's gain. Every bench
+of `signoff/thessa.toml` simulates these four cells as extracted, with the
+other blocks as schematics, so a figure whose source reads "schematic" in the
+table below includes the extracted core wherever its bench contains one of
+these cells.
+
+| Cell | Area (µm²) |
+|---|---|
+| ota | 8040 |
+| cmfb | 4626 |
+| chopper_ota | 389 |
+| chopper_in | 728 |
+
+![drawn core](doc/core.png)
+
 ## Results
 
 The table below is written by `python3 -m thessa.results --run "CI, 2026-12-22"`
-from `build/signoff/thessa/spec/values.csv` of the CI run of 2026-12-22 in a
-clean clone (`.ci/run`). Every figure comes from the schematic with estimated
-wire loads. No layout is drawn yet, so no figure comes from an extracted
-netlist, and no figure comes from the model, which is not built yet. Each
-figure is the worst over the row's corners (and mismatch samples).
+from `build/signoff/thessa/spec/values.csv` of the clean-clone CI run of
+2026-12-22 (`.ci/run`). Every figure is the worst over the row's corners and
+comes from the schematic blocks with the drawn core extracted. No figure
+comes from the model, which is not built yet. A row with no value had no
+run that finished, and stands in `signoff/pending` with the stop times.
 
 | Row | Limit | Figure | Corner | Source | Status | Run |
 |---|---|---|---|---|---|---|
 | offset | ≤ 500 uV | no value | | | open | |
 | sndr | ≥ 72 dB | no value | | | open | |
-| noise | ≤ 25 uV | 13.858 | fast temp=105 | schematic | met | CI, 2026-12-22 |
-| ota_gain | ≥ 55 dB | 70.535 | fast | schematic | met | CI, 2026-12-22 |
-| ota_pm | ≥ 60 deg | 83.046 | fast | schematic | met | CI, 2026-12-22 |
-| supply | ≤ 120 uA | 44.778 | tt | schematic | met | CI, 2026-12-22 |
+| noise | ≤ 25 uV | 13.765 | fast temp=105 | schematic | met | CI, 2026-12-22 |
+| ota_gain | ≥ 55 dB | 68.054 | fast | schematic | met | CI, 2026-12-22 |
+| ota_pm | ≥ 60 deg | 73.471 | fast | schematic | met | CI, 2026-12-22 |
+| supply | ≤ 120 uA | no value | | | open | |
 | model_agreement | ≤ 0.1 %FS | no value | | | open | |
 | sndr_stretch | ≥ 78 dB | no value | | | open | |
 | offset_stretch | ≤ 150 uV | no value | | | open | |
-| function_typical | ≤ 2000 uV | 98.17 | tt | schematic | met | CI, 2026-12-22 |
+| function_typical | ≤ 2000 uV | no value | | | open | |
 | function | ≤ 2000 uV | no value | | | open | |
-| cmfb_settle | ≤ 16 cycles | 5 | slow | schematic | met | CI, 2026-12-22 |
-| cmfb_overshoot | ≤ 30 % | 0 | tt | schematic | met | CI, 2026-12-22 |
+| cmfb_settle | ≤ 16 cycles | no value | | | open | |
+| cmfb_overshoot | ≤ 30 % | no value | | | open | |
 | decimator_bench | ≤ 0 outputs | no value | | | open | |
 | decimator_outputs | ≥ 1000 outputs | no value | | | open | |
 | decimator_reset | ≤ 0 outputs | no value | | | open | |
@@ -86,15 +114,51 @@ figure is the worst over the row's corners (and mismatch samples).
 | dout_match | ≤ 0 cycles | no value | | | open | |
 | chop_after_phi2 | ≥ 3 ns | no value | | | open | |
 | chop_before_phi1 | ≥ 3 ns | no value | | | open | |
+| plate_margin | ≥ 50 mV | no value | | | open | |
 
-A row with a run that stopped has no value in the table. In that CI run the
-measured runs gave: offset 86.7 and 256.3 µV at tt, 126.3 µV at slow and
-251.7, 318.4 and 387.8 µV at fast (three samples of nine stopped); function
-error 98.2 µV at tt and 361.8 µV at fast; DOUT errors 0 at tt and fast; the
-chopper edge 13.7 ns after phi2's fall and 10.2 ns before phi1's rise at tt,
-10.4 ns and 10.1 ns at fast. Every run at slow but one offset sample, and one
-offset sample at tt, stopped in ngspice with NaN at a clock edge
-(`doc/failures.rst`). These rows stand in `signoff/pending`.
+## Whole-modulator runs
+
+Since the simulator crutches were removed (rshunt, tightened reltol and
+trtol, cshunt, the comparator's deliberate skew), every bench runs at
+ngspice's default tolerances with method=gear. The clockgen bench then
+finishes 64 cycles at tt and fast, and the 16-cycle timing bench finishes at
+fast. The timing bench at tt and slow, every 208-cycle run of tran_dc and
+offset (after 5 to 82 cycles), the clockgen bench at slow and the cmfb bench
+at tt and slow stop on NaN. Where a run stops moves with any change of the
+circuit: with the CMFB as first drawn, the timing bench finished at tt. In each case a single
+step holds a whole regenerative event (a comparator decision with its SR
+latch and the DAC gating), Newton diverges inside it, and ngspice 45 restarts
+every retry of an OSDI device (the kit's PSP103) from the diverged iterate,
+so the run cannot recover. `doc/failures.rst` gives the runs and the attempts.
+Until this is solved, the rows that need these runs stand in
+`signoff/pending`, including function_typical and supply, which were met
+with the crutches.
+
+## Crossings
+
+`make crossings` runs the shortest bench of each block once at four
+crossings of the specification's ranges (`benches/crossings.toml`). The
+figures below are from the run of 2026-12-22, before the CMFB was rerouted,
+on the schematic with the extracted core.
+
+| Crossing | ota_ac gain / PM | noise | cmfb | clockgen | timing (16 cycles) |
+|---|---|---|---|---|---|
+| ss, -40 C, 1.08 V, typical passives (ss_cold) | 80.7 dB / 75.5° | 12.9 µV | stops at 31.3 µs | all margins met, decide 13.2 ns, 0 errors | finishes, plates 96 mV inside the rails |
+| ff, 105 C, 1.08 V (ff_hot_low) | 67.9 dB / 74.7° | 13.9 µV | 34 cycles, 16.7 mV off | stops at 87.9 µs | finishes, 74 mV |
+| ff, 105 C, 1.32 V, wcs passives (ff_wcs) | 68.1 dB / 75.1° | 12.5 µV | 34 cycles, 14.5 mV off | all margins met, decide 5.6 ns, 0 errors | stops at 47.1 µs |
+| ss, -40 C, 1.08 V, bcs passives (ss_bcs) | 80.7 dB / 75.2° | 13.6 µV | stops at 119.2 µs | stops at 31.3 µs | stops at 4.7 µs |
+
+The OTA and the noise estimate hold at every crossing. The cmfb figures
+predate the rerouted CMFB, which settles in 0 cycles at fast. The stops are
+the failure of the previous section.
+
+## Offset budget
+
+`make budget` runs the offset bench at tt with mismatch on one block at a time
+(input chopper, sampler, OTA with its CMFB and bias, OTA-side choppers,
+feedback switches, comparator), from copies of the cells with mm_ok=0 on every
+other block, and prints each block's offset by sample. It has not produced a
+figure yet, because the 208-cycle offset runs stop.
 
 ## Running
 
@@ -106,23 +170,30 @@ failure stands in `signoff/pending`.
 
 | Command | Does |
 |---|---|
-| `make` | runs the whole modulator at tt (+0.2 V in) and prints its rows |
-| `.ci/run` | installs pytest and NumPy, then `make check`: pytest, `signoff run signoff/thessa.toml` and the pending list |
+| `make` | draws the core, runs the whole modulator at tt (+0.2 V in) and prints its rows |
+| `.ci/run` | installs pytest and NumPy, then `make check`: pytest, the layout, `signoff run` on signoff/core.toml and signoff/thessa.toml, and the pending list |
+| `make layout` | writes the GDS of the drawn core to build/gds |
+| `make robust` | the clockgen bench and the 16-cycle timing bench at tt, slow and fast |
 | `make timing` | CPU time of the timing bench (ramp and 16 cycles) at tt and slow |
+| `make budget` | offset at tt with mismatch on one block at a time |
+| `make crossings` | the shortest bench of each block at the four crossings |
 
 ## Run time
 
 `make timing` runs the supply ramp and 16 clock cycles of the whole modulator
-on one core. On 2026-12-22 it took 103.9 s of CPU at tt and 116.5 s at slow,
-which is 6.5 s and 7.3 s per cycle, against a budget of 1.5 s per
-cycle at slow. The budget is missed and stands in `signoff/pending`. Most of
-the time goes into the clock generator's self-timed edges, which the
-simulator follows with trtol=1 to stay clear of NaN.
+on one core. On 2026-12-22 the timing bench took 83.3 s of CPU at fast, which
+is 5.2 s per cycle with the ramp charged to the cycles, against a budget of
+1.5 s per cycle at slow. At tt and slow it stops (previous section), so
+`make timing` fails there. The budget is missed and stands in
+`signoff/pending`.
 
-The whole CI run (`.ci/run` in a clean clone, 8 cores) took 29.5 minutes of
-wall time and 190.4 minutes of CPU on 2026-12-22, and ended SIGNOFF OPEN.
+The whole CI run (`.ci/run` in a clean clone, 8 cores) took 12.4 minutes of
+wall time on 2026-12-22, because most whole-modulator runs stop early, and
+ended SIGNOFF OPEN for signoff/thessa.toml and SIGNOFF PASS for
+signoff/core.toml.
 
 ## Documents
 
 `doc/design_review.rst` holds the design review table with the test that
-covers each case, and `doc/failures.rst` the design failures met so far.
+covers each case, and `doc/failures.rst` the design failures met so far,
+with the attempts on the whole-modulator runs.
