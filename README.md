@@ -163,7 +163,8 @@ figure yet, because the 208-cycle offset runs stop.
 ## Running
 
 The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT` (default
-`/opt/pdk`), Python 3.11 with NumPy and pytest, GNU make, and `signoff`, the
+`/opt/pdk`), KLayout with its Python module, Magic and Netgen (for the drawn
+core), Python 3.11 with NumPy and pytest, GNU make, and `signoff`, the
 sign-off command installed on the build machine. Only a `signoff run` whose
 last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failure stands in `signoff/pending`.
@@ -187,10 +188,10 @@ is 5.2 s per cycle with the ramp charged to the cycles, against a budget of
 `make timing` fails there. The budget is missed and stands in
 `signoff/pending`.
 
-The whole CI run (`.ci/run` in a clean clone, 8 cores) took 12.4 minutes of
-wall time on 2026-12-22, because most whole-modulator runs stop early, and
-ended SIGNOFF OPEN for signoff/thessa.toml and SIGNOFF PASS for
-signoff/core.toml.
+The whole CI run (`.ci/run` in a clean clone, 8 cores) took 11.7 minutes of
+wall time on 2026-12-22, short because most whole-modulator runs stop early,
+and ended SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for
+signoff/thessa.toml.
 
 ## Documents
 
