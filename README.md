@@ -125,14 +125,17 @@ finishes 64 cycles at tt and fast, and the 16-cycle timing bench finishes at
 fast. The timing bench at tt and slow, every 208-cycle run of tran_dc and
 offset (after 5 to 82 cycles), the clockgen bench at slow and the cmfb bench
 at tt and slow stop on NaN. Where a run stops moves with any change of the
-circuit: with the CMFB as first drawn, the timing bench finished at tt. In each case a single
-step holds a whole regenerative event (a comparator decision with its SR
-latch and the DAC gating), Newton diverges inside it, and ngspice 45 restarts
-every retry of an OSDI device (the kit's PSP103) from the diverged iterate,
-so the run cannot recover. `doc/failures.rst` gives the runs and the attempts.
-Until this is solved, the rows that need these runs stand in
+circuit, and with the CMFB as first drawn the timing bench finished at tt.
+
+The stop that was traced (timing bench, slow, 31.5 µs) is a single step of
+about 1 ns that holds a whole comparator decision with its SR latch and the
+DAC gating. Newton diverges inside it, and ngspice 45 restarts every retry of
+an OSDI device (the kit's PSP103, which has no voltage limiting) from the
+diverged iterate, so the run cannot recover. Every other stop ends the same
+way, on one eighth of the least step. `doc/failures.rst` gives the runs and
+the attempts. Until this is solved, the rows that need these runs stand in
 `signoff/pending`, including function_typical and supply, which were met
-with the crutches.
+while the benches still used the crutches.
 
 ## Crossings
 
@@ -188,7 +191,7 @@ is 5.2 s per cycle with the ramp charged to the cycles, against a budget of
 `make timing` fails there. The budget is missed and stands in
 `signoff/pending`.
 
-The whole CI run (`.ci/run` in a clean clone, 8 cores) took 11.7 minutes of
+The whole CI run (`.ci/run` in a clean clone, 8 cores) took 15.5 minutes of
 wall time on 2026-12-22, short because most whole-modulator runs stop early,
 and ended SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for
 signoff/thessa.toml.
