@@ -134,6 +134,10 @@ below is that bench at the corner named.
   At 0.5 µm the bench runs 64 cycles at every corner. At 1 µm tt and slow
   stopped again, so the margin is small.
 
+A repeating PWL (r=) for the clock and the comparator stimulus, in place of
+the edges listed one by one, gave 2 DOUT errors at fast and a stop at slow
+after 32 cycles, so the bench keeps its edges listed.
+
 Open: at fast the bench finishes with 10 wrong bits, and the bench costs 2.7 to
 3.2 s of CPU a cycle, twice the budget of the whole modulator.
 
