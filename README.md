@@ -191,7 +191,7 @@ is 5.2 s per cycle with the ramp charged to the cycles, against a budget of
 `make timing` fails there. The budget is missed and stands in
 `signoff/pending`.
 
-The whole CI run (`.ci/run` in a clean clone, 8 cores) took 15.5 minutes of
+The whole CI run (`.ci/run` in a clean clone, 8 cores) took 14.0 minutes of
 wall time on 2026-12-22, short because most whole-modulator runs stop early,
 and ended SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for
 signoff/thessa.toml.
