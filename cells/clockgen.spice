@@ -28,11 +28,15 @@ xe1c enable1 vss cap_cmim w=8u l=8u $ 100 fF, see above
 * phi1 early
 xa1p1 phi1eb clk dvdd dvdd sg13_lv_pmos w=0.5u l=0.13u $ two inverters, about 10 fF
 xa1p2 phi1eb enable1 dvdd dvdd sg13_lv_pmos w=0.5u l=0.13u $ as xa1p1
-xa1n1 phi1eb clk a1 vss sg13_lv_nmos w=1u l=0.13u $ stacked, matches the pmos
-xa1n2 a1 enable1 vss vss sg13_lv_nmos w=1u l=0.13u $ stacked, matches the pmos
+* enable1 switches last, so it sits next to the output and a1 is held low
+* by clk when phi1eb falls. With enable1 at the bottom, a1 stood at dvdd on
+* its tie-off and the solver's iterates took it 1.5 V below ground as
+* enable1 rose.
+xa1n1 phi1eb enable1 a1 vss sg13_lv_nmos w=1u l=0.13u $ stacked, matches the pmos
+xa1n2 a1 clk vss vss sg13_lv_nmos w=1u l=0.13u $ stacked, matches the pmos
 * Every node inside a stack has a tie-off that holds it at a rail while the
 * device next to it is off, so that no node floats on junctions alone.
-xa1t a1 enable1 dvdd dvdd sg13_lv_pmos w=0.15u l=0.13u $ tie-off
+xa1t a1 clk dvdd dvdd sg13_lv_pmos w=0.15u l=0.13u $ tie-off
 xb1p phi1e phi1eb dvdd dvdd sg13_lv_pmos w=2u l=0.13u $ 300 fF load
 xb1n phi1e phi1eb vss vss sg13_lv_nmos w=1u l=0.13u $ 300 fF load
 
@@ -58,9 +62,9 @@ xe2c enable2 vss cap_cmim w=8u l=8u $ 100 fF, as enable1
 * phi2 early
 xa2p1 phi2eb clkb dvdd dvdd sg13_lv_pmos w=0.5u l=0.13u $ two inverters, about 10 fF
 xa2p2 phi2eb enable2 dvdd dvdd sg13_lv_pmos w=0.5u l=0.13u $ as xa2p1
-xa2n1 phi2eb clkb a2 vss sg13_lv_nmos w=1u l=0.13u $ stacked, matches the pmos
-xa2n2 a2 enable2 vss vss sg13_lv_nmos w=1u l=0.13u $ stacked, matches the pmos
-xa2t a2 enable2 dvdd dvdd sg13_lv_pmos w=0.15u l=0.13u $ tie-off
+xa2n1 phi2eb enable2 a2 vss sg13_lv_nmos w=1u l=0.13u $ switches last, as xa1n1
+xa2n2 a2 clkb vss vss sg13_lv_nmos w=1u l=0.13u $ stacked, matches the pmos
+xa2t a2 clkb dvdd dvdd sg13_lv_pmos w=0.15u l=0.13u $ tie-off
 xb2p phi2e phi2eb dvdd dvdd sg13_lv_pmos w=2u l=0.13u $ 300 fF load
 xb2n phi2e phi2eb vss vss sg13_lv_nmos w=1u l=0.13u $ 300 fF load
 

@@ -118,13 +118,16 @@ first cut, which read its netlists and reran its decks, added V1 to V3.
      - Every stack node in clockgen and the comparator has a tie-off to a
        rail, latch storage nodes carry their capacitors, the NAND gates
        that drive phi1eb and phi2eb are sized for their real load, the OTA
-       fold nodes are clamped, and the benches keep only method=gear. Runs
-       still stop where one step holds a whole comparator decision, because
-       ngspice restarts an OSDI device from the diverged iterate
+       fold nodes are clamped, the input that switches last sits next to
+       the output of its stack, and the benches keep only method=gear. Runs
+       still stop where one step of a few ns holds a slow edge through a
+       gate with a small output: the iterates take a node volts outside the
+       rails, and ngspice restarts an OSDI device from the diverged iterate
        (doc/failures.rst). Open.
      - `make robust` (the clock generator bench and the 16-cycle timing
        bench at tt, slow and fast, default tolerances) and `make timing`
-       (CPU time a cycle). Both finish at tt and fast and stop at slow.
+       (CPU time a cycle). The timing bench finishes at tt and fast, the
+       clockgen bench at tt and fast, and both stop at slow.
    * - V2
      - rshunt = 1 GΩ on every node leaked Ch1, and the comparator carried a
        deliberate 0.5 % skew to dodge a simulator metastability.

@@ -291,3 +291,63 @@ moved the stop only: the regenerative pairs at L = 0.5 µm stopped at
 side at 1 µm at 35.43 µs, each at a later clock event. The option newtrunc
 left the stop at 31.51 µs. The cell is unchanged.
 
+
+Newton overshoot at small nodes (open)
+--------------------------------------
+
+The timing bench at slow stopped at 15.9 µs after 19 s of CPU, which made it
+the smallest failing deck. A probe module (OpenVAF, it prints its terminal
+voltages at every evaluation and adds nothing to the matrix) was placed on
+every node of the flattened circuit, 191 probes in all, so the Newton iterates
+of each failing step could be read.
+
+Every stop began the same way. A step of 2 to 4 ns held the moment where a
+slow edge (a ramp, or the output of a restoring stage) crossed the threshold
+of a gate with a small output. Within two or three iterations a node of that
+gate left the rails by volts: a2 and k1, inside stacks whose bottom device was
+gated by the rising enable2, reached -1.5 V and -1.4 V; chopb, a small
+inverter after the slow chop edge, reached -9 V. Junctions then conducted, and
+two iterations later every node diverged. ngspice 45 loads an OSDI device from
+the last iterate, with no prediction from the stored states, so the retries at
+1/8 of the step started from the diverged point. The kit's PSP103 Verilog-A
+contains no $limit. itl4 at 20, 40 and 100 left the stop at 15.8952 µs.
+
+Fixes tried, each on the timing bench at the three corners unless named:
+
+- enable1 and enable2 moved to the top of the phi1eb and phi2eb stacks, next
+  to the output, with clk and clkb at the bottom: tt and fast finish the 16
+  cycles and slow stops at 64.7 µs. tran_dc then stops at 166.3 µs (tt), 64.7
+  µs (slow) and 582.3 µs (fast), against 33.5, 15.9 and 332.3 µs before. The
+  clockgen bench finishes at tt (0 errors) and fast (10 wrong bits, as
+  before), and stops at slow at 13.7 µs, where it ran 48 cycles before. The
+  cmfb bench stops earlier, at 27.4 µs (tt) and 15.6 µs (slow). This change is
+  kept, because the input that switches last belongs next to the output.
+- chopb sized for 100 fF, with the change above: slow stopped at 49.1 µs, in a
+  ring of cn, c, cin and ci, where an iterate of c above dvdd turned on the
+  pass gate of the cin latch.
+- a strongarm comparator with a set-reset latch of cross-coupled inverters and
+  a precharged completion node. It decided 1 to 2.6 ns after latch (the
+  three-stage comparator takes 8.3 ns at tt and 5.2 ns at fast in the clockgen
+  bench), but the clockgen bench gave 20 wrong bits at slow and 25 at fast.
+  With inputs 1 to 20 mV apart, op and om sat at 0.63 V with 92 µA through
+  both sides, because the backward formula at steps much longer than the
+  regeneration time damps the growing mode. Not kept.
+- with the strongarm comparator, the sinks of the five current-starved stages
+  switched at their gates instead of through a series switch: fast and tt
+  finished, slow stopped at 14.0 µs (chop), and the clockgen bench stopped at
+  every corner.
+- with the strongarm comparator, the sinks always on and the precharge pmos
+  alone holding each node: tt finished, slow stopped at 55.0 µs and fast at
+  15.9 µs (phi1b), and tran_dc stopped at 289.3, 55.0 and 15.9 µs.
+- the sink above the switch: the node between them stood at 0.3 to 0.4 V on
+  the sink in weak inversion and fell 0.9 to 4.9 V below ground as the switch
+  closed.
+- 20 fF of cparasitic on every clockgen node, as a trial and not as a wire
+  load, with the strongarm comparator, the stack order and chopb at 100 fF:
+  the timing bench finished at every corner, but tran_dc stopped at 142.8 µs
+  (tt), 131.1 µs (slow) and 99.9 µs (fast), and the clockgen bench at tt at
+  150.4 µs.
+
+A fix at one node moves the stop to the next event that one long step crosses.
+No variant of this session made the whole modulator finish its benches at the
+default tolerances.
