@@ -342,6 +342,12 @@ Fixes tried, each on the timing bench at the three corners unless named:
 - the sink above the switch: the node between them stood at 0.3 to 0.4 V on
   the sink in weak inversion and fell 0.9 to 4.9 V below ground as the switch
   closed.
+- latches whose feedback runs through a second pass gate that opens only while
+  the input pass gate is shut (cin, cn and ys), in place of keepers that the
+  pass gate overdrives: the cmfb bench finished at tt (6 cycles, 0.01 %
+  overshoot) and still stopped at slow (27.4 µs), but the timing bench then
+  stopped at tt (21.8 µs) and slow (15.9 µs), and the clockgen bench at slow
+  (87.9 µs) and fast (29.3 µs). Not kept.
 - 20 fF of cparasitic on every clockgen node, as a trial and not as a wire
   load, with the strongarm comparator, the stack order and chopb at 100 fF:
   the timing bench finished at every corner, but tran_dc stopped at 142.8 µs

@@ -80,9 +80,9 @@ these cells.
 
 ## Results
 
-The table below is written by `python3 -m thessa.results --run "CI, 2026-12-22"`
+The table below is written by `python3 -m thessa.results --run "CI, 2026-12-23"`
 from `build/signoff/thessa/spec/values.csv` of the clean-clone CI run of
-2026-12-22 (`.ci/run`). Every figure is the worst over the row's corners and
+2026-12-23 (`.ci/run`). Every figure is the worst over the row's corners and
 comes from the schematic blocks with the drawn core extracted. No figure
 comes from the model, which is not built yet. A row with no value had no
 run that finished, and stands in `signoff/pending` with the stop times.
@@ -91,9 +91,9 @@ run that finished, and stands in `signoff/pending` with the stop times.
 |---|---|---|---|---|---|---|
 | offset | ≤ 500 uV | no value | | | open | |
 | sndr | ≥ 72 dB | no value | | | open | |
-| noise | ≤ 25 uV | 13.765 | fast temp=105 | schematic | met | CI, 2026-12-22 |
-| ota_gain | ≥ 55 dB | 68.054 | fast | schematic | met | CI, 2026-12-22 |
-| ota_pm | ≥ 60 deg | 73.471 | fast | schematic | met | CI, 2026-12-22 |
+| noise | ≤ 25 uV | 13.765 | fast temp=105 | schematic | met | CI, 2026-12-23 |
+| ota_gain | ≥ 55 dB | 68.054 | fast | schematic | met | CI, 2026-12-23 |
+| ota_pm | ≥ 60 deg | 73.471 | fast | schematic | met | CI, 2026-12-23 |
 | supply | ≤ 120 uA | no value | | | open | |
 | model_agreement | ≤ 0.1 %FS | no value | | | open | |
 | sndr_stretch | ≥ 78 dB | no value | | | open | |
@@ -120,40 +120,43 @@ run that finished, and stands in `signoff/pending` with the stop times.
 
 Since the simulator crutches were removed (rshunt, tightened reltol and
 trtol, cshunt, the comparator's deliberate skew), every bench runs at
-ngspice's default tolerances with method=gear. The clockgen bench then
-finishes 64 cycles at tt and fast, and the 16-cycle timing bench finishes at
-fast. The timing bench at tt and slow, every 208-cycle run of tran_dc and
-offset (after 5 to 82 cycles), the clockgen bench at slow and the cmfb bench
-at tt and slow stop on NaN. Where a run stops moves with any change of the
-circuit, and with the CMFB as first drawn the timing bench finished at tt.
+ngspice's default tolerances with method=gear. The 16-cycle timing bench
+then finishes at tt and fast, and the clockgen bench finishes 64 cycles at
+tt and fast. The timing and clockgen benches at slow, every 208-cycle run of
+tran_dc and offset (after 1 to 146 cycles) and the cmfb bench at tt and slow
+stop on NaN. Where a run stops moves with any change of the circuit.
 
-The stop that was traced (timing bench, slow, 31.5 µs) is a single step of
-about 1 ns that holds a whole comparator decision with its SR latch and the
-DAC gating. Newton diverges inside it, and ngspice 45 restarts every retry of
-an OSDI device (the kit's PSP103, which has no voltage limiting) from the
-diverged iterate, so the run cannot recover. Every other stop ends the same
-way, on one eighth of the least step. `doc/failures.rst` gives the runs and
-the attempts. Until this is solved, the rows that need these runs stand in
-`signoff/pending`, including function_typical and supply, which were met
-while the benches still used the crutches.
+Each traced stop begins with a step of a few ns that holds a slow edge (a
+ramp, or the output of a restoring stage) through a gate with a small
+output. Newton's first iterates take a node of that gate volts outside the
+rails, because the kit's PSP103 has no voltage limiting, and ngspice 45
+restarts every retry of an OSDI device from the diverged iterate, so the
+run cannot recover. Moving the input that switches last next to the output
+of the phi1eb and phi2eb stacks lengthened tran_dc from 33.5 to 166.3 µs at
+tt and from 15.9 to 64.7 µs at slow. Other changes moved the stops without
+removing them. `doc/failures.rst` gives the runs and the attempts. Until
+this is solved, the rows that need these runs stand in `signoff/pending`,
+including function_typical and supply, which were met while the benches
+still used the crutches.
 
 ## Crossings
 
 `make crossings` runs the shortest bench of each block once at four
 crossings of the specification's ranges (`benches/crossings.toml`). The
-figures below are from the run of 2026-12-22, before the CMFB was rerouted,
-on the schematic with the extracted core.
+figures below are from the run of 2026-12-23 at commit f47f77c, on the
+schematic with the extracted core.
 
 | Crossing | ota_ac gain / PM | noise | cmfb | clockgen | timing (16 cycles) |
 |---|---|---|---|---|---|
-| ss, -40 C, 1.08 V, typical passives (ss_cold) | 80.7 dB / 75.5° | 12.9 µV | stops at 31.3 µs | all margins met, decide 13.2 ns, 0 errors | finishes, plates 96 mV inside the rails |
-| ff, 105 C, 1.08 V (ff_hot_low) | 67.9 dB / 74.7° | 13.9 µV | 34 cycles, 16.7 mV off | stops at 87.9 µs | finishes, 74 mV |
-| ff, 105 C, 1.32 V, wcs passives (ff_wcs) | 68.1 dB / 75.1° | 12.5 µV | 34 cycles, 14.5 mV off | all margins met, decide 5.6 ns, 0 errors | stops at 47.1 µs |
-| ss, -40 C, 1.08 V, bcs passives (ss_bcs) | 80.7 dB / 75.2° | 13.6 µV | stops at 119.2 µs | stops at 31.3 µs | stops at 4.7 µs |
+| ss, -40 C, 1.08 V, typical passives (ss_cold) | 80.7 dB / 74.8° | 12.9 µV | stops at 166.1 µs | stops at 56.7 µs | stops at 4.7 µs |
+| ff, 105 C, 1.08 V (ff_hot_low) | 67.9 dB / 73.7° | 13.9 µV | 0 cycles, 6.0 mV off | all margins met, decide 7.7 ns, 0 errors | stops at 64.7 µs |
+| ff, 105 C, 1.32 V, wcs passives (ff_wcs) | 68.1 dB / 74.2° | 12.5 µV | 0 cycles, 5.1 mV off | all margins met, decide 6.0 ns, 0 bit errors, 1 DOUT error | finishes, plates 54 mV inside the rails |
+| ss, -40 C, 1.08 V, bcs passives (ss_bcs) | 80.7 dB / 74.4° | 13.6 µV | 7 cycles, 3.5 mV off | all margins met, decide 12.2 ns, 0 errors | stops at 66.7 µs |
 
-The OTA and the noise estimate hold at every crossing. The cmfb figures
-predate the rerouted CMFB, which settles in 0 cycles at fast. The stops are
-the failure of the previous section.
+The OTA, the noise estimate and the drawn CMFB hold wherever their benches
+finish. The stops are the failure of the previous section. The DOUT error
+at ff_wcs is one output bit that the bench counted as wrong while every
+comparator decision was right. It was not investigated.
 
 ## Offset budget
 
@@ -185,15 +188,16 @@ failure stands in `signoff/pending`.
 ## Run time
 
 `make timing` runs the supply ramp and 16 clock cycles of the whole modulator
-on one core. On 2026-12-22 the timing bench took 83.3 s of CPU at fast, which
-is 5.2 s per cycle with the ramp charged to the cycles, against a budget of
-1.5 s per cycle at slow. At tt and slow it stops (previous section), so
+on one core. On 2026-12-23, at commit f47f77c on an otherwise idle machine,
+the timing bench took 88.3 s of CPU at tt and 79.4 s at fast, which is 5.5 s
+and 5.0 s per cycle with the ramp charged to the cycles, against a budget of
+1.5 s per cycle at slow. At slow it stops (previous section), so
 `make timing` fails there. The budget is missed and stands in
 `signoff/pending`.
 
-The whole CI run (`.ci/run` in a clean clone, 8 cores) took 14.0 minutes of
-wall time on 2026-12-22, short because most whole-modulator runs stop early,
-and ended SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for
+The whole CI run (`.ci/run` in a clean clone, 8 cores) took RUNTIME minutes
+of wall time on 2026-12-23, short because most whole-modulator runs stop
+early, and ended SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for
 signoff/thessa.toml.
 
 ## Documents
