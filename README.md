@@ -26,7 +26,7 @@ chopped back to baseband in logic (y = c·d).
 
 | Cell | Function |
 |---|---|
-| clockgen | non-overlapping phi1/phi2 with early phases, chopper states ci and c, DAC gating on the comparator's completion, DOUT latch, reset; every node inside a series stack has a tie-off to a rail |
+| clockgen | non-overlapping phi1/phi2 with early phases, chopper states ci and c, DAC gating on the comparator's completion, DOUT latch, reset; every node inside a series stack has a tie-off to a rail, and the input that switches last sits next to the output |
 | chopper_in | input chopper, CMOS switches (drawn) |
 | sampler | Cs1, C2, C3 with their switches and the DAC, 10 pF decoupling on VREFP, VREFN and VCM |
 | ota | folded-cascode OTA, PMOS input pair, gain-boosted NMOS cascodes, fold-node clamps (drawn) |
@@ -195,7 +195,7 @@ and 5.0 s per cycle with the ramp charged to the cycles, against a budget of
 `make timing` fails there. The budget is missed and stands in
 `signoff/pending`.
 
-The whole CI run (`.ci/run` in a clean clone, 8 cores) took RUNTIME minutes
+The whole CI run (`.ci/run` in a clean clone, 8 cores) took 18.5 minutes
 of wall time on 2026-12-23, short because most whole-modulator runs stop
 early, and ended SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for
 signoff/thessa.toml.
