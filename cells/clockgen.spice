@@ -29,9 +29,9 @@ xe1c enable1 vss cap_cmim w=8u l=8u $ 100 fF, see above
 xa1p1 phi1eb clk dvdd dvdd sg13_lv_pmos w=0.5u l=0.13u $ two inverters, about 10 fF
 xa1p2 phi1eb enable1 dvdd dvdd sg13_lv_pmos w=0.5u l=0.13u $ as xa1p1
 * enable1 switches last, so it sits next to the output and a1 is held low
-* by clk when phi1eb falls. With enable1 at the bottom, a1 stood at dvdd on
-* its tie-off and the solver's iterates took it 1.5 V below ground as
-* enable1 rose.
+* by clk when phi1eb falls. With the enable at the bottom, the middle node
+* stood at dvdd on its tie-off, and the solver's iterates took a2 1.5 V
+* below ground as enable2 rose.
 xa1n1 phi1eb enable1 a1 vss sg13_lv_nmos w=1u l=0.13u $ stacked, matches the pmos
 xa1n2 a1 clk vss vss sg13_lv_nmos w=1u l=0.13u $ stacked, matches the pmos
 * Every node inside a stack has a tie-off that holds it at a rail while the
