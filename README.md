@@ -195,7 +195,7 @@ and 5.0 s per cycle with the ramp charged to the cycles, against a budget of
 `make timing` fails there. The budget is missed and stands in
 `signoff/pending`.
 
-The whole CI run (`.ci/run` in a clean clone, 8 cores) took 18.5 minutes
+The whole CI run (`.ci/run` in a clean clone, 8 cores) took 18.8 minutes
 of wall time on 2026-12-23, short because most whole-modulator runs stop
 early, and ended SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for
 signoff/thessa.toml.
