@@ -57,6 +57,7 @@ print cmc_v
 ac dec 40 1 1g
 let gain = db(v(outp) - v(outn))
 let phase = 180/pi*cph(v(outp) - v(outn))
+wrdata ota_ac.txt gain phase
 meas ac gain_db find gain at=10
 meas ac ugf_hz when gain=0
 meas ac phase_ugf find phase at=ugf_hz

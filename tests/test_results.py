@@ -2,8 +2,8 @@ import pytest
 
 from thessa import results
 
-OFFSET = {"name": "offset", "max": 500, "unit": "uV"}
-GAIN = {"name": "ota_gain", "min": 55, "unit": "dB"}
+OFFSET = {"name": "offset", "figure": "offset.offset_uv", "max": 500, "unit": "uV"}
+GAIN = {"name": "ota_gain", "figure": "ota_ac.gain_db", "min": 55, "unit": "dB"}
 
 
 @pytest.mark.parametrize("values", [[(120.0, "tt"), (410.0, "slow")], [(410.0, "slow"), (120.0, "tt")]])
@@ -42,3 +42,19 @@ def test_table_marks_rows_without_values_as_open(tmp_path):
     text = results.table({"offset": OFFSET, "ota_gain": GAIN}, results.read_values(path), "CI")
     assert "| offset | ≤ 500 uV | 600 | tt | schematic | unmet | CI |" in text
     assert "| ota_gain | ≥ 55 dB | no value | | | open | |" in text
+
+
+def test_command_benches_name_their_own_source(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\nsndr,slow,74.2,dB,configured\nsndr,tt,80.1,dB,configured\n")
+    sndr = {"name": "sndr", "figure": "model_sndr.sndr_db", "min": 72, "unit": "dB"}
+    text = results.table({"sndr": sndr}, results.read_values(path), "CI")
+    assert "| sndr | ≥ 72 dB | 74.2 | slow | model | met | CI |" in text
+
+
+def test_rst_table_has_a_row_for_every_row(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\noffset,tt,600,uV,schematic\n")
+    text = results.list_table({"offset": OFFSET, "ota_gain": GAIN}, results.read_values(path), "CI")
+    assert text.count("   * - ") == 3
+    assert "   * - offset\n     - ≤ 500 uV\n     - 600\n     - tt\n     - schematic\n     - unmet\n     - CI" in text

@@ -54,20 +54,50 @@ def read_values(path):
     return values
 
 
-def table(rows, values, run):
-    lines = ["| Row | Limit | Figure | Corner | Source | Status | Run |", "|---|---|---|---|---|---|---|"]
+# command benches print figures that come from neither netlist that signoff names
+SOURCES = {
+    "model_sndr": "model",
+    "model_agree": "model and schematic",
+    "decimator": "RTL",
+    "reset": "RTL",
+    "flow": "routed layout",
+}
+
+
+def entries(rows, values, run):
+    """Row, limit, figure, corner, source, status and run of every row, in the rows' order."""
+    lines = []
     for name, row in rows.items():
         bound = " and ".join(word for word in (
             f"≥ {row['min']:g}" if "min" in row else "", f"≤ {row['max']:g}" if "max" in row else "") if word)
         bound += f" {row.get('unit', '')}".rstrip()
         if name not in values:
-            lines.append(f"| {name} | {bound} | no value | | | open | |")
+            lines.append((name, bound, "no value", "", "", "open", ""))
             continue
         value, where = worst(row, [(value, (where, netlist)) for value, where, netlist in values[name]])
         status = "met" if met(row, value) else "unmet"
         if row.get("stretch"):
             status += " (stretch)"
-        lines.append(f"| {name} | {bound} | {value:.5g} | {where[0]} | {where[1]} | {status} | {run} |")
+        source = SOURCES.get(row["figure"].split(".")[0], where[1])
+        lines.append((name, bound, f"{value:.5g}", where[0], source, status, run))
+    return lines
+
+
+HEADINGS = ("Row", "Limit", "Figure", "Corner", "Source", "Status", "Run")
+
+
+def table(rows, values, run):
+    lines = ["| " + " | ".join(HEADINGS) + " |", "|" + "---|" * len(HEADINGS)]
+    for entry in entries(rows, values, run):
+        lines.append("|" + "|".join(f" {cell} " if cell else " " for cell in entry) + "|")
+    return "\n".join(lines)
+
+
+def list_table(rows, values, run):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for entry in [HEADINGS] + entries(rows, values, run):
+        lines.append(f"   * - {entry[0]}")
+        lines += [f"     - {cell}".rstrip() for cell in entry[1:]]
     return "\n".join(lines)
 
 
@@ -76,9 +106,11 @@ def main(argv=None):
     parser.add_argument("--config", default="signoff/thessa.toml")
     parser.add_argument("--values", default="build/signoff/thessa/spec/values.csv")
     parser.add_argument("--run", required=True, help="the run that made the values, as printed in the table")
+    parser.add_argument("--format", choices=("markdown", "rst"), default="markdown")
     arguments = parser.parse_args(argv)
     try:
-        print(table(limits(arguments.config), read_values(arguments.values), arguments.run))
+        write = list_table if arguments.format == "rst" else table
+        print(write(limits(arguments.config), read_values(arguments.values), arguments.run))
     except (ResultsError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
         print(f"thessa.results: {error}", file=sys.stderr)
         return 1
