@@ -170,20 +170,22 @@ figure yet, because the 208-cycle offset runs stop.
 
 The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT` (default
 `/opt/pdk`), KLayout with its Python module, Magic and Netgen (for the drawn
-core), Python 3.11 with NumPy and pytest, GNU make, and `signoff`, the
-sign-off command installed on the build machine. Only a `signoff run` whose
+core), Icarus Verilog (for the decimator), Python 3.11 with NumPy, pytest and
+cocotb 2.1.0, GNU make, and `signoff`, the sign-off command installed on the
+build machine. Only a `signoff run` whose
 last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failure stands in `signoff/pending`.
 
 | Command | Does |
 |---|---|
 | `make` | draws the core, runs the whole modulator at tt (+0.2 V in) and prints its rows |
-| `.ci/run` | installs pytest and NumPy, then `make check`: pytest, the layout, `signoff run` on signoff/core.toml and signoff/thessa.toml, and the pending list |
+| `.ci/run` | installs pytest, NumPy and cocotb, then `make check`: pytest, the layout, `signoff run` on signoff/core.toml and signoff/thessa.toml, and the pending list |
 | `make layout` | writes the GDS of the drawn core to build/gds |
 | `make robust` | the clockgen bench and the 16-cycle timing bench at tt, slow and fast |
 | `make timing` | CPU time of the timing bench (ramp and 16 cycles) at tt and slow |
 | `make budget` | offset at tt with mismatch on one block at a time |
 | `make crossings` | the shortest bench of each block at the four crossings |
+| `make decimator` | the decimator's cocotb bench and its reset test |
 
 ## Run time
 
