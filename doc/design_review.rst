@@ -75,8 +75,11 @@ first cut, which read its netlists and reran its decks, added V1 to V3.
      - With ±1 bits a 16-bit sinc3 output wraps on 94 consecutive ones, so
        the largest charge reads as the largest discharge.
      - major
-     - The decimator takes 0/1 bits, with an offset-binary output.
-     - Still to come with the decimator bench and its planted fault.
+     - The decimator takes 0/1 bits, with 16-bit registers and an
+       offset-binary output (rtl/sinc3.sv).
+     - decimator bench (tb/decimator.py), whose stream holds stretches of 96
+       to 1000 ones and zeros, and the planted fault sinc3_width, a last comb
+       of 15 bits that wraps only the full-scale output.
    * - R9
      - The OTA's noise share, recomputed with its excess factor, is 8.6 to
        9.7 µV, so the 78 dB stretch row would fail.
