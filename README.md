@@ -78,6 +78,38 @@ these cells.
 
 ![drawn core](doc/core.png)
 
+## Decimator layout
+
+`bash flow/run.sh` takes rtl/sinc3.sv through the stock flow of
+OpenROAD-flow-scripts for ihp-sg13g2 in build/flow, with the slow
+(1.08 V, 125 °C) and fast (1.32 V, -40 °C) corners repaired together. The
+routed block is then timed at each corner in a session of its own, against
+the kit's Liberty with the flow's extracted parasitics and a 5% derate, late
+and early, on cells and nets. The flow's RC rules hold one set, so both
+corners use the same parasitics. The script prints the worst setup and hold
+slack, the violations in the detailed router's final DRC report, the derate
+as the timer holds it, and the period of the clock that was timed. The
+`flow` bench of signoff/thessa.toml runs it, and its rows stand in the
+results table.
+
+| Item | Value |
+|---|---|
+| Die | 215.52 × 216.72 µm |
+| Core | 180.00 × 177.66 µm, 48 % filled by cells |
+| Cells | 966, of which 118 flip-flops, 51 clock buffers and inverters and 66 repair buffers |
+| Run time | 3 to 4 minutes on 2 cores, timing included |
+
+The tracks of Metal1 to Metal5 are laid on the cells' grid
+(flow/tracks.tcl), with the core's corner on it as well. On the platform's
+own tracks, which miss that grid, pin access found 614 patterns for the 923
+synthesized cells instead of 67, and the flow took 8.3 minutes (with the
+platform's global-routing layer adjustment of 0.05 against 0.3 now).
+
+![routed decimator](doc/sinc3_route.png)
+
+The picture is reduced from the flow's own after a run, with
+`magick build/flow/reports/ihp-sg13g2/sinc3/base/final_routing.webp.png -resize 480x480 -colors 64 doc/sinc3_route.png`.
+
 ## Results
 
 The table below is written by `python3 -m thessa.results --run "CI, 2026-12-23"`
@@ -170,16 +202,18 @@ figure yet, because the 208-cycle offset runs stop.
 
 The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT` (default
 `/opt/pdk`), KLayout with its Python module, Magic and Netgen (for the drawn
-core), Python 3.11 with NumPy and pytest, GNU make, and `signoff`, the
-sign-off command installed on the build machine. Only a `signoff run` whose
-last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
-failure stands in `signoff/pending`.
+core), OpenROAD and Yosys with OpenROAD-flow-scripts under `$FLOW_HOME`
+(default `/opt/orfs/flow`, for the decimator), Python 3.11 with NumPy and
+pytest, GNU make, and `signoff`, the sign-off command installed on the build
+machine. Only a `signoff run` whose last line reads SIGNOFF PASS is signed
+off. SIGNOFF OPEN means that every failure stands in `signoff/pending`.
 
 | Command | Does |
 |---|---|
 | `make` | draws the core, runs the whole modulator at tt (+0.2 V in) and prints its rows |
 | `.ci/run` | installs pytest and NumPy, then `make check`: pytest, the layout, `signoff run` on signoff/core.toml and signoff/thessa.toml, and the pending list |
 | `make layout` | writes the GDS of the drawn core to build/gds |
+| `bash flow/run.sh` | routes the decimator in build/flow and prints its timing and DRC figures |
 | `make robust` | the clockgen bench and the 16-cycle timing bench at tt, slow and fast |
 | `make timing` | CPU time of the timing bench (ramp and 16 cycles) at tt and slow |
 | `make budget` | offset at tt with mismatch on one block at a time |
