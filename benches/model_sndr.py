@@ -1,0 +1,72 @@
+import math
+import sys
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from thessa import blocks, decimation, model, spectrum  # noqa: E402
+
+TONE = 189.0
+RECORD = 256000
+LEAD = 4096
+AMPLITUDE = 0.2
+LEVELS_DBFS = (-12.0, -9.0, -6.0, -4.0, -3.0, -2.0, -1.0)
+DECIMATED = 2000
+
+# The clock source's jitter is not simulated. This rms value is assumed for a
+# clock buffer on chip; a sampled-data loop only sees it on the input sample.
+JITTER = 100e-12
+
+
+def record(parameters, amplitude):
+    modulator = model.Modulator(parameters)
+    return modulator.run(model.tone(amplitude, TONE), LEAD + RECORD)
+
+
+def sndr(bits):
+    return spectrum.sndr(bits[-RECORD:], model.RATE, TONE)
+
+
+def decimated_sndr(bits):
+    samples = decimation.chain(((bits + 1) / 2).astype(int))
+    if samples.size < DECIMATED:
+        raise spectrum.SpectrumError(f"the chain gave {samples.size} samples, fewer than {DECIMATED}")
+    return spectrum.sndr(samples[-DECIMATED:], model.RATE / decimation.RATIO / 4, TONE)
+
+
+def main():
+    try:
+        corner = blocks.Corner()
+        parameters, figures = blocks.parameters(corner)
+        parameters = replace(parameters, jitter=JITTER)
+
+        main_record = record(parameters, AMPLITUDE)
+        figures["sndr_db"] = sndr(main_record.y)
+        figures["decimated_sndr_db"] = decimated_sndr(main_record.y)
+        figures["int1_peak_vref"] = float(np.abs(main_record.w1).max() / parameters.vref)
+        figures["int2_peak_vref"] = float(np.abs(main_record.w2).max() / parameters.vref)
+
+        peak = figures["sndr_db"]
+        for level in LEVELS_DBFS:
+            if level == -6.0:
+                continue
+            amplitude = model.VREF * 10 ** (level / 20)
+            peak = max(peak, sndr(record(parameters, amplitude).y))
+        figures["peak_sndr_db"] = peak
+    except (blocks.BlockError, model.ModelError, spectrum.SpectrumError, OSError) as error:
+        print(f"model_sndr: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"model_sndr: {name} is {value}", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,60 @@
+Thessa model parameters: int1 and int2 transfers on transistors
+* Written for benches/model_sndr.py, which puts the corner's header and netlist
+* in front and writes phases.inc: the clock phases, chopper states and DAC
+* gates of a fixed bit sequence, each from a source through 50 ohm with 2 ns
+* edges. The modulator without its clock generator and comparator decision.
+.param tramp=10u
+.option method=gear
+
+* supplies and references, ramped from zero
+vavdd avdd 0 pwl(0 0 {tramp} {vdd})
+vdvdd dvdd 0 pwl(0 0 {tramp} {dvdd})
+vvss vss 0 0
+vrp vrefps 0 pwl(0 0 {tramp} 0.5)
+rrp vrefps vrefp 100
+vrn vrefns 0 pwl(0 0 {tramp} 0.1)
+rrn vrefns vrefn 100
+vcm vcms 0 pwl(0 0 {tramp} 0.3)
+rcm vcms vcm 100
+iib 0 ibias pwl(0 0 {tramp} 5u)
+rib ibias 0 10meg
+
+* input through its source resistance
+vip inps 0 pwl(0 0 {tramp} {0.3 + vdiff/2})
+rip inps inp 1k
+vin inns 0 pwl(0 0 {tramp} {0.3 - vdiff/2})
+rin inns inn 1k
+
+.include phases.inc
+.tran 20n {tstop} 0 50n uic
+
+* the analog path of cells/thessa.spice
+xbias ibias vbp vbpc vbnc vbn vbcm vbd avdd vss bias
+xcin inp inn xp xn ci cib avdd vss chopper_in
+xsamp xp xn vip vin vop von vcm vrefp vrefn phi1 phi1b phi2 phi1e phi2e dacp dacpb dacn dacnb
++ avdd vss sampler
+xota vip vin vop von cmc vbp vbpc vbnc vbn avdd vss ota
+xcmfb vop von cmc vbcm vcm vrefp phi1 phi1b phi2 phi2b avdd vss cmfb
+xchi vip vin bip bin c cb vss chopper_ota
+xcho vop von bop bon c cb vss chopper_ota
+xfb bip bin bop bon phi1 phi2e vss feedback
+
+* comparator held in reset, as the load on the ota output
+xcmp von vop vss d db done avdd vss comparator
+
+.control
+set num_threads=1
+save v(xfb.h1ai) v(xfb.h1ao) v(xfb.h1bi) v(xfb.h1bo) v(xfb.h2ai) v(xfb.h2ao) v(xfb.h2bi) v(xfb.h2bo)
++ v(xsamp.t2p) v(xsamp.b2p) v(xsamp.t2n) v(xsamp.b2n) v(xsamp.t3p) v(xsamp.b3p) v(xsamp.t3n) v(xsamp.b3n)
++ v(vop) v(von) v(vrefp) v(vrefn)
+run
+let w1 = (v(xfb.h1ao) - v(xfb.h1ai)) - (v(xfb.h1bo) - v(xfb.h1bi))
+let w2 = (v(xfb.h2ao) - v(xfb.h2ai)) - (v(xfb.h2bo) - v(xfb.h2bi))
+let s2 = (v(xsamp.b2p) - v(xsamp.t2p)) - (v(xsamp.b2n) - v(xsamp.t2n))
+let s3 = (v(xsamp.b3p) - v(xsamp.t3p)) - (v(xsamp.b3n) - v(xsamp.t3n))
+let vod = v(vop) - v(von)
+let vref = v(vrefp) - v(vrefn)
+settype notype w1 w2 s2 s3 vod vref
+write transfer.raw w1 w2 s2 s3 vod vref
+.endc
+.end
