@@ -40,6 +40,15 @@ def test_fit_recovers_int2():
     assert found["int2_injection_rise_uv"] == pytest.approx(RISE * 1e6, abs=5)
     assert found["int2_injection_fall_uv"] == pytest.approx(FALL * 1e6, abs=5)
     assert found["int1_gain"] == pytest.approx(1.0, abs=1e-3)
+    assert found["residual_uv"] == pytest.approx(0.0, abs=1.0)
+
+
+def test_fit_reads_the_residual_of_int1():
+    c, d, w1, w2, s2, s3, vref = transistor_run()
+    offset = 50e-6
+    shifted = w1 + np.arange(w1.size) * CAPS.cs1 / CAPS.ch1 * offset
+    found = blocks.fit(CAPS, c, d, shifted, w2, s2, s3, vref)
+    assert found["residual_uv"] == pytest.approx(offset * 1e6, abs=1.0)
 
 
 def test_fit_fails_on_a_flipped_sample():
@@ -52,3 +61,26 @@ def test_fit_needs_enough_cycles():
     c, d, w1, w2, s2, s3, vref = transistor_run(cycles=10)
     with pytest.raises(blocks.BlockError):
         blocks.fit(CAPS, c, d, w1, w2, s2, s3, vref)
+
+
+def static_sweep():
+    vid = np.linspace(-400e-6, 400e-6, 801)
+    return vid, 0.7 * np.tanh(vid / 100e-6)
+
+
+def test_static_transfer_is_cut_at_a_glitch():
+    vid, vod = static_sweep()
+    vod[780] = -1.0
+    kept_vid, kept_vod = blocks.monotonic(vid, vod)
+    assert kept_vod[-1] == vod[779]
+    assert kept_vid[0] == vid[0]
+    assert np.all(np.diff(kept_vod) > 0)
+
+
+def test_static_transfer_must_reach_the_swing():
+    vid, vod = static_sweep()
+    with pytest.raises(blocks.BlockError):
+        blocks.monotonic(vid, 0.2 * vod)
+    vod[430] = vod[429]
+    with pytest.raises(blocks.BlockError):
+        blocks.monotonic(vid, vod)

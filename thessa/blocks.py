@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from thessa import model, rawfile
+from thessa import balance, model, rawfile
 
 ROOT = Path(__file__).resolve().parents[1]
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
@@ -260,10 +260,10 @@ def transfer(corner, caps, level=TRANSFER_INPUT, cycles=TRANSFER_CYCLES):
     w2 = at("w2", ends1)
     s2 = at("s2", ends2)
     s3 = at("s3", ends2)
-    return fit(caps, c, d, w1, w2, s2, s3, at("vref", ends2))
+    return fit(caps, c, d, w1, w2, s2, s3, at("vref", ends2), level)
 
 
-def fit(caps, c, d, w1, w2, s2, s3, vref, count=FIT_CYCLES):
+def fit(caps, c, d, w1, w2, s2, s3, vref, level=TRANSFER_INPUT, count=FIT_CYCLES):
     """Least squares of w2[n] = leak w2[n-1] + gain ideal[n] + injection by the sign of c[n].
 
     The ideal step is what C2 and C3 would put on Ch2 from their measured
@@ -288,10 +288,14 @@ def fit(caps, c, d, w1, w2, s2, s3, vref, count=FIT_CYCLES):
     if not (0.5 < gain < 1.5 and 0.5 < leak < 1.5):
         raise BlockError(f"int2's fitted gain {gain:.4f} and leak {leak:.4f} are not those of an integrator")
 
-    # int1 over the same cycles, for the record: its step against the ideal one
+    # int1 over the same cycles: its step against the ideal one, and what the
+    # charge-balance estimate reads beyond the input, which the model takes as
+    # the residual of the switch injection at this level
     step1 = np.diff(w1[cycles - count - 1:])
-    ideal1 = np.array([caps.cs1 / caps.ch1 * (TRANSFER_INPUT - c[n] * vref[n] * d[n]) for n in rows])
+    ideal1 = np.array([caps.cs1 / caps.ch1 * (level - c[n] * vref[n] * d[n]) for n in rows])
     gain1 = float(np.dot(step1, ideal1) / np.dot(ideal1, ideal1))
+    y = np.array([c[n] * d[n] for n in rows])
+    residual = balance.estimate(y, w1[cycles - count - 1:]) - level
     return {
         "int2_gain": gain,
         "int2_leak": leak,
@@ -299,8 +303,10 @@ def fit(caps, c, d, w1, w2, s2, s3, vref, count=FIT_CYCLES):
         "int2_injection_fall_uv": injection_fall * 1e6,
         "int2_fit_rms_uv": float(np.sqrt(np.mean(residual ** 2))) * 1e6,
         "int1_gain": gain1,
+        "residual_uv": residual * 1e6,
         "c3_sample_v": float(np.mean(np.abs(s3[cycles - count - 1:]))),
         "parameters": model.Transfer(gain, leak, injection_rise, injection_fall),
+        "residual": residual,
     }
 
 
@@ -314,9 +320,9 @@ def parameters(corner):
         "ch1_pf": caps.ch1 * 1e12, "ch2_pf": caps.ch2 * 1e12,
     }
     figures.update((key, value) for key, value in found.items() if key != "parameters")
-    figures.update((key, value) for key, value in moved.items() if key != "parameters")
+    figures.update((key, value) for key, value in moved.items() if key not in ("parameters", "residual"))
     result = model.Parameters(
         capacitors=caps, ota=found["parameters"], int2=moved["parameters"], temperature=corner.temperature,
-        noise=True,
+        residual_offset=moved["residual"], noise=True,
     )
     return result, figures
