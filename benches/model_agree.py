@@ -7,37 +7,65 @@ from thessa import balance, blocks, model, post, rawfile  # noqa: E402
 
 LEVEL = 0.1
 CYCLES = 208
+SETTLING = 16
 FULL_SCALE = 0.4
 
 
-def model_estimate(parameters):
-    """The model over the clock cycles of the transistor run, with the same window at its end."""
-    record = model.Modulator(parameters).run(model.level(LEVEL), CYCLES)
-    y = record.y[-balance.CYCLES:]
-    w1 = record.w1[-balance.CYCLES - 1:]
+def model_estimate(record, first, count):
+    """The estimate over count cycles of a model record whose window starts at the state first."""
+    y = record.y[first + 1:first + 1 + count]
+    w1 = record.w1[first:first + count + 1]
     balance.check_direction(y, w1)
     return balance.estimate(y, w1)
 
 
-def transistor_estimate(corner):
-    folder = blocks.simulate(corner, "model_agree.sp", "modulator", limit=3300)
-
+def transistor_window(folder, threshold, count=balance.CYCLES):
     vectors = post.read(folder / "tran.raw")
     found = balance.window(
         vectors["time"], vectors["phi1"], vectors["phi2"], vectors["chop"], vectors["d"],
-        vectors["dout"], vectors["w1"], corner.dvdd / 2,
+        vectors["dout"], vectors["w1"], threshold, count,
     )
     balance.check_direction(found.y, found.w1)
     return balance.estimate(found.y, found.w1)
+
+
+def partial(corner, record):
+    """Where the transistor run stopped early: both estimates over the cycles that it finished.
+
+    These figures are printed for diagnosis only. They cover fewer cycles than
+    the row's 192, so no error_pct_fs is printed from them.
+    """
+    folder = corner.folder / "modulator"
+    vectors = post.read(folder / "tran.raw")
+    pulses = balance.pulses(vectors["time"], vectors["phi2"], corner.dvdd / 2)[0].size
+    count = pulses - 1 - SETTLING
+    if count < 8:
+        return
+    from_transistors = transistor_window(folder, corner.dvdd / 2, count)
+    from_model = model_estimate(record, pulses - count - 1, count)
+    print(f"partial_cycles = {count}")
+    print(f"partial_transistor_estimate_uv = {from_transistors * 1e6:.3f}")
+    print(f"partial_model_estimate_uv = {from_model * 1e6:.3f}")
 
 
 def main():
     try:
         corner = blocks.Corner()
         parameters, figures = blocks.parameters(corner)
-        from_model = model_estimate(parameters)
+        record = model.Modulator(parameters).run(model.level(LEVEL), CYCLES)
+        from_model = model_estimate(record, CYCLES - balance.CYCLES - 1, balance.CYCLES)
         print(f"model_estimate_uv = {from_model * 1e6:.3f}")
-        from_transistors = transistor_estimate(corner)
+        print(f"residual_uv = {figures['residual_uv']:.3f}")
+
+        try:
+            folder = blocks.simulate(corner, "model_agree.sp", "modulator", limit=3300)
+        except blocks.BlockError:
+            try:
+                partial(corner, record)
+            except (balance.CycleError, post.PostError, rawfile.RawFileError):
+                pass
+            raise
+        from_transistors = transistor_window(folder, corner.dvdd / 2)
     except (blocks.BlockError, model.ModelError, balance.CycleError, post.PostError,
             rawfile.RawFileError, OSError) as error:
         print(f"model_agree: {error}", file=sys.stderr)

@@ -49,6 +49,7 @@ def test_fit_reads_the_residual_of_int1():
     shifted = w1 + np.arange(w1.size) * CAPS.cs1 / CAPS.ch1 * offset
     found = blocks.fit(CAPS, c, d, shifted, w2, s2, s3, vref)
     assert found["residual_uv"] == pytest.approx(offset * 1e6, abs=1.0)
+    assert found["int2_fit_rms_uv"] < 20.0
 
 
 def test_fit_fails_on_a_flipped_sample():

@@ -78,8 +78,8 @@ def simulate(corner, deck, name, limit=1800):
     folder = corner.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder, corner.kit)
-    lines = (ROOT / "benches" / deck).read_text().replace("ROOT/", f"{ROOT}/").splitlines()
-    text = [lines[0], f".include {corner.header}", f".include {corner.netlist}"] + lines[1:]
+    source = (ROOT / "benches" / deck).read_text().replace("ROOT/", f"{ROOT}/").splitlines()
+    text = [source[0], f".include {corner.header}", f".include {corner.netlist}"] + source[1:]
     (folder / "run.sp").write_text("\n".join(text) + "\n")
 
     try:
@@ -92,7 +92,9 @@ def simulate(corner, deck, name, limit=1800):
         raise BlockError(f"{name}: ngspice ran past {limit} s") from None
     log = result.stdout + result.stderr
     (folder / "run.log").write_text(log)
-    problems = [line for line in log.splitlines() if line.lower().startswith("error") or "timestep too small" in line]
+    lines = [line.strip() for line in log.splitlines()]
+    problems = [line for line in lines if "timestep too small" in line.lower()]
+    problems += [line for line in lines if line.lower().startswith("error")]
     if result.returncode != 0 or problems:
         shown = "; ".join(problems[:3]) or f"exit status {result.returncode}"
         raise BlockError(f"{name}: ngspice failed ({shown}), see {folder / 'run.log'}")
@@ -283,7 +285,7 @@ def fit(caps, c, d, w1, w2, s2, s3, vref, level=TRANSFER_INPUT, count=FIT_CYCLES
     solution, _, rank, _ = np.linalg.lstsq(matrix, after, rcond=None)
     if rank < 4:
         raise BlockError("the transfer run does not determine gain, leak and both injections")
-    residual = after - matrix @ solution
+    misfit = after - matrix @ solution
     leak, gain, injection_rise, injection_fall = (float(value) for value in solution)
     if not (0.5 < gain < 1.5 and 0.5 < leak < 1.5):
         raise BlockError(f"int2's fitted gain {gain:.4f} and leak {leak:.4f} are not those of an integrator")
@@ -301,7 +303,7 @@ def fit(caps, c, d, w1, w2, s2, s3, vref, level=TRANSFER_INPUT, count=FIT_CYCLES
         "int2_leak": leak,
         "int2_injection_rise_uv": injection_rise * 1e6,
         "int2_injection_fall_uv": injection_fall * 1e6,
-        "int2_fit_rms_uv": float(np.sqrt(np.mean(residual ** 2))) * 1e6,
+        "int2_fit_rms_uv": float(np.sqrt(np.mean(misfit ** 2))) * 1e6,
         "int1_gain": gain1,
         "residual_uv": residual * 1e6,
         "c3_sample_v": float(np.mean(np.abs(s3[cycles - count - 1:]))),
