@@ -5,7 +5,7 @@ CONFIG = signoff/thessa.toml
 CORNERS = tt,slow,fast
 CROSSINGS = ss_cold,ff_hot_low,ff_wcs,ss_bcs
 
-.PHONY: all typical check test layout signoff pending robust timing budget crossings clean
+.PHONY: all typical check test layout signoff pending robust timing budget crossings model clean
 
 all: typical
 
@@ -49,6 +49,10 @@ budget:
 crossings:
 	$(SIGNOFF) sim benches/crossings.toml ota_ac cmfb noise clockgen timing --corner $(CROSSINGS) -j 6 --out build/crossings
 	@cat build/crossings/spec/table.md
+
+# the model's SNDR with its block runs, one corner a core
+model: layout
+	$(SIGNOFF) sim $(CONFIG) model_sndr --corner $(CORNERS) -j 3 --out build/model
 
 clean:
 	rm -rf build

@@ -118,7 +118,7 @@ def ota(corner):
 
     static = table(folder / "static.txt", 4)
     vid, vod = monotonic(static[:, 1], static[:, 3])
-    balance = float(np.interp(0.0, vod, vid))
+    centre = float(np.interp(0.0, vod, vid))
     slope = np.gradient(vod, vid)
     gain_db = 20 * math.log10(float(np.interp(0.0, vod, slope)))
 
@@ -148,13 +148,13 @@ def ota(corner):
 
     return {
         "gain_db": gain_db,
-        "balance_uv": balance * 1e6,
+        "balance_uv": centre * 1e6,
         "unity_mhz": unity / 1e6,
         "noise_nv": density * 1e9,
         "slew_v_us": rate / 1e6,
         "parameters": model.Ota(
-            output=tuple(vod), input=tuple(vid - balance), unity_hz=unity, bench_load=BENCH_LOAD,
-            slew=rate, noise_density=density, offset=balance,
+            output=tuple(vod), input=tuple(vid - centre), unity_hz=unity, bench_load=BENCH_LOAD,
+            slew=rate, noise_density=density, offset=centre,
         ),
     }
 

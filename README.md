@@ -116,6 +116,73 @@ run that finished, and stands in `signoff/pending` with the stop times.
 | chop_before_phi1 | ≥ 3 ns | no value | | | open | |
 | plate_margin | ≥ 50 mV | no value | | | open | |
 
+## Model
+
+`thessa/model.py` steps the modulator one clock period at a time in the
+circuit's own phase order: in phi1 int2 takes C2 and C3 through the OTA-side
+choppers while Cs1 samples the chopped input, the comparator decides at the
+end of phi1, and in phi2 Cs1 and DAC1 charge Ch1 while C2 samples the OTA
+output and C3 the DAC level. Both choppers flip in gap 2, and the bit is
+y = c·d. Each block is one method of the same name. With ideal settings the
+model is the ideal loop, whose NTF is exactly (1 - z^-1)^2 and whose SNDR at
+-6 dBFS is 84.7 dB (tests/test_model.py).
+
+The model takes every parameter from the netlist and from block runs at the
+corner (`thessa/blocks.py`), so `model_sndr` simulates before it models.
+
+| Parameter | Source | Use in the model |
+|---|---|---|
+| Cs1, C2, C3, Ch1, Ch2 | cap_cmim w and l in the simulated netlist, with the kit's cmim_core area, perimeter and temperature coefficients of the corner's cornerCAP section | charge transfers and kT/C |
+| static transfer, unity-gain frequency, slew | OTA open loop with 2 pF on each output (benches/model_ota.sp): DC sweep, ac, a ±25 mV input step | output-dependent gain, settling and slew within each phase |
+| input noise | .noise of the same circuit, least density from 100 kHz to the unity-gain frequency | OTA noise sampled at the end of each phase |
+| int2 gain, leak and injection | 32 cycles of the analog path on transistors with a fixed bit sequence at +0.1 V and the clock phases from sources (benches/model_transfer.sp), fitted over the last 16 phi1 transfers | int2, with the critical chopper's charge by edge direction |
+| residual | the charge-balance estimate of the same run, less its input | an input-referred offset of int1 |
+| clock jitter | not simulated, 100 ps rms assumed | instant of the input sample |
+
+The kT/C noise of Cs1 enters in both phases, that of C2 and C3 in int2. The
+OTA's 1/f noise and offset stay in the OTA's frame and are chopped to fs/2.
+The SNDR is taken by `thessa/spectrum.py` from 256 000 bits after 4096 lead
+cycles, with a Hann window, the tone's bin and two on each side as signal,
+and bins 3 to 1000 as noise and distortion. Bins 0 to 2 are left out because
+the window spreads any DC level into them. The peak SNDR is the best of
+-12 to -1 dBFS, and the decimated SNDR is that of the same record after the
+sinc3 and half-band chain, over its last 2000 samples at 2 kS/s.
+
+The figures below come from `signoff sim signoff/thessa.toml model_sndr
+--corner CORNER` at commit f896885 on 2026-12-23, each with the block runs
+of its corner on the schematic with the extracted core.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| SNDR at -6 dBFS (dB) | 79.30 | 80.56 | 78.28 |
+| peak SNDR (dB) | 80.83 | 81.78 | 79.98 |
+| decimated SNDR (dB) | 80.08 | 81.37 | 78.96 |
+| OTA static gain (dB) | 76.7 | 80.7 | 68.1 |
+| unity-gain frequency, 2 pF (MHz) | 12.8 | 15.1 | 10.6 |
+| slew, differential (V/µs) | 2.01 | 2.10 | 1.78 |
+| input noise floor (nV/√Hz) | 18.8 | 15.1 | 24.4 |
+| int2 gain / leak | 1.0007 / 0.9959 | 1.0031 / 0.9957 | 0.9979 / 0.9970 |
+| residual at +0.1 V (µV) | 65.9 | 31.3 | 29.1 |
+| CPU time of the bench (s) | 148 | 160 | 159 |
+
+The fit finds an int2 leak of about 0.4% a cycle at every corner. Its cause
+has not been traced. The charge that Ch2's output-side switches release as
+they open depends on the output level, and would look the same to the fit.
+The residual includes the error of the DAC reference behind its 100 Ω
+source (C3 samples 0.4002 V).
+
+The planted fault `tests/faults/cs1_value.patch` draws Cs1 at the size of C3.
+On a patched copy at tt the model reads Cs1 as 0.124 pF and gives 67.6 dB,
+which misses the 72 dB row.
+
+`model_agree` runs the same block runs and model, then the whole modulator
+at +0.1 V. At tt the model reads 100 065.8 µV over its 192 cycles. The
+transistor run stops at 252.2 µs (next section), so the bench fails and the
+model_agreement row stands in `signoff/pending`. Over the 46 cycles after
+settling that the run finished, the transistors read 99 948.9 µV and the
+model 100 059.8 µV, a difference of 0.028% of full scale. This is no figure
+of the row, which needs 192 cycles.
+
 ## Whole-modulator runs
 
 Since the simulator crutches were removed (rshunt, tightened reltol and
@@ -184,6 +251,7 @@ failure stands in `signoff/pending`.
 | `make timing` | CPU time of the timing bench (ramp and 16 cycles) at tt and slow |
 | `make budget` | offset at tt with mismatch on one block at a time |
 | `make crossings` | the shortest bench of each block at the four crossings |
+| `make model` | the model's SNDR with its block runs at tt, slow and fast |
 
 ## Run time
 
