@@ -34,7 +34,8 @@ first cut, which read its netlists and reran its decks, added V1 to V3.
        moves in gap 2 from a current-starved delay after phi2 falls.
      - tran_dc prints chop_after_phi2_ns and chop_before_phi1_ns at every
        corner, and the project rows chop_after_phi2 and chop_before_phi1
-       hold them to 3 ns. The model's int2 transfer is still to come.
+       hold them to 3 ns. model_sndr fits int2's gain, leak and chopper
+       charge from a transistor run of the analog path and models with them.
    * - R3
      - Demodulating w1 by c, or shifting y against w1 by one cycle, errs by
        2 to 8 mV, yet gives no error at inputs whose bit patterns repeat.
@@ -55,7 +56,8 @@ first cut, which read its netlists and reran its decks, added V1 to V3.
      - a3 = 2·a1·a2 belongs to another phase order and costs 1.7 dB.
      - minor
      - C3 = 0.125 pF, so a3 = a1·a2 = 1/16 (cells/sampler.spice).
-     - The model's impulse test of the NTF is still to come.
+     - tests/test_model.py: an impulse through the model's loop gives
+       (1 - z^-1)^2, and the ideal loop reaches 84 to 85.5 dB at -6 dBFS.
    * - R6
      - A clock generator built from delay cells makes a whole-modulator run
        last 40 minutes or more, past every time-out.
@@ -70,7 +72,8 @@ first cut, which read its netlists and reran its decks, added V1 to V3.
        as noise, costs 23 dB of SNDR.
      - major
      - The FFT SNDR leaves bins 0 to 2 out.
-     - Still to come with the FFT SNDR and its pytest case.
+     - thessa/spectrum.py leaves bins 0 to 2 out. tests/test_spectrum.py:
+       a tone with a 0.3 V DC level gives the SNDR of the tone alone.
    * - R8
      - With ±1 bits a 16-bit sinc3 output wraps on 94 consecutive ones, so
        the largest charge reads as the largest discharge.
@@ -82,8 +85,8 @@ first cut, which read its netlists and reran its decks, added V1 to V3.
        9.7 µV, so the 78 dB stretch row would fail.
      - minor
      - Cs1 = 1.25 pF, Ch1 = 10 pF, OTA share held to 7 µV.
-     - noise bench (inband_uv). model_sndr with its stretch row is still to
-       come.
+     - noise bench (inband_uv), and model_sndr with the OTA's noise from
+       .noise, held by the row sndr_stretch.
    * - D1
      - Read as +1 when high, y = c·d is +1 where c equals d. An XOR output
        is then low in the +1 cycles, so DOUT ships inverted and no bench
