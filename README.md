@@ -84,7 +84,8 @@ The table below is written by `python3 -m thessa.results --run "CI, 2026-12-23"`
 from `build/signoff/thessa/spec/values.csv` of the clean-clone CI run of
 2026-12-23 (`.ci/run`). Every figure is the worst over the row's corners and
 comes from the schematic blocks with the drawn core extracted. No figure
-comes from the model, which is not built yet. A row with no value had no
+comes from the model, which was not built at that run (see Model below for
+its figures). A row with no value had no
 run that finished, and stands in `signoff/pending` with the stop times.
 
 | Row | Limit | Figure | Corner | Source | Status | Run |
@@ -149,7 +150,7 @@ the window spreads any DC level into them. The peak SNDR is the best of
 sinc3 and half-band chain, over its last 2000 samples at 2 kS/s.
 
 The figures below come from `signoff sim signoff/thessa.toml model_sndr
---corner CORNER` at commit f896885 on 2026-12-23, each with the block runs
+--corner CORNER` at commit 0d3a1da on 2026-12-23, each with the block runs
 of its corner on the schematic with the extracted core.
 
 | Figure | tt | slow | fast |
@@ -172,8 +173,9 @@ The residual includes the error of the DAC reference behind its 100 Ω
 source (C3 samples 0.4002 V).
 
 The planted fault `tests/faults/cs1_value.patch` draws Cs1 at the size of C3.
-On a patched copy at tt the model reads Cs1 as 0.124 pF and gives 67.6 dB,
-which misses the 72 dB row.
+On a patched copy of the same commit the model reads Cs1 as 0.124 pF at tt
+and gives 67.6 dB at tt, 68.4 dB at slow and 66.6 dB at fast, each under the
+72 dB row.
 
 `model_agree` runs the same block runs and model, then the whole modulator
 at +0.1 V. At tt the model reads 100 065.8 µV over its 192 cycles. The
