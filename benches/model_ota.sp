@@ -1,6 +1,6 @@
 Thessa model parameters: ota open loop, static transfer, noise and slew
-* Written for benches/model_sndr.py, which puts the corner's header and netlist
-* in front. The operating point is found as in ota_ac.sp.
+* thessa/blocks.py runs this deck with the corner's header and netlist
+* included after the title. The operating point is found as in ota_ac.sp.
 
 * supplies and bias
 vavdd avdd 0 {vdd}

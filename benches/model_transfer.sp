@@ -1,8 +1,9 @@
 Thessa model parameters: int1 and int2 transfers on transistors
-* Written for benches/model_sndr.py, which puts the corner's header and netlist
-* in front and writes phases.inc: the clock phases, chopper states and DAC
-* gates of a fixed bit sequence, each from a source through 50 ohm with 2 ns
-* edges. The modulator without its clock generator and comparator decision.
+* The analog path of the modulator, without the clock generator and with the
+* comparator held in reset. thessa/blocks.py runs this deck with the corner's
+* header and netlist included after the title, and writes phases.inc: the
+* clock phases, chopper states and DAC gates of a fixed bit sequence, each
+* from a source through 50 ohm with 2 ns edges.
 .param tramp=10u
 .option method=gear
 
