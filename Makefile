@@ -5,7 +5,7 @@ CONFIG = signoff/thessa.toml
 CORNERS = tt,slow,fast
 CROSSINGS = ss_cold,ff_hot_low,ff_wcs,ss_bcs
 
-.PHONY: all typical check test layout signoff pending robust timing budget crossings decimator clean
+.PHONY: all typical check test layout signoff pending robust timing budget crossings decimator model clean
 
 all: typical
 
@@ -53,6 +53,10 @@ crossings:
 # cocotb bench and reset test of the sinc3 decimator
 decimator:
 	$(SIGNOFF) sim $(CONFIG) decimator reset --corner tt -j 2 --out build/decimator_sim
+
+# the model's SNDR with its block runs, one corner a core
+model: layout
+	$(SIGNOFF) sim $(CONFIG) model_sndr --corner $(CORNERS) -j 3 --out build/model
 
 clean:
 	rm -rf build
