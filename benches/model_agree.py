@@ -58,7 +58,7 @@ def main():
         print(f"residual_uv = {figures['residual_uv']:.3f}")
 
         try:
-            folder = blocks.simulate(corner, "model_agree.sp", "modulator", limit=3300)
+            folder = blocks.simulate(corner, "model_agree.sp", "modulator")
         except blocks.BlockError:
             try:
                 partial(corner, record)

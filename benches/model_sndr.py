@@ -49,13 +49,18 @@ def main():
         figures["int1_peak_vref"] = float(np.abs(main_record.w1).max() / parameters.vref)
         figures["int2_peak_vref"] = float(np.abs(main_record.w2).max() / parameters.vref)
 
-        peak = figures["sndr_db"]
+        by_level = []
         for level in LEVELS_DBFS:
             if level == -6.0:
+                by_level.append(figures["sndr_db"])
                 continue
             amplitude = model.VREF * 10 ** (level / 20)
-            peak = max(peak, sndr(record(parameters, amplitude).y))
-        figures["peak_sndr_db"] = peak
+            by_level.append(sndr(record(parameters, amplitude).y))
+        figures["peak_sndr_db"] = max(by_level)
+
+        # kept for the datasheet's plots
+        np.savez(corner.folder / "model_sndr.npz", y=main_record.y[-RECORD:],
+                 levels_dbfs=np.array(LEVELS_DBFS), sndr_db=np.array(by_level))
     except (blocks.BlockError, model.ModelError, spectrum.SpectrumError, OSError) as error:
         print(f"model_sndr: {error}", file=sys.stderr)
         return 1

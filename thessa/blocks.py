@@ -73,7 +73,7 @@ def spiceinit(folder, kit):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def simulate(corner, deck, name, limit=1800):
+def simulate(corner, deck, name):
     """Run one bench deck of benches/ in its own folder below the corner's, with the corner's header and netlist."""
     folder = corner.folder / name
     folder.mkdir(parents=True, exist_ok=True)
@@ -84,12 +84,10 @@ def simulate(corner, deck, name, limit=1800):
 
     try:
         result = subprocess.run(
-            ["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=limit,
+            ["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
         )
     except FileNotFoundError:
         raise BlockError("ngspice is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise BlockError(f"{name}: ngspice ran past {limit} s") from None
     log = result.stdout + result.stderr
     (folder / "run.log").write_text(log)
     lines = [line.strip() for line in log.splitlines()]
