@@ -51,6 +51,11 @@ def test_command_benches_name_their_own_source(tmp_path):
     text = results.table({"sndr": sndr}, results.read_values(path), "CI")
     assert "| sndr | ≥ 72 dB | 74.2 | slow | model | met | CI |" in text
 
+    path.write_text("row,where,value,unit,netlist\nflow_setup,tt,3121.976,ns,configured\n")
+    setup = {"name": "flow_setup", "figure": "flow.setup_slack_ns", "min": 0, "unit": "ns"}
+    text = results.table({"flow_setup": setup}, results.read_values(path), "CI")
+    assert "| flow_setup | ≥ 0 ns | 3121.98 | slow and fast | routed layout | met | CI |" in text
+
 
 def test_rst_table_has_a_row_for_every_row(tmp_path):
     path = tmp_path / "values.csv"

@@ -54,13 +54,14 @@ def read_values(path):
     return values
 
 
-# command benches print figures that come from neither netlist that signoff names
+# command benches print figures that come from neither netlist that signoff
+# names, and the logic's benches run once whatever the corner is called
 SOURCES = {
-    "model_sndr": "model",
-    "model_agree": "model and schematic",
-    "decimator": "RTL",
-    "reset": "RTL",
-    "flow": "routed layout",
+    "model_sndr": ("model", None),
+    "model_agree": ("model and schematic", None),
+    "decimator": ("RTL", "none, logic"),
+    "reset": ("RTL", "none, logic"),
+    "flow": ("routed layout", "slow and fast"),
 }
 
 
@@ -78,8 +79,8 @@ def entries(rows, values, run):
         status = "met" if met(row, value) else "unmet"
         if row.get("stretch"):
             status += " (stretch)"
-        source = SOURCES.get(row["figure"].split(".")[0], where[1])
-        lines.append((name, bound, f"{value:.5g}", where[0], source, status, run))
+        source, corner = SOURCES.get(row["figure"].split(".")[0], (where[1], None))
+        lines.append((name, bound, f"{value:.6g}", corner or where[0], source, status, run))
     return lines
 
 

@@ -1,0 +1,560 @@
+Thessa datasheet
+================
+
+Thessa is a chopper-stabilized, second-order, single-bit delta-sigma modulator
+for the fuel-gauge channel of a power-management chip. It is built on IHP
+SG13G2 with the 1.2 V sg13_lv devices, samples at 256 kHz for a 1 kHz band
+(OSR 128) and has a full scale of ±0.4 V differential. A coulomb counter
+integrates its output for hours, so the residual input offset without trim is
+its main figure.
+
+Design
+------
+
+Both integrators are mirrored integrators that share one fully differential
+folded-cascode OTA on interleaved phases. The input chopper moves the signal
+to fs/2, and a chopper pair between the OTA terminals and the feedback bus
+flips only the feedback capacitors Ch1 and Ch2. Each integrator is then a
+resonator at fs/2 whose baseband state is held on its feedback capacitor,
+while the OTA's offset and 1/f noise stay at DC in the OTA frame and average
+out. The chopper at the OTA input is the critical one. It switches in the
+gap after phi2, when Ch1 is already isolated, so its error charge waits on
+the bus and enters Ch2 when phi1 closes, where the loop shapes it to first
+order. The structure follows the thesis "Chopper-Stabilized High-Pass
+Delta-Sigma Modulators" (Zhao, 2011), sections 2.4 and 4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Capacitors
+     - Coefficient
+   * - int1
+     - Cs1 = 1.25 pF into Ch1 = 10 pF
+     - a1 = 1/8
+   * - int2
+     - C2 = 1 pF and C3 = 0.125 pF into Ch2 = 2 pF
+     - a2 = 1/2, a3 = 1/16
+
+int2 takes the updated state of int1 and the bit of the same period, so
+a3 = a1·a2 gives a noise transfer function of exactly (1 - z^-1)^2. The
+chopper flip between the two transfers inverts int2's inputs, which is why
+C2 and C3 are cross-connected.
+
+Operation
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Interval
+     - OTA serves
+     - Events
+   * - phi1
+     - int2, through both choppers
+     - Cs1 samples the chopped input, C2 and C3 charge into Ch2, the
+       comparator is reset and latches as phi1 falls
+   * - gap 1
+     - none
+     - both integrators hold
+   * - phi2
+     - int1, through both choppers
+     - Cs1 charges into Ch1 with its bottom plate on VREFP or VREFN by the
+       bit, gated by the comparator's completion; C2 samples the OTA output
+       and C3 the DAC level; the input chopper toggles as phi2 rises
+   * - gap 2
+     - none
+     - Ch1 is isolated and both OTA-side choppers toggle, at least 3 ns
+       after phi2 falls and 3 ns before phi1 rises
+
+The non-overlap gaps are at least 10 ns. The chopper state c is the clock
+divided by two, taken from the fall of phi2, and rstn clears the divider, so
+c starts in a known state. The baseband bit of period n is y[n] = c[n]·d[n],
+where d[n] is the bit that DAC1 applies in phi2 of that period. DOUT carries
+y one cycle later from its register.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Level
+   * - inp, inn
+     - input
+     - 0.1 V to 0.5 V, common mode 0.3 V
+   * - vrefp, vrefn, vcm
+     - reference
+     - 0.5 V, 0.1 V, 0.3 V
+   * - ibias
+     - input
+     - 5 µA into the pin
+   * - clk
+     - input
+     - 256 kHz, DVDD logic levels
+   * - rstn
+     - input
+     - active low, clears the divider and the DOUT register
+   * - dout
+     - output
+     - baseband bitstream y, high for +1, one cycle after the bit
+   * - d
+     - output
+     - comparator bit, for test
+   * - avdd, dvdd, vss
+     - supply
+     - 1.08 V to 1.32 V
+
+Decimator
+---------
+
+rtl/sinc3.sv is a sinc3 decimator by 32, clocked with the modulator at
+256 kHz. It takes the bit as 0 or 1, so its 16-bit registers hold the whole
+range and its output is offset binary, from 0 (every bit 0) through 16384
+(zero input) to 32768 (every bit 1). Two half-band stages after it bring the
+rate to 2 kS/s. They are part of the model and are not built as logic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Width
+     - Function
+   * - clk
+     - 1
+     - modulator clock, 256 kHz
+   * - rstn
+     - 1
+     - asynchronous reset, active low
+   * - din
+     - 1
+     - bitstream, 1 for +1
+   * - dout
+     - 16
+     - output word, offset binary, new every 32 clocks
+   * - valid
+     - 1
+     - high for the clock in which dout is new
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Rate
+     - Coefficients
+   * - sinc3 by 32
+     - 256 kHz to 8 kS/s
+     - (1 - z^-32)^3 / (1 - z^-1)^3
+   * - half-band 1
+     - 8 kS/s to 4 kS/s
+     - 0.007117, -0.05231, 0.2952, 0.5
+   * - half-band 2
+     - 4 kS/s to 2 kS/s
+     - 0.001122, -0.007114, 0.0262, -0.07795, 0.3078, 0.5
+
+Model
+-----
+
+thessa/model.py steps the modulator one clock period at a time in the
+circuit's own phase order, with one method a block (chopper_in, sampler, dac,
+ota, feedback, chopper_ota, comparator). With ideal settings it is the ideal
+loop, whose NTF is exactly (1 - z^-1)^2 and whose SNDR at -6 dBFS is 84.7 dB.
+The model_sndr bench simulates its blocks at each corner before it models,
+so every parameter comes from the netlist or from a transistor run of that
+corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Source
+   * - Cs1, C2, C3, Ch1, Ch2
+     - cap_cmim sizes in the simulated netlist, with the kit's cmim
+       parameters of the corner
+   * - static transfer, unity-gain frequency, slew
+     - OTA open loop with 2 pF on each output: DC sweep, ac and a ±25 mV step
+   * - input noise
+     - .noise of the same circuit
+   * - int2 gain, leak and chopper injection
+     - 32 cycles of the analog path on transistors at +0.1 V, fitted over the
+       last 16 phi1 transfers
+   * - residual offset
+     - charge-balance estimate of the same run, less its input
+   * - clock jitter
+     - not simulated, 100 ps rms assumed
+
+The SNDR is taken from 256 000 bits under a Hann window, with the tone's bin
+and two on each side as signal and bins 3 to 1000 as noise and distortion.
+Bins 0 to 2 are left out, because the window spreads any DC level into them,
+and the offset has its own row.
+
+Results
+-------
+
+Every figure below is the worst over the row's corners, from the clean-clone
+CI run of 2026-12-23 at commit d4594be, and was written by
+``python3 -m thessa.results --format rst`` from that run's values. Its
+source is the schematic (transistor benches with the drawn core extracted
+and the other blocks as schematics), the model (with its parameters from
+such block runs at the same corner), the decimator's RTL in Icarus, or its
+routed layout. A row with no value had no run that finished. The
+whole-modulator benches stop in ngspice before their end at every corner,
+which is described below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Figure
+     - Corner
+     - Source
+     - Status
+     - Run
+   * - offset
+     - ≤ 500 uV
+     - no value
+     -
+     -
+     - open
+     -
+   * - sndr
+     - ≥ 72 dB
+     - 78.2839
+     - fast
+     - model
+     - met
+     - CI, 2026-12-23
+   * - noise
+     - ≤ 25 uV
+     - 13.7654
+     - fast temp=105
+     - schematic
+     - met
+     - CI, 2026-12-23
+   * - ota_gain
+     - ≥ 55 dB
+     - 68.0537
+     - fast
+     - schematic
+     - met
+     - CI, 2026-12-23
+   * - ota_pm
+     - ≥ 60 deg
+     - 73.4712
+     - fast
+     - schematic
+     - met
+     - CI, 2026-12-23
+   * - supply
+     - ≤ 120 uA
+     - no value
+     -
+     -
+     - open
+     -
+   * - model_agreement
+     - ≤ 0.1 %FS
+     - no value
+     -
+     -
+     - open
+     -
+   * - sndr_stretch
+     - ≥ 78 dB
+     - 78.2839
+     - fast
+     - model
+     - met (stretch)
+     - CI, 2026-12-23
+   * - offset_stretch
+     - ≤ 150 uV
+     - no value
+     -
+     -
+     - open
+     -
+   * - function_typical
+     - ≤ 2000 uV
+     - no value
+     -
+     -
+     - open
+     -
+   * - function
+     - ≤ 2000 uV
+     - no value
+     -
+     -
+     - open
+     -
+   * - cmfb_settle
+     - ≤ 16 cycles
+     - no value
+     -
+     -
+     - open
+     -
+   * - cmfb_overshoot
+     - ≤ 30 %
+     - no value
+     -
+     -
+     - open
+     -
+   * - decimator_bench
+     - ≤ 0 outputs
+     - 0
+     - none, logic
+     - RTL
+     - met
+     - CI, 2026-12-23
+   * - decimator_outputs
+     - ≥ 1000 outputs
+     - 1312
+     - none, logic
+     - RTL
+     - met
+     - CI, 2026-12-23
+   * - decimator_reset
+     - ≤ 0 outputs
+     - 0
+     - none, logic
+     - RTL
+     - met
+     - CI, 2026-12-23
+   * - decimator_reset_checks
+     - ≥ 100 outputs
+     - 128
+     - none, logic
+     - RTL
+     - met
+     - CI, 2026-12-23
+   * - flow_setup
+     - ≥ 0 ns
+     - 3121.98
+     - slow and fast
+     - routed layout
+     - met
+     - CI, 2026-12-23
+   * - flow_hold
+     - ≥ 0 ns
+     - 0.129
+     - slow and fast
+     - routed layout
+     - met
+     - CI, 2026-12-23
+   * - flow_route
+     - ≤ 0 violations
+     - 0
+     - slow and fast
+     - routed layout
+     - met
+     - CI, 2026-12-23
+   * - flow_derate
+     - ≥ 5 %
+     - 5
+     - slow and fast
+     - routed layout
+     - met
+     - CI, 2026-12-23
+   * - flow_period
+     - ≤ 3906.25 ns
+     - 3906.25
+     - slow and fast
+     - routed layout
+     - met
+     - CI, 2026-12-23
+   * - dout_match
+     - ≤ 0 cycles
+     - no value
+     -
+     -
+     - open
+     -
+   * - chop_after_phi2
+     - ≥ 3 ns
+     - no value
+     -
+     -
+     - open
+     -
+   * - chop_before_phi1
+     - ≥ 3 ns
+     - no value
+     -
+     -
+     - open
+     -
+   * - plate_margin
+     - ≥ 50 mV
+     - no value
+     -
+     -
+     - open
+     -
+
+.. list-table:: Model figures of the same run, by corner
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - SNDR at -6 dBFS (dB)
+     - 79.30
+     - 80.56
+     - 78.28
+   * - peak SNDR, -12 to -1 dBFS (dB)
+     - 80.83
+     - 81.78
+     - 79.98
+   * - SNDR after the decimation chain (dB)
+     - 80.08
+     - 81.37
+     - 78.96
+   * - OTA DC gain, 2 pF load (dB)
+     - 76.7
+     - 80.7
+     - 68.1
+   * - OTA unity-gain frequency, 2 pF load (MHz)
+     - 12.8
+     - 15.1
+     - 10.6
+   * - OTA slew, differential (V/µs)
+     - 2.01
+     - 2.10
+     - 1.78
+   * - int2 gain and leak a transfer
+     - 1.0007, 0.9959
+     - 1.0031, 0.9957
+     - 0.9979, 0.9970
+   * - residual at +0.1 V (µV)
+     - 65.9
+     - 31.3
+     - 29.1
+
+The planted fault that draws Cs1 at the size of C3 (0.124 pF read by the
+model at tt) drops the model's SNDR to 66.6 dB at fast and 68.4 dB at slow
+in the same run, under the 72 dB row.
+
+.. image:: spectrum.png
+
+.. image:: sndr_level.png
+
+.. image:: ota_ac.png
+
+The three plots come from ``make plots`` on 2026-12-23 at commit d4594be:
+the model's output spectrum at fast, its SNDR by input level at every
+corner, and the OTA's open-loop gain and phase with 2 pF on each output
+(schematic bias, extracted OTA and CMFB).
+
+Whole-modulator runs
+--------------------
+
+The whole modulator on transistors (tran_dc, offset, model_agree) stops in
+ngspice at every corner, after 1 to 146 cycles of the 211 a run needs
+(tran_dc at 166.3 µs at tt, 64.7 µs at slow and 582.3 µs at fast). Each
+stop that was traced begins with a time step of a few ns that holds a slow
+edge through a gate with a small output, where Newton's iterates take a
+node volts outside the rails. The kit's PSP103 has no voltage limiting, and
+ngspice 45 restarts each retry of such a device from the diverged iterate,
+so the run does not recover. Until this is solved, the offset, supply,
+function, dout_match, chopper-timing and plate-margin rows and the model's
+agreement with the transistors have no figure. Over the 46 cycles that the
++0.1 V run finished at tt, the transistors read 99 948.9 µV and the model
+100 059.8 µV (0.028% of full scale), which is no figure of the row. From
+the shorter benches: the clock generator bench gives 15.4 ns (tt) and
+12.8 ns (fast) from the fall of phi2 to the chopper edge and 12.3 ns and
+12.5 ns from the chopper edge to phi1, and the 16-cycle timing bench draws
+44.9 µA from AVDD at tt and 48.6 µA at fast.
+
+Offset budget
+-------------
+
+``make budget`` runs the offset bench at tt with mismatch on one block at a
+time. It has produced no figure yet, because the 208-cycle offset runs stop.
+
+Decimator implementation
+------------------------
+
+flow/run.sh takes rtl/sinc3.sv through the stock OpenROAD flow for
+ihp-sg13g2, with the slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) corners
+repaired together, and times the routed block at each corner with a 5%
+derate on cells and nets. Both corners use the flow's one set of extracted
+parasitics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - die
+     - 215.52 × 216.72 µm
+   * - cells
+     - 966, of which 118 flip-flops
+   * - setup slack, worst of slow and fast
+     - 3121.98 ns at slow
+   * - hold slack, worst of slow and fast
+     - 0.129 ns at fast
+   * - detailed-routing violations
+     - 0
+
+.. image:: sinc3_route.png
+
+Crossings
+---------
+
+``make crossings`` ran the shortest bench of each block once at four
+crossings of the specification's ranges, on 2026-12-23 at commit f47f77c,
+on the schematic with the extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - ota_ac gain, PM
+     - noise
+     - cmfb
+     - clockgen
+     - timing, 16 cycles
+   * - ss, -40 C, 1.08 V, typical passives
+     - 80.7 dB, 74.8°
+     - 12.9 µV
+     - stops at 166.1 µs
+     - stops at 56.7 µs
+     - stops at 4.7 µs
+   * - ff, 105 C, 1.08 V
+     - 67.9 dB, 73.7°
+     - 13.9 µV
+     - 0 cycles, 6.0 mV off
+     - margins met, decides in 7.7 ns, 0 errors
+     - stops at 64.7 µs
+   * - ff, 105 C, 1.32 V, wcs passives
+     - 68.1 dB, 74.2°
+     - 12.5 µV
+     - 0 cycles, 5.1 mV off
+     - margins met, decides in 6.0 ns, 0 bit errors, 1 DOUT error
+     - finishes, plates 54 mV inside the rails
+   * - ss, -40 C, 1.08 V, bcs passives
+     - 80.7 dB, 74.4°
+     - 13.6 µV
+     - 7 cycles, 3.5 mV off
+     - margins met, decides in 12.2 ns, 0 errors
+     - stops at 66.7 µs
+
+The DOUT error at the third crossing is one output bit counted as wrong
+while every comparator decision was right. It was not investigated.
+
+Drawn core
+----------
+
+ota, cmfb, chopper_ota and chopper_in are drawn by layout/core.py with the
+kit's PCells. The OTA input pair is an ABBA/BAAB array with dummies, the
+choppers are mirrored and the CMFB capacitors are placed symmetrically.
+signoff/core.toml passed DRC, LVS and the extracted OTA's gain in the same
+CI run.
+
+.. image:: core.png
