@@ -354,6 +354,17 @@ Fixes tried, each on the timing bench at the three corners unless named:
   (tt), 131.1 µs (slow) and 99.9 µs (fast), and the clockgen bench at tt at
   150.4 µs.
 
+The stop of tran_dc at tt (166.282 µs, shared by the offset run of tt
+sample 1, both with the clock generator of commit f47f77c) was traced the
+same way on 2026-12-23. It lies 32 ns after a rising clock edge, where
+enable1 leaves its restoring stage and turns phi1eb over while c and the
+OTA-side choppers flip. In the first attempt (a step of 0.3 ns) the
+iterates took phi1eb from 0.97 V to 0.34 V, then phi1e, behind its 300 fF
+load, to 1.5 V and phi1b to -2.35 V, and within a few more iterations the
+latch, enable2 and the comparator's nodes were volts outside the rails.
+Every retry then failed. The node that ngspice names ("vrefp") only had the
+largest error once everything had diverged. No change was made for it.
+
 A fix at one node moves the stop to the next event that one long step crosses.
 No variant of this session made the whole modulator finish its benches at the
 default tolerances.
