@@ -5,7 +5,7 @@ CONFIG = signoff/thessa.toml
 CORNERS = tt,slow,fast
 CROSSINGS = ss_cold,ff_hot_low,ff_wcs,ss_bcs
 
-.PHONY: all typical check test layout signoff pending robust timing budget crossings decimator model plots clean
+.PHONY: all typical check test layout signoff pending robust timing budget crossings decimator model model-mismatch plots clean
 
 all: typical
 
@@ -57,6 +57,10 @@ decimator:
 # the model's SNDR with its block runs, one corner a core
 model: layout
 	$(SIGNOFF) sim $(CONFIG) model_sndr --corner $(CORNERS) -j 3 --out build/model
+
+# the same with the offset row's three mismatch samples at each corner
+model-mismatch: layout
+	$(SIGNOFF) sim $(CONFIG) model_sndr --corner $(CORNERS) --samples 3 -j 6 --out build/model_mismatch
 
 # the datasheet's curves, from the OTA and the model at tt, slow and fast
 plots: layout

@@ -39,14 +39,31 @@ cloadn outn 0 2p
 .control
 set num_threads=1
 
+* input that balances the output, with the common-mode loop closed
+* With mismatch the pair's offset reaches a few mV, so this sweep spans
+* +-5 mV, and the cmfb level is taken at the balanced input, not at zero,
+* where the outputs sit on the rails.
+op
+dc vinp 0.295 0.305 1u
+let vod = v(outp) - v(outn)
+let vid = v(inp) - v(inn)
+meas dc search_v find vid when vod=0
+alter vinp dc = 0.3 + search_v
+let low = 0.3 + search_v - 0.4m
+let high = 0.3 + search_v + 0.4m
+set sweep_low = "$&low"
+set sweep_high = "$&high"
+
 * cmfb level that puts the output common mode at 0.4 V
 op
 let offset = v(cmc) - v(vbcm)
 alter ecmc gain = 0
 alter vcmc dc = offset
 
-* static transfer, then the input that balances the output
-dc vinp 0.2996 0.3004 1u
+* static transfer with that level held
+* The held sweep stays within 0.4 mV of the balance, because at the cold
+* corner it jumps between solutions deep in saturation and crosses zero there.
+dc vinp $sweep_low $sweep_high 1u
 let vod = v(outp) - v(outn)
 let vid = v(inp) - v(inn)
 wrdata static.txt vid vod
@@ -62,7 +79,8 @@ wrdata ac.txt vod
 alter vinn ac = 0
 alter vinp ac = 1
 noise v(outp, outn) vinp dec 20 1k 100meg
-setplot noise1
+* the spectral densities sit one plot before the integrated noise
+setplot previous
 wrdata noise.txt inoise_spectrum
 
 * slew of the differential output into 2 pF each side

@@ -185,6 +185,36 @@ corner.
    * - clock jitter
      - not simulated, 100 ps rms assumed
 
+The OTA block run finds the differential input that balances the OTA's
+output, which is its own input offset. With signoff's fixed-seed mismatch
+samples 1 to 3, the seeds of the offset row's samples, it gave the values
+below (``make model-mismatch`` on 2026-12-23, schematic bias with the
+extracted OTA and CMFB). The mirrored integrators chop this offset to fs/2,
+so it enters Ch1 with the sign of c and averages out. The modulator's own
+offset over the same samples has no figure yet, because the offset runs
+stop. The model's SNDR at -6 dBFS over these nine samples lies between
+78.10 dB (fast, sample 1) and 80.39 dB (slow, sample 1).
+
+.. list-table:: OTA input offset with mismatch, µV
+   :header-rows: 1
+
+   * - Corner
+     - sample 1
+     - sample 2
+     - sample 3
+   * - tt
+     - -57.6
+     - 1055.3
+     - 1460.8
+   * - slow
+     - 176.3
+     - 1104.2
+     - 1380.5
+   * - fast
+     - -563.5
+     - 1280.0
+     - 1705.4
+
 The SNDR is taken from 256 000 bits under a Hann window, with the tone's bin
 and two on each side as signal and bins 3 to 1000 as noise and distortion.
 Bins 0 to 2 are left out, because the window spreads any DC level into them,

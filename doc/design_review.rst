@@ -24,7 +24,9 @@ first cut, which read its netlists and reran its decks, added V1 to V3.
      - Mirrored integrators: chopper_ota sits between the OTA terminals and
        the feedback bus (cells/thessa.spice), so only Ch1 and Ch2 are chopped.
      - offset bench, three mismatch samples at each corner. The OTA's own
-       offset beside it in the datasheet is still to come.
+       input offset over the same seeds, from the model's OTA block run
+       (up to 1.7 mV), is in the datasheet. The offset runs stop, so the
+       modulator's figure beside it is still missing.
    * - R2
      - A critical chopper flipping just after phi1 rises splits the charge of
        C2 and C3 between both signs, so int2 leaks and the loop loses 16 to

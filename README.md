@@ -296,6 +296,7 @@ off. SIGNOFF OPEN means that every failure stands in `signoff/pending`.
 | `make crossings` | the shortest bench of each block at the four crossings |
 | `make decimator` | the decimator's cocotb bench and its reset test |
 | `make model` | the model's SNDR with its block runs at tt, slow and fast |
+| `make model-mismatch` | the same with three mismatch samples at each corner, for the OTA's own offset |
 
 ## Run time
 
