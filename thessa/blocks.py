@@ -179,12 +179,11 @@ def monotonic(vid, vod, reach=0.3):
 
 
 def crossing(time, signal, level):
-    above = signal > level
-    index = np.flatnonzero(~above[:-1] & above[1:])
-    if index.size == 0:
+    """First rise through level, interpolated."""
+    instants, rising = balance.crossings(time, signal, level)
+    if not rising.any():
         raise BlockError(f"the slew run never rises through {level} V")
-    i = index[0]
-    return time[i] + (level - signal[i]) * (time[i + 1] - time[i]) / (signal[i + 1] - signal[i])
+    return instants[rising][0]
 
 
 # one phi1 transfer of int2, in a run of the analog path
