@@ -224,7 +224,7 @@ Results
 -------
 
 Every figure below is the worst over the row's corners, from the clean-clone
-CI run of 2026-12-23 at commit 733d0f4, and was written by
+CI run of 2026-12-23 at commit 8391350, and was written by
 ``python3 -m thessa.results --format rst`` from that run's values. Its
 source is the schematic (transistor benches with the drawn core extracted
 and the other blocks as schematics), the model (with its parameters from

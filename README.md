@@ -114,7 +114,7 @@ The picture is reduced from the flow's own after a run, with
 
 The table below is written by `python3 -m thessa.results --run "CI, 2026-12-23"`
 from `build/signoff/thessa/spec/values.csv` of the clean-clone CI run of
-2026-12-23 at commit 733d0f4 (`.ci/run`). Every figure is the worst over the
+2026-12-23 at commit 8391350 (`.ci/run`). Every figure is the worst over the
 row's corners. "schematic" marks a transistor bench with the other blocks as
 schematics and the drawn core extracted, "model" the Python model with its
 parameters from block runs of that kind at the same corner, "RTL" the
@@ -189,7 +189,7 @@ sinc3 and half-band chain, over its last 2000 samples at 2 kS/s.
 The figures below come from `signoff sim signoff/thessa.toml model_sndr
 --corner CORNER` at commit 0d3a1da on 2026-12-23, each with the block runs
 of its corner on the schematic with the extracted core. The CI run of the
-same day at commit 733d0f4 printed the same SNDR figures.
+same day at commit 8391350 printed the same SNDR figures.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
@@ -308,10 +308,9 @@ and 5.0 s per cycle with the ramp charged to the cycles, against a budget of
 `make timing` fails there. The budget is missed and stands in
 `signoff/pending`.
 
-The whole CI run (`.ci/run` in a clean clone, 8 cores) took 24.0 minutes
-of wall time on 2026-12-23 at commit 733d0f4 (25.4 and 27.5 minutes at the
-earlier commits d4594be and a156084 of the same day, with the same figures),
-short because most
+The whole CI run (`.ci/run` in a clean clone, 8 cores) took 23.3 minutes
+of wall time on 2026-12-23 at commit 8391350 (24.0 to 27.5 minutes at three
+earlier commits of the same day, with the same figures), short because most
 whole-modulator runs stop early, and ended SIGNOFF PASS for
 signoff/core.toml and SIGNOFF OPEN for signoff/thessa.toml. The model's
 three corners and their planted fault take about 2.5 minutes of one core
