@@ -29,12 +29,13 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-# clock generator and 16 modulator cycles at the benches' own tolerances
-robust:
-	$(SIGNOFF) sim $(CONFIG) clockgen timing --corner $(CORNERS) -j 6 --out build/robust
+# offset with a second draw of mismatch at every corner; all nine runs must finish
+robust: layout
+	$(SIGNOFF) sim $(CONFIG) offset --corner $(CORNERS) --seed 2 --samples 3 -j 9 --out build/robust
+	@cat build/robust/spec/table.md
 
-# CPU time of the ramp and 16 cycles, charged to the 16 cycles
-timing:
+# CPU time of the ramp, the reset and 16 sample periods, charged to the 16
+timing: layout
 	@mkdir -p build/timing
 	@for corner in tt slow; do \
 	    /usr/bin/time -o build/timing/$$corner.cpu -f "%U" \

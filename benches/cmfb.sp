@@ -1,19 +1,15 @@
 cmfb start-up and common-mode step
-.param tclk=3.90625u
-.param tstep={36*tclk + tclk/4}
+.param tm=976.5625n tclk={4*tm} tramp=10u tfirst={tramp + 9*tm}
+.param tstep={tfirst + 36*tclk + tm/2}
 
 * supplies and bias
-vavdd avdd 0 pwl(0 0 10u {vdd})
-vdvdd dvdd 0 pwl(0 0 10u {dvdd})
+vavdd avdd 0 pwl(0 0 {tramp} {vdd})
+vdvdd dvdd 0 pwl(0 0 {tramp} {dvdd})
 vvss vss 0 0
 iib 0 ibias 5u
 rib ibias 0 10meg
 
-* clock and reset
-vclk clks 0 pulse(0 {dvdd} 0 2n 2n {tclk/2-2n} {tclk})
-rclk clks clk 50
-vrst rsts 0 pwl(0 0 12u 0 12.002u {dvdd})
-rrst rsts rstn 1k
+.include $ROOT/benches/clock.inc
 
 * references, both stepped by 50 mV
 vvcm vcms 0 pwl(0 0.3 {tstep} 0.3 {tstep+100n} 0.35)
@@ -23,8 +19,8 @@ vvrefp vrefps 0 pwl(0 0.5 {tstep} 0.5 {tstep+100n} 0.55)
 rvrefp vrefps vrefp 100
 cvrefp vrefp 0 10p
 
-xbias ibias vbp vbpc vbnc vbn vbcm vbd avdd vss bias
-xclk clk rstn vbd dvdd dvdd phi1 phi1b phi2 phi2b phi1e phi1eb phi2e phi2eb c cb ci cib latch
+xbias ibias vbp vbpc vbnc vbn vbcm avdd vss bias
+xclk clk rstn dvdd vss phi1 phi1b phi2 phi2b phi1e phi2e c cb ci cib latch
 + dacp dacpb dacn dacnb dout dvdd vss clockgen
 xota inp inn outp outn cmc vbp vbpc vbnc vbn avdd vss ota
 xcmfb outp outn cmc vbcm vcm vrefp phi1 phi1b phi2 phi2b avdd vss cmfb
@@ -45,15 +41,18 @@ xl2 phi1b vss cparasitic c=300f
 xl3 phi2 vss cparasitic c=300f
 xl4 phi2b vss cparasitic c=300f
 
-.option method=gear
+* reltol 1e-4, as in every long bench that runs the clock generator
+.option method=gear reltol=1e-4
 .control
 set num_threads=1
 save v(outp) v(outn) v(vcm) v(vrefp)
-tran 10n 250u 0 uic
+tran 10n 270u 0 50n uic
 
-let tclk = 3.90625e-6
+let tm = 976.5625e-9
+let tclk = 4*tm
 let tramp = 10e-6
-let tstep = 36*tclk + tclk/4
+let tfirst = tramp + 9*tm
+let tstep = tfirst + 36*tclk + tm/2
 let outcm = (v(outp) + v(outn))/2
 let ref = (v(vcm) + v(vrefp))/2
 
@@ -64,7 +63,10 @@ let target = vector(samples)
 let when = vector(samples)
 let n = 0
 while n < samples
-  let ts = (n + 1)*tclk/2 - 50n
+  let ts = tfirst + floor(n/2)*tclk + tm - 50n
+  if n % 2 = 1
+    let ts = ts + 2*tm
+  end
   meas tran cm_n find outcm at=$&ts
   meas tran ref_n find ref at=$&ts
   let level[n] = cm_n
@@ -73,11 +75,11 @@ while n < samples
   let n = n + 1
 end
 
-* start-up, to the last sample before the step outside 10 mV
-let last_out = tramp
+* start-up, from the first phase after reset to the last sample before the step outside 10 mV
+let last_out = tfirst
 let n = 0
 while n < samples
-  if when[n] > tramp
+  if when[n] > tfirst
     if when[n] < tstep
       if abs(level[n] - target[n]) > 10m
         let last_out = when[n]
@@ -86,12 +88,12 @@ while n < samples
   end
   let n = n + 1
 end
-let settle_cycles = ceil((last_out - tramp)/tclk)
+let settle_cycles = ceil((last_out - tfirst)/tclk)
 
 * step, overshoot beyond the level each phase settles to
 let final1 = level[samples - 2]
 let final2 = level[samples - 1]
-let before = level[floor(tstep/(tclk/2)) - 1]
+let before = level[71]
 let change = final2 - before
 let peak = 0
 let n = 0

@@ -30,7 +30,7 @@ rin inns inn 1k
 .tran 20n {tstop} 0 50n uic
 
 * the analog path of cells/thessa.spice
-xbias ibias vbp vbpc vbnc vbn vbcm vbd avdd vss bias
+xbias ibias vbp vbpc vbnc vbn vbcm avdd vss bias
 xcin inp inn xp xn ci cib avdd vss chopper_in
 xsamp xp xn vip vin vop von vcm vrefp vrefn phi1 phi1b phi2 phi1e phi2e dacp dacpb dacn dacnb
 + avdd vss sampler
@@ -41,7 +41,7 @@ xcho vop von bop bon c cb vss chopper_ota
 xfb bip bin bop bon phi1 phi2e vss feedback
 
 * comparator held in reset, as the load on the ota output
-xcmp von vop vss d db done avdd vss comparator
+xcmp von vop vss vss d db avdd vss comparator
 
 .control
 set num_threads=1

@@ -1,8 +1,11 @@
 * whole-modulator stimulus, shared by tran_dc and offset
-* the deck sets vdiff (differential input, V) and cycles (clock cycles after the ramp)
-.param tclk=3.90625u tramp=10u
-.param tstop={tramp + (cycles + 0.05)*tclk}
-.option method=gear
+* the deck sets vdiff (differential input, V) and cycles (sample periods after reset)
+.param tm=976.5625n tclk={4*tm} tramp=10u tfirst={tramp + 9*tm}
+.param tstop={tfirst + (cycles + 0.05)*tclk}
+
+* reltol 1e-4: the charge-balance estimate reads microvolts, and at the default
+* a node solve at 0.3 V may be off by 0.3 mV
+.option method=gear reltol=1e-4
 .tran 20n {tstop} 0 50n uic
 
 * supplies and references, ramped from zero
@@ -24,13 +27,9 @@ rip inps inp 1k
 vin inns 0 pwl(0 0 {tramp} {0.3 - vdiff/2})
 rin inns inn 1k
 
-* clock from the end of the ramp, reset released one cycle later
-* The clock is a repeating PWL. A PULSE source of this period stopped ngspice
-* with 'timestep too small' exactly at its edges after a few cycles.
-vclk clks 0 pwl(0 0 {tramp} 0 {tramp + 2n} {dvdd} {tramp + tclk/2} {dvdd} {tramp + tclk/2 + 2n} 0 {tramp + tclk} 0) r={tramp}
-rclk clks clk 50
-vrst rsts 0 pwl(0 0 {tramp + tclk} 0 {tramp + tclk + 2n} {dvdd})
-rrst rsts rstn 1k
+.include $ROOT/benches/clock.inc
+
+.include $ROOT/benches/decisions.inc
 
 xdut inp inn vrefp vrefn vcm ibias clk rstn dout d avdd dvdd vss thessa
 cdout dout vss 50f

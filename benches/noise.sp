@@ -12,7 +12,7 @@ vrn vrefn 0 0.1
 vcm vcm 0 0.3
 iib 0 ibias 5u
 rib ibias 0 10meg
-xbias ibias vbp vbpc vbnc vbn vbcm vbd avdd vss bias
+xbias ibias vbp vbpc vbnc vbn vbcm avdd vss bias
 
 * static phases
 vhi hi 0 {dvdd}

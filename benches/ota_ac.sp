@@ -25,7 +25,7 @@ vcmc cmc hold 0
 ecmc hold vbcm outcm 0 10
 eoutcm outcm 0 poly(2) outp 0 outn 0 -0.4 0.5 0.5
 
-xbias ibias vbp vbpc vbnc vbn vbcm vbd avdd vss bias
+xbias ibias vbp vbpc vbnc vbn vbcm avdd vss bias
 xota inp inn outp outn cmc vbp vbpc vbnc vbn avdd_ota vss ota
 
 * cmfb held in phi1, so its sense and switched capacitors all load the outputs

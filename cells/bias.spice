@@ -1,4 +1,4 @@
-.subckt bias ibias vbp vbpc vbnc vbn vbcm vbd avdd vss
+.subckt bias ibias vbp vbpc vbnc vbn vbcm avdd vss
 
 * reference
 xref ibias ibias vss vss sg13_lv_nmos w=5u l=2u ng=5 $ 5 uA at 1 uA/um
@@ -10,12 +10,10 @@ xdp vbp vbp avdd avdd sg13_lv_pmos w=6u l=2u $ unit of the ota tail and loads, 3
 xdpc vbpc vbpc avdd avdd sg13_lv_pmos w=0.15u l=1.5u $ dense, so the ota loads keep about 0.3 V across them
 xsn vbn vbp avdd avdd sg13_lv_pmos w=6u l=2u $ one unit, 3 uA
 xsnc cas vbp avdd avdd sg13_lv_pmos w=2u l=2u $ 1 uA
-xsd vbd vbp avdd avdd sg13_lv_pmos w=2u l=2u $ 1 uA
 
 * nmos gates
 xdn vbn vbn vss vss sg13_lv_nmos w=1.5u l=2u ng=2 $ 2 uA/um in fingers of 0.75 um, as the ota sinks
 xdnc cas cas vss vss sg13_lv_nmos w=0.15u l=1.5u $ dense, one cascode vgs above the fold level
-xdd vbd vbd vss vss sg13_lv_nmos w=1u l=2u $ copy of the clockgen delay mirror, 1 uA
 
 * fold level for the ota boosters
 xfc avdd cas vbnc vss sg13_lv_nmos w=2u l=1u $ follower at the ota cascode density, 0.5 uA/um

@@ -18,8 +18,8 @@ flips only the feedback capacitors Ch1 and Ch2. Each integrator is then a
 resonator at fs/2 whose baseband state is held on its feedback capacitor,
 while the OTA's offset and 1/f noise stay at DC in the OTA frame and average
 out. The chopper at the OTA input is the critical one. It switches in the
-gap after phi2, when Ch1 is already isolated, so its error charge waits on
-the bus and enters Ch2 when phi1 closes, where the loop shapes it to first
+gap after phi2, a master-clock period after Ch1 is isolated, so its error
+charge waits on the bus and enters Ch2 when phi1 closes, where the loop shapes it to first
 order. The structure follows the thesis "Chopper-Stabilized High-Pass
 Delta-Sigma Modulators" (Zhao, 2011), sections 2.4 and 4.
 
@@ -44,34 +44,55 @@ C2 and C3 are cross-connected.
 Operation
 ---------
 
+CLK is a 1.024 MHz master clock, four periods a sample period, and every
+edge of the phases, the choppers, the comparator clock and the DAC gates
+follows one of its rising or falling edges by a few gate delays. A Johnson
+counter of four flip-flops on the falling edges counts two sample periods,
+the master latches of its stages give copies on the rising edges, and each
+phase is the exclusive or of two counter outputs that toggle on different
+edges, so no phase can glitch. The gaps and leads below are therefore whole
+half periods of the master clock at every corner.
+
 .. list-table::
    :header-rows: 1
 
-   * - Interval
+   * - Master edge
      - OTA serves
      - Events
-   * - phi1
+   * - r0 (0)
      - int2, through both choppers
-     - Cs1 samples the chopped input, C2 and C3 charge into Ch2, the
-       comparator is reset and latches as phi1 falls
-   * - gap 1
+     - phi1 and phi1e rise: Cs1 samples the chopped input, C2 and C3 charge
+       into Ch2
+   * - f0 (488 ns)
+     - int2
+     - phi1e falls and opens Cs1's top plate, latch rises and the comparator
+       decides (comparator_decide row)
+   * - r1 (977 ns)
      - none
-     - both integrators hold
-   * - phi2
+     - phi1 falls, both integrators hold (gap 1)
+   * - f1 (1465 ns)
      - int1, through both choppers
-     - Cs1 charges into Ch1 with its bottom plate on VREFP or VREFN by the
-       bit, gated by the comparator's completion; C2 samples the OTA output
-       and C3 the DAC level; the input chopper toggles as phi2 rises
-   * - gap 2
+     - phi2 and phi2e rise, Cs1 charges into Ch1 with its bottom plate on
+       VREFP or VREFN by the bit, the DAC gates follow phi2 and d, the input
+       chopper toggles, latch falls
+   * - f2 (2441 ns)
+     - int1
+     - phi2e falls, Ch1 and the top plates of C2 and C3 open, DOUT takes y
+   * - r3 (2930 ns)
      - none
-     - Ch1 is isolated and both OTA-side choppers toggle, at least 3 ns
-       after phi2 falls and 3 ns before phi1 rises
+     - phi2 falls (gap 2 begins)
+   * - f3 (3418 ns)
+     - none
+     - both OTA-side choppers toggle, 488 ns after phi2 falls and 488 ns
+       before phi1 rises
 
-The non-overlap gaps are at least 10 ns. The chopper state c is the clock
-divided by two, taken from the fall of phi2, and rstn clears the divider, so
-c starts in a known state. The baseband bit of period n is y[n] = c[n]·d[n],
-where d[n] is the bit that DAC1 applies in phi2 of that period. DOUT carries
-y one cycle later from its register.
+The edge r2 (1953 ns) starts nothing. The chopper state c is a counter
+output, so it toggles once a sample period, and the input chopper state ci
+leads it by half a sample period. rstn is sampled by the counter and clears
+it, the chopper states, DOUT and the comparator's output latch, so c starts in
+a known state and every phase is low while rstn is low. The baseband bit of
+period n is y[n] = c[n]·d[n], where d[n] is the bit that DAC1 applies in phi2
+of that period. DOUT takes y as phi2e falls and holds it for a sample period.
 
 Ports
 -----
@@ -93,13 +114,14 @@ Ports
      - 5 µA into the pin
    * - clk
      - input
-     - 256 kHz, DVDD logic levels
+     - 1.024 MHz master clock, both edges used, DVDD logic levels
    * - rstn
      - input
-     - active low, clears the divider and the DOUT register
+     - active low, sampled on the master clock, clears the counter, the
+       chopper states, DOUT and the comparator's output latch
    * - dout
      - output
-     - baseband bitstream y, high for +1, one cycle after the bit
+     - baseband bitstream y, high for +1, taken as phi2e falls
    * - d
      - output
      - comparator bit, for test

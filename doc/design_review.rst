@@ -5,7 +5,9 @@ The plan was reviewed before any circuit was designed. Each row below is a
 failing case that the review showed by reading and arithmetic, with the fix
 now in the design and the test or run of this project that covers it. A
 second review of the plan added the cases D1 and D2, and a review of the
-first cut, which read its netlists and reran its decks, added V1 to V3.
+first cut, which read its netlists and reran its decks, added V1 to V3. A
+review after three landings, which also read ngspice's source, added W1 and
+W2.
 
 .. list-table::
    :header-rows: 1
@@ -152,3 +154,34 @@ first cut, which read its netlists and reran its decks, added V1 to V3.
        leaves out, is carried as a wiring estimate on every MIM plate.
      - tran_dc prints the lowest and highest plate voltage, and the project
        row plate_margin holds both 50 mV inside the rails at every corner.
+   * - W1
+     - With method=gear and reltol=1e-4, only 5 of 12 long runs (tran_dc and
+       offset at three corners) finished, while the analog path on clean
+       phases from sources finished all 9 of its runs. The current-starved
+       ramps, restoring stages, keepers and completion-gated DAC of the
+       clock generator put slow edges through small gates at instants that
+       no breakpoint marks, and ngspice cannot recover the kit's OSDI devices
+       from one diverged Newton step.
+     - critical
+     - A synchronous clock generator on a 1.024 MHz master clock, both edges
+       used: a Johnson counter of four flip-flops, the rising-edge copies from
+       their master latches, exclusive-or phase decoding and DAC gating by
+       phi2. Static CMOS with clocked feedback, no delay stage, capacitor or
+       keeper. Long benches use method=gear and reltol=1e-4 (doc/failures.rst,
+       Synchronous clock generator).
+     - tran_dc and offset at tt, slow and fast in CI, model_agree at tt, and
+       `make robust` (offset with a second draw at three corners, outside
+       CI). The README records which runs finished.
+   * - W2
+     - At steps longer than the latch's regeneration time the backward
+       formula damps or flips the growing difference, so a slow comparator
+       decision is wrong or resolves later inside one long step. The old
+       three-stage comparator took 7 to 12 ns.
+     - major
+     - A StrongARM latch with a PMOS input pair and a NAND set-reset latch,
+       clocked a master half period before its bit is used, deciding in about
+       2 ns at slow.
+     - The clockgen bench, 64 sample periods at tt, slow and fast, with
+       ±100 µV, ±1 mV and ±0.2 V inputs: rows comparator_bits (0 wrong bits)
+       and comparator_decide (at most 5 ns).
+

@@ -368,3 +368,44 @@ largest error once everything had diverged. No change was made for it.
 A fix at one node moves the stop to the next event that one long step crosses.
 No variant of this session made the whole modulator finish its benches at the
 default tolerances.
+
+Synchronous clock generator
+---------------------------
+
+The clock generator of the entries above was replaced by a synchronous one.
+Its stops came from current-starved ramps, restoring stages, keepers and the
+completion-gated DAC, which put slow edges through small gates at instants
+that no breakpoint marks. The master clock runs at 1.024 MHz and both of its
+edges are used, so the seven events of a sample period fall on eight master
+edges. A 4.096 MHz clock with rising edges alone would have put 32 edges in a
+sample period.
+
+- The first cut had eight transmission-gate flip-flops (a falling-edge
+  Johnson counter, three rising-edge copies and the DOUT register) and 221
+  devices. With the old three-stage comparator the clockgen bench stopped at
+  tt at 29.53 µs, on a rising edge. With a StrongARM comparator the 16-cycle
+  timing bench at tt took 87.6 s of CPU for 12 cycles and stopped at
+  66.15 µs, on a latch edge. It spent 778 time points a sample period, 80 to
+  125 at each master edge, at 8.2 ms a point.
+- The rising-edge copies now come from the master latches of the counter,
+  DOUT is a latch open from the fall of phi2e to the fall of phi2, and the
+  early phases and the comparator clock have one driver stage each. This
+  leaves 156 devices. The timing bench at tt then finished in 91.8 s
+  (765 points a sample period at 6.8 ms a point), and at slow in 103.6 s.
+- At slow the clockgen bench stopped during the supply ramp, at 5.38 µs,
+  with the clock still stopped. The closed master loops of the counter, with
+  equal inverters, and the comparator's set-reset latch resolved from their
+  balance point as the supply rose. Each closed loop is now cleared while
+  rstn is low, by an NMOS on each counter master and on the DOUT latch and a
+  PMOS on db in the comparator.
+- The clockgen bench at slow then stopped at 48.09 µs, where its comparator
+  stimulus changed at the same instant as a master edge. The stimulus now
+  changes a quarter of a master period after the edge. The modulator benches
+  have no source with a breakpoint after the reset.
+
+Trials on the clockgen bench alone (tt, the first 40 µs) to cut the time
+points at the master edges: 5 fF on every flip-flop and decoder node gave 792
+points a sample period against 744, and a first clock inverter a third as
+wide gave 719. Neither was kept. About 30 points of each edge are spent while
+the bench's 1 ns clock ramp passes the clock buffer.
+

@@ -48,7 +48,8 @@ def window(time, phi1, phi2, c, d, dout, w1, threshold, count=CYCLES):
     y = level(time, c, middle, threshold, "c") * level(time, d, middle, threshold, "d")
     w1_ends = np.interp(falls, time, w1)
 
-    # DOUT is registered as phi2 falls, so cycle n + 1 carries y[n]
+    # DOUT takes y from the fall of phi2e to the fall of phi2, after the middle
+    # of phi2, so cycle n + 1 carries y[n]
     dout_bits = level(time, dout, middle, threshold, "dout")
     dout_errors = int(np.count_nonzero(dout_bits[1:] != y[:-1]))
 

@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import subprocess
 from pathlib import Path
 
@@ -11,13 +12,12 @@ ROOT = Path(__file__).resolve().parents[1]
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 TRAMP = 10e-6
 EDGE = 2e-9
-EARLY = 5e-9
-CHOP_AFTER = 10e-9
-DAC_DELAY = 15e-9
+GATE_DELAY = 1e-9
 TRANSFER_INPUT = 0.1
 TRANSFER_CYCLES = 32
 FIT_CYCLES = 16
 BENCH_LOAD = 2e-12
+INCLUDE = re.compile(r"\s*\.include\s+\$?ROOT/(\S+)\s*$", re.IGNORECASE)
 
 
 class BlockError(RuntimeError):
@@ -73,12 +73,21 @@ def spiceinit(folder, kit):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
+def expand(path):
+    """The deck's lines with the project's own includes read in, as signoff reads a deck."""
+    lines = []
+    for line in path.read_text().splitlines():
+        found = INCLUDE.match(line)
+        lines += expand(ROOT / found.group(1)) if found else [line]
+    return lines
+
+
 def simulate(corner, deck, name):
     """Run one bench deck of benches/ in its own folder below the corner's, with the corner's header and netlist."""
     folder = corner.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder, corner.kit)
-    source = (ROOT / "benches" / deck).read_text().replace("ROOT/", f"{ROOT}/").splitlines()
+    source = expand(ROOT / "benches" / deck)
     text = [source[0], f".include {corner.header}", f".include {corner.netlist}"] + source[1:]
     (folder / "run.sp").write_text("\n".join(text) + "\n")
 
@@ -205,22 +214,21 @@ def pwl(name, events, dvdd, start=0.0):
 
 
 def phases(c, d, dvdd, first):
-    """Phase, chopper and DAC gate sources for cycles from the instant first."""
+    """Phase, chopper and DAC gate sources in the clock generator's slots, for cycles from the instant first."""
     period = model.PERIOD
-    half = period / 2
-    gap = model.GAP
     signals = {name: [] for name in ("phi1", "phi1e", "phi2", "phi2e", "c", "ci", "dacp", "dacn")}
     for n in range(len(c)):
         start = first + n * period
-        signals["phi1"] += [(start, True), (start + half - gap, False)]
-        signals["phi1e"] += [(start, True), (start + half - gap - EARLY, False)]
-        signals["phi2"] += [(start + half, True), (start + period - gap, False)]
-        signals["phi2e"] += [(start + half, True), (start + period - gap - EARLY, False)]
+        phi2 = start + model.PHI2_START
+        signals["phi1"] += [(start, True), (start + model.PHI1_END, False)]
+        signals["phi1e"] += [(start, True), (start + model.SAMPLE, False)]
+        signals["phi2"] += [(phi2, True), (start + model.PHI2_END, False)]
+        signals["phi2e"] += [(phi2, True), (start + model.PHI2E_END, False)]
         next_c = c[n + 1] if n + 1 < len(c) else -c[n]
-        signals["ci"] += [(start + half, next_c > 0)]
-        signals["c"] += [(start + period - gap + CHOP_AFTER, next_c > 0)]
-        signals["dacp"] += [(start + half + DAC_DELAY, d[n] > 0), (start + period - gap, False)]
-        signals["dacn"] += [(start + half + DAC_DELAY, d[n] < 0), (start + period - gap, False)]
+        signals["ci"] += [(phi2, next_c > 0)]
+        signals["c"] += [(start + model.CHOP, next_c > 0)]
+        signals["dacp"] += [(phi2 + GATE_DELAY, d[n] > 0), (start + model.PHI2_END + GATE_DELAY, False)]
+        signals["dacn"] += [(phi2 + GATE_DELAY, d[n] < 0), (start + model.PHI2_END + GATE_DELAY, False)]
 
     text = []
     for name, events in signals.items():
@@ -252,8 +260,8 @@ def transfer(corner, caps, level=TRANSFER_INPUT, cycles=TRANSFER_CYCLES):
         raise BlockError(f"the transfer run stopped at {time[-1] * 1e6:.2f} us of {stop * 1e6:.2f} us")
 
     # states after each phase, taken once its switches are open
-    ends2 = first + np.arange(cycles) * model.PERIOD + model.PERIOD - model.GAP + 5e-9
-    ends1 = first + np.arange(cycles) * model.PERIOD + model.PERIOD / 2 - model.GAP + 10e-9
+    ends2 = first + np.arange(cycles) * model.PERIOD + model.PHI2_END + 0.25 * model.MASTER
+    ends1 = first + np.arange(cycles) * model.PERIOD + model.PHI1_END + 0.25 * model.MASTER
     at = lambda name, instants: np.interp(instants, time, vectors[name])
     w1 = at("w1", ends2)
     w2 = at("w2", ends1)

@@ -9,7 +9,15 @@ import numpy as np
 
 RATE = 256e3
 PERIOD = 1 / RATE
-GAP = 20e-9
+MASTER = PERIOD / 4
+
+# clock generator slots from the rising master edge r0 that starts phi1
+PHI1_END = MASTER
+SAMPLE = MASTER / 2
+PHI2_START = 1.5 * MASTER
+PHI2E_END = 2.5 * MASTER
+PHI2_END = 3 * MASTER
+CHOP = 3.5 * MASTER
 VREF = 0.4
 BOLTZMANN = 1.380649e-23
 NOISE_SEED = 7
@@ -259,7 +267,7 @@ class Modulator:
         self.sample3 = 0.0
         self.noise = np.random.default_rng(NOISE_SEED)
         self.kt = BOLTZMANN * (parameters.temperature + 273.15)
-        self.phase_time = PERIOD / 2 - GAP
+        self.vo_decision = 0.0
 
         # settling per phase: feedback factor and load of the ota
         caps = self.caps
@@ -295,8 +303,8 @@ class Modulator:
     def dac(self, d):
         return self.p.vref * d
 
-    def ota(self, start, target, beta, load):
-        """Output at the end of a phase, from start towards target, slewing first where the step is large."""
+    def ota(self, start, target, beta, load, duration=MASTER):
+        """Output after duration, from start towards target, slewing first where the step is large."""
         ota = self.p.ota
         step = target - start
         if math.isinf(ota.unity_hz):
@@ -305,13 +313,13 @@ class Modulator:
         slew = ota.slew * ota.bench_load / load
         linear_limit = slew * tau
         if abs(step) <= linear_limit:
-            left = abs(step) * math.exp(-self.phase_time / tau)
+            left = abs(step) * math.exp(-duration / tau)
         else:
             slewing = (abs(step) - linear_limit) / slew
-            if slewing >= self.phase_time:
-                left = abs(step) - slew * self.phase_time
+            if slewing >= duration:
+                left = abs(step) - slew * duration
             else:
-                left = linear_limit * math.exp(-(self.phase_time - slewing) / tau)
+                left = linear_limit * math.exp(-(duration - slewing) / tau)
         return target - math.copysign(left, step)
 
     def feedback(self, state, charge, capacitance, inputs, beta, load, sigma, summing):
@@ -328,8 +336,10 @@ class Modulator:
             settled = state + (charge - inputs * error) / capacitance
             vo = settled - error
 
-        # a shortfall of the output leaves (1 - beta) of it on the capacitor
+        # a shortfall of the output leaves (1 - beta) of it on the capacitor,
+        # and the comparator reads the output half a master period into phi1
         final = self.ota(self.vo, vo, beta, load)
+        self.vo_decision = self.ota(self.vo, vo, beta, load, SAMPLE)
         settled -= (vo - final) * (1 - beta)
         if sigma:
             settled -= summing * sigma * self.noise.standard_normal() / capacitance
@@ -375,12 +385,12 @@ class Modulator:
         self.w2 = self.chopper_ota(state)
 
     def comparator(self, n):
-        """End of phi1: d is the sign of the ota output, which is c times int2's state."""
-        return 1.0 if self.vo > 0 else -1.0
+        """Latch edge in phi1: d is the sign of the ota output, which is c times int2's state."""
+        return 1.0 if self.vo_decision > 0 else -1.0
 
     def run(self, signal, cycles):
         """Step the phases for cycles periods; signal(t) is the differential input in V."""
-        instants = np.arange(cycles) * PERIOD + PERIOD / 2 - GAP
+        instants = np.arange(cycles) * PERIOD + SAMPLE
         if self.p.jitter:
             instants = instants + self.p.jitter * np.random.default_rng(JITTER_SEED).standard_normal(cycles)
         inputs = np.broadcast_to(np.asarray(signal(instants), dtype=float), (cycles,))
@@ -389,7 +399,7 @@ class Modulator:
 
         record = Record(*(np.empty(cycles) for _ in range(5)))
         for n in range(cycles):
-            # int2 transfers while Cs1 samples, and the comparator decides at the end
+            # int2 transfers while Cs1 samples, and the comparator decides as phi1e falls
             self.phi1()
             self.sample1 = self.sampler(self.chopper_in(inputs[n]))
             d = self.comparator(n)

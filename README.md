@@ -9,31 +9,63 @@ without trim, because a coulomb counter integrates the shunt voltage for hours.
 Both integrators are mirrored integrators that share one fully differential
 OTA on interleaved phases. The choppers sit between the OTA terminals and the
 feedback bus, so only Ch1 and Ch2 are chopped, and the critical chopper flips
-in the gap after phi2, when Ch1 is isolated. Its error charge waits on the bus
-and enters Ch2 in the next phi1, where it is high-pass shaped. The bit is
-chopped back to baseband in logic (y = c·d).
+in gap 2, a master-clock period after phi2e has isolated Ch1. Its error charge
+waits on the bus and enters Ch2 in the next phi1, where it is high-pass
+shaped. The bit is chopped back to baseband in logic (y = c·d).
 
 ```
- inp/inn -> chopper_in -> Cs1 (1.25 pF) --phi2--+            +-- chopper_ota (critical) -- Ch1 10 pF (phi2)
+ inp/inn -> chopper_in -> Cs1 (1.25 pF) --phi2--+            +-- chopper_ota (critical) -- Ch1 10 pF (phi2e)
                                                  |            |                             Ch2 2 pF (phi1)
             C2 1 pF, C3 0.125 pF --phi1----------+-- ota -----+-- chopper_ota (output) --------+
                      ^                                |
-                     +-- OTA output (phi2) ---- cmfb, comparator (reads int2 at the end of phi1)
- comparator d -> DAC1 (Cs1 bottom plate, phi2), DAC2 (C3), clockgen: dout = y = XNOR(c, d), latched in the next phi1
+                     +-- OTA output (phi2) ---- cmfb, comparator (latches int2 as phi1e falls)
+ comparator d -> DAC1 (Cs1 bottom plate) and DAC2 (C3), gated by phi2; clockgen: dout = y = XNOR(c, d), latched in phi2
 ```
+
+## Clock phases
+
+clk is a 1.024 MHz master clock (Tm = 976.6 ns, four periods a sample
+period), and the clock generator uses both of its edges. A Johnson counter of
+four flip-flops on the falling edges counts the eight falling edges of two
+sample periods, and the master latches of its stages give copies on the
+rising edges. Every phase is the exclusive or of two counter outputs that
+toggle on different master edges, so no decoded phase can glitch, and every
+phase, chopper, comparator and DAC edge follows a master edge by a few gate
+delays. The gaps, the early-phase leads and the chopper's distances are
+therefore whole half periods of the master clock at every corner. The
+generator is static CMOS with clocked feedback, with no delay stage, no
+capacitor and no keeper.
+
+| Master edge (from the start of phi1) | Events |
+|---|---|
+| r0 (0) | phi1 and phi1e rise: Cs1 samples the chopped input, C2 and C3 charge into Ch2 |
+| f0 (0.5 Tm) | phi1e falls (Cs1 top plate opens), latch rises and the comparator decides |
+| r1 (1 Tm) | phi1 falls |
+| f1 (1.5 Tm) | phi2 and phi2e rise, the DACs apply d, the input chopper toggles, latch falls |
+| r2 (2 Tm) | none |
+| f2 (2.5 Tm) | phi2e falls (Ch1 and C2's top plate open), DOUT takes y |
+| r3 (3 Tm) | phi2 falls |
+| f3 (3.5 Tm) | both OTA-side choppers toggle |
+
+Gap 1 and the early-phase leads are 488 ns, gap 2 is 977 ns, and the chopper
+edge lies 488 ns after phi2 falls and before phi1 rises. The half-period slots
+follow the master clock's duty cycle, which the benches drive at 50 %.
+rstn is sampled by the counter, so the clock must run while it is low, and it
+should rise in the low half of a clock period, so that the first sample
+period after it is whole. While rstn is low every phase is low.
 
 ## Blocks
 
 | Cell | Function |
 |---|---|
-| clockgen | non-overlapping phi1/phi2 with early phases, chopper states ci and c, DAC gating on the comparator's completion, DOUT latch, reset; every node inside a series stack has a tie-off to a rail, and the input that switches last sits next to the output |
+| clockgen | master-clock buffer, Johnson counter on both clock edges, phase decoding into phi1/phi2 with early phases, chopper states ci and c, comparator clock, DAC gating by phi2, DOUT latch, reset (156 MOS devices) |
 | chopper_in | input chopper, CMOS switches (drawn) |
 | sampler | Cs1, C2, C3 with their switches and the DAC, 10 pF decoupling on VREFP, VREFN and VCM |
 | ota | folded-cascode OTA, PMOS input pair, gain-boosted NMOS cascodes, fold-node clamps (drawn) |
 | cmfb | switched-capacitor common-mode feedback, output common mode 0.4 V (drawn) |
 | chopper_ota | four-switch NMOS chopper, at the OTA input and output (drawn) |
 | feedback | Ch1 and Ch2 with their phase switches |
-| comparator | three-stage dynamic comparator (PMOS input pair, integrating second stage, latch) with SR latch and completion output |
+| comparator | StrongARM latch with a PMOS input pair, and a NAND set-reset latch that holds d through reset and is cleared by rstn (29 MOS devices) |
 | bias | bias voltages mirrored from IBIAS |
 | thessa | top level, wires the blocks (cells/thessa.spice) |
 
@@ -48,9 +80,9 @@ isolated capacitor pair holds its common mode on it.
 | inp, inn | input | 0.1 V to 0.5 V, 0.3 V common mode |
 | vrefp, vrefn, vcm | reference | 0.5 V, 0.1 V, 0.3 V |
 | ibias | input | 5 µA into the pin |
-| clk | input | 256 kHz, DVDD logic level |
-| rstn | input | active low, clears the divider and the DOUT register |
-| dout | output | baseband bitstream y, high for +1, one cycle after the bit |
+| clk | input | 1.024 MHz master clock, four periods a sample period, both edges used, DVDD logic level |
+| rstn | input | active low, sampled by the counter on the master clock; clears the counter, the chopper states, DOUT and the comparator's output latch |
+| dout | output | baseband bitstream y, high for +1, taken as phi2e falls, so it changes once a sample period |
 | d | output | comparator bit, for test |
 | avdd, dvdd, vss | supply | 1.08 V to 1.32 V |
 
@@ -158,10 +190,11 @@ without it.
 
 `thessa/model.py` steps the modulator one clock period at a time in the
 circuit's own phase order: in phi1 int2 takes C2 and C3 through the OTA-side
-choppers while Cs1 samples the chopped input, the comparator decides at the
-end of phi1, and in phi2 Cs1 and DAC1 charge Ch1 while C2 samples the OTA
-output and C3 the DAC level. Both choppers flip in gap 2, and the bit is
-y = c·d. Each block is one method of the same name. With ideal settings the
+choppers while Cs1 samples the chopped input, the comparator reads the OTA
+output as phi1e falls, half a master period into phi1, and in phi2 Cs1 and
+DAC1 charge Ch1 while C2 samples the OTA output and C3 the DAC level. Each
+transfer settles for one master period, as phi1 and phi2e last. Both
+choppers flip in gap 2, and the bit is y = c·d. Each block is one method of the same name. With ideal settings the
 model is the ideal loop, whose NTF is exactly (1 - z^-1)^2 and whose SNDR at
 -6 dBFS is 84.7 dB (tests/test_model.py).
 
