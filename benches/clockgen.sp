@@ -13,7 +13,6 @@ vvss vss 0 0
 
 .include $ROOT/benches/clock.inc
 
-.include $ROOT/benches/decisions.inc
 
 * comparator input, changed in phi2 between master edges, well before the decision
 vinp inps 0 pwl(0 {0.4 + x0/2} {tinput + 10n} {0.4 + x0/2}

@@ -29,7 +29,6 @@ rin inns inn 1k
 
 .include $ROOT/benches/clock.inc
 
-.include $ROOT/benches/decisions.inc
 
 xdut inp inn vrefp vrefn vcm ibias clk rstn dout d avdd dvdd vss thessa
 cdout dout vss 50f

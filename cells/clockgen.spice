@@ -33,7 +33,7 @@ xw2 s vss cparasitic c=1f $ short local wire
 * period. Both edges of a 1.024 MHz clock place the same events with 8, and
 * every phase, chopper and comparator edge follows one of them by a few gate
 * delays. The flops take ck and ckb from here, one inverter apart.
-xcb1n ckb clk vss vss sg13_lv_nmos w=1u l=0.13u $ 32 clock gates and wire, about 40 fF
+xcb1n ckb clk vss vss sg13_lv_nmos w=1u l=0.13u $ 16 clock gates, the second stage and wire, about 30 fF
 xcb1p ckb clk dvdd dvdd sg13_lv_pmos w=2u l=0.13u $ twice the nmos
 xcb2n ck ckb vss vss sg13_lv_nmos w=1u l=0.13u $ as xcb1n
 xcb2p ck ckb dvdd dvdd sg13_lv_pmos w=2u l=0.13u $ twice the nmos

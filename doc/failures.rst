@@ -403,6 +403,27 @@ sample period.
   changes a quarter of a master period after the edge. The modulator benches
   have no source with a breakpoint after the reset.
 
+- The first offset runs with this generator (tt, slow and fast, three
+  samples each) stopped twice. tt sample 2 stopped at 235.586 µs, on a rising
+  master edge at which nothing else happens, and the clockgen bench with the
+  old comparator had stopped the same way at 29.53 µs. In both, ngspice took
+  0.1 ns and 0.2 ns after the edge's breakpoint and then failed on the next
+  step of the 1 ns ramp, which crossed the clock buffer's threshold and
+  turned it and every flip-flop in one Newton solve. The bench clock now has a
+  corner at 45 % of each edge, just below the threshold, so the step restarts
+  there (benches/clock.inc), and its waveform repeats from the middle of the
+  low half, where the earlier PULSE and PWL clocks had their period boundary
+  on the rising edge. fast sample 3 stopped at 249.746 µs, within 0.5 ns of
+  the falling edge that raises latch. Its step was not traced.
+- A trial that split each clock edge into five segments and added
+  breakpoints every 0.1 ns over the 3.2 ns after each latch edge raised the
+  timing bench at tt to 152.8 s of CPU, and three segments with a coarser
+  grid to 134.4 s. Neither was kept. With the single corner per edge it takes
+  113.5 s at tt and 127.4 s at slow (make timing, 7.1 s and 8.0 s a sample
+  period with the ramp and the reset charged to the 16 periods), against a
+  budget of 3 s at slow. Each of these figures was taken while eight other
+  ngspice runs shared the eight cores.
+
 Trials on the clockgen bench alone (tt, the first 40 µs) to cut the time
 points at the master edges: 5 fF on every flip-flop and decoder node gave 792
 points a sample period against 744, and a first clock inverter a third as

@@ -85,3 +85,11 @@ def test_static_transfer_must_reach_the_swing():
     vod[430] = vod[429]
     with pytest.raises(blocks.BlockError):
         blocks.monotonic(vid, vod)
+
+
+def test_agreement_deck_reads_in_its_includes():
+    lines = blocks.expand(blocks.ROOT / "benches" / "model_agree.sp")
+    assert lines[0].startswith("Thessa whole modulator")
+    assert any(line.startswith("vclk ") for line in lines)
+    assert any(line.startswith(".subckt thessa ") for line in lines)
+    assert not any("ROOT/" in line and line.lower().lstrip().startswith(".include") for line in lines)

@@ -323,8 +323,8 @@ off. SIGNOFF OPEN means that every failure stands in `signoff/pending`.
 | `.ci/run` | installs pytest, NumPy and cocotb, then `make check`: pytest, the layout, `signoff run` on signoff/core.toml and signoff/thessa.toml, and the pending list |
 | `make layout` | writes the GDS of the drawn core to build/gds |
 | `bash flow/run.sh` | routes the decimator in build/flow and prints its timing and DRC figures |
-| `make robust` | the clockgen bench and the 16-cycle timing bench at tt, slow and fast |
-| `make timing` | CPU time of the timing bench (ramp and 16 cycles) at tt and slow |
+| `make robust` | the offset bench with a second draw of mismatch (`--seed 2`, three samples) at tt, slow and fast, outside CI |
+| `make timing` | CPU time of the timing bench (ramp, reset and 16 sample periods) at tt and slow |
 | `make budget` | offset at tt with mismatch on one block at a time |
 | `make crossings` | the shortest bench of each block at the four crossings |
 | `make decimator` | the decimator's cocotb bench and its reset test |
@@ -353,7 +353,8 @@ each, the decimator's flow about 4 minutes on 2 cores.
 
 `make test` runs the pytest cases of the charge-balance estimate, the raw-file
 reader, the results table, the FFT SNDR, the model, its block-run fits and
-the decimator's reference. One case fails and stays in as a listed miss,
+the decimator's reference, and one that the agreement deck reads in the files
+it includes as signoff does. One case fails and stays in as a listed miss,
 marked as an expected failure so that it does not stop CI:
 
 | Case | Why it fails |
