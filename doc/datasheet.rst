@@ -527,7 +527,9 @@ Offset budget
 -------------
 
 ``make budget`` runs the offset bench at tt with mismatch on one block at a
-time. It has produced no figure yet, because the 208-cycle offset runs stop.
+time. It simulates the schematics, because its cell copies can switch
+mismatch off only there, and it was not run in this revision (18 runs of
+208 sample periods, about 8 hours of CPU).
 
 Decimator implementation
 ------------------------
@@ -561,7 +563,9 @@ Crossings
 
 ``make crossings`` ran the shortest bench of each block once at four
 crossings of the specification's ranges, on 2026-12-23 at commit f47f77c,
-on the schematic with the extracted core.
+on the schematic with the extracted core. That was the previous clock
+generator and comparator. The crossings have not been run with the
+synchronous clock generator, and stand open.
 
 .. list-table::
    :header-rows: 1
@@ -597,8 +601,9 @@ on the schematic with the extracted core.
      - margins met, decides in 12.2 ns, 0 errors
      - stops at 66.7 µs
 
-The DOUT error at the third crossing is one output bit counted as wrong
-while every comparator decision was right. It was not investigated.
+The DOUT error at the third crossing was one output bit of the previous
+clock generator, counted as wrong while every comparator decision was
+right. It was not investigated.
 
 Drawn core
 ----------

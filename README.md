@@ -282,9 +282,12 @@ still used the crutches.
 ## Crossings
 
 `make crossings` runs the shortest bench of each block once at four
-crossings of the specification's ranges (`benches/crossings.toml`). The
-figures below are from the run of 2026-12-23 at commit f47f77c, on the
-schematic with the extracted core.
+crossings of the specification's ranges (`benches/crossings.toml`). It has
+not been run with the synchronous clock generator and the StrongARM
+comparator, so it stands in `signoff/pending`. The figures below are from
+the run of 2026-12-23 at commit f47f77c, with the previous clock generator
+and comparator, on the schematic with the extracted core. Their stops are
+those that the synchronous clock generator replaced.
 
 | Crossing | ota_ac gain / PM | noise | cmfb | clockgen | timing (16 cycles) |
 |---|---|---|---|---|---|
@@ -293,18 +296,20 @@ schematic with the extracted core.
 | ff, 105 C, 1.32 V, wcs passives (ff_wcs) | 68.1 dB / 74.2° | 12.5 µV | 0 cycles, 5.1 mV off | all margins met, decide 6.0 ns, 0 bit errors, 1 DOUT error | finishes, plates 54 mV inside the rails |
 | ss, -40 C, 1.08 V, bcs passives (ss_bcs) | 80.7 dB / 74.4° | 13.6 µV | 7 cycles, 3.5 mV off | all margins met, decide 12.2 ns, 0 errors | stops at 66.7 µs |
 
-The OTA, the noise estimate and the drawn CMFB hold wherever their benches
-finish. The stops are the failure of the previous section. The DOUT error
-at ff_wcs is one output bit that the bench counted as wrong while every
-comparator decision was right. It was not investigated.
+The OTA, the noise estimate and the drawn CMFB held wherever their benches
+finished.
 
 ## Offset budget
 
 `make budget` runs the offset bench at tt with mismatch on one block at a time
 (input chopper, sampler, OTA with its CMFB and bias, OTA-side choppers,
 feedback switches, comparator), from copies of the cells with mm_ok=0 on every
-other block, and prints each block's offset by sample. It has not produced a
-figure yet, because the 208-cycle offset runs stop.
+other block, and prints each block's offset by sample. The copies can switch
+mismatch off only in the schematics that they hold, not in the drawn core's
+extracted netlists, so the target runs the schematics (`--schematic`), where
+CI runs the extracted core. It was not run in this revision, because its 18
+runs of 208 sample periods take about 8 hours of CPU. It stands in
+`signoff/pending`.
 
 ## Running
 
