@@ -213,8 +213,7 @@ samples 1 to 3, the seeds of the offset row's samples, it gave the values
 below (``make model-mismatch`` on 2026-12-23, schematic bias with the
 extracted OTA and CMFB). The mirrored integrators chop this offset to fs/2,
 so it enters Ch1 with the sign of c and averages out. The modulator's own
-offset over the same samples has no figure yet, because the offset runs
-stop. The model's SNDR at -6 dBFS over these nine samples lies between
+offset over the same samples is given under Whole-modulator runs. The model's SNDR at -6 dBFS over these nine samples lies between
 78.10 dB (fast, sample 1) and 80.39 dB (slow, sample 1).
 
 .. list-table:: OTA input offset with mismatch, µV
@@ -246,14 +245,12 @@ Results
 -------
 
 Every figure below is the worst over the row's corners, from the clean-clone
-CI run of 2026-12-23 at commit 8391350, and was written by
+CI run of 2026-12-23 at commit 38dd27d, and was written by
 ``python3 -m thessa.results --format rst`` from that run's values. Its
 source is the schematic (transistor benches with the drawn core extracted
 and the other blocks as schematics), the model (with its parameters from
 such block runs at the same corner), the decimator's RTL in Icarus, or its
-routed layout. A row with no value had no run that finished. The
-whole-modulator benches stop in ngspice before their end at every corner,
-which is described below.
+routed layout. The offset row is missed at fast (see Whole-modulator runs).
 
 .. list-table::
    :header-rows: 1
@@ -267,14 +264,14 @@ which is described below.
      - Run
    * - offset
      - ≤ 500 uV
-     - no value
-     -
-     -
-     - open
-     -
+     - 858.798
+     - fast sample 3
+     - schematic
+     - unmet
+     - CI, 2026-12-23
    * - sndr
      - ≥ 72 dB
-     - 78.2839
+     - 78.103
      - fast
      - model
      - met
@@ -295,67 +292,67 @@ which is described below.
      - CI, 2026-12-23
    * - ota_pm
      - ≥ 60 deg
-     - 73.4712
+     - 73.4713
      - fast
      - schematic
      - met
      - CI, 2026-12-23
    * - supply
      - ≤ 120 uA
-     - no value
-     -
-     -
-     - open
-     -
+     - 43.6785
+     - tt
+     - schematic
+     - met
+     - CI, 2026-12-23
    * - model_agreement
      - ≤ 0.1 %FS
-     - no value
-     -
-     -
-     - open
-     -
+     - 0.020059
+     - tt
+     - model and schematic
+     - met
+     - CI, 2026-12-23
    * - sndr_stretch
      - ≥ 78 dB
-     - 78.2839
+     - 78.103
      - fast
      - model
      - met (stretch)
      - CI, 2026-12-23
    * - offset_stretch
      - ≤ 150 uV
-     - no value
-     -
-     -
-     - open
-     -
+     - 858.798
+     - fast sample 3
+     - schematic
+     - unmet (stretch)
+     - CI, 2026-12-23
    * - function_typical
      - ≤ 2000 uV
-     - no value
-     -
-     -
-     - open
-     -
+     - 31.323
+     - tt
+     - schematic
+     - met
+     - CI, 2026-12-23
    * - function
      - ≤ 2000 uV
-     - no value
-     -
-     -
-     - open
-     -
+     - 719.158
+     - fast
+     - schematic
+     - met
+     - CI, 2026-12-23
    * - cmfb_settle
      - ≤ 16 cycles
-     - no value
-     -
-     -
-     - open
-     -
+     - 7
+     - tt
+     - schematic
+     - met
+     - CI, 2026-12-23
    * - cmfb_overshoot
      - ≤ 30 %
-     - no value
-     -
-     -
-     - open
-     -
+     - 0.00605838
+     - tt
+     - schematic
+     - met
+     - CI, 2026-12-23
    * - decimator_bench
      - ≤ 0 outputs
      - 0
@@ -421,32 +418,60 @@ which is described below.
      - CI, 2026-12-23
    * - dout_match
      - ≤ 0 cycles
-     - no value
-     -
-     -
-     - open
-     -
+     - 0
+     - tt
+     - schematic
+     - met
+     - CI, 2026-12-23
    * - chop_after_phi2
      - ≥ 3 ns
-     - no value
-     -
-     -
-     - open
-     -
+     - 488.041
+     - slow
+     - schematic
+     - met
+     - CI, 2026-12-23
    * - chop_before_phi1
      - ≥ 3 ns
-     - no value
-     -
-     -
-     - open
-     -
+     - 488.346
+     - fast
+     - schematic
+     - met
+     - CI, 2026-12-23
    * - plate_margin
      - ≥ 50 mV
-     - no value
-     -
-     -
-     - open
-     -
+     - 54.1556
+     - fast
+     - schematic
+     - met
+     - CI, 2026-12-23
+   * - comparator_bits
+     - ≤ 0 bits
+     - 0
+     - tt
+     - schematic
+     - met
+     - CI, 2026-12-23
+   * - comparator_decide
+     - ≤ 5 ns
+     - 1.74
+     - slow
+     - schematic
+     - met
+     - CI, 2026-12-23
+   * - clockgen_logic
+     - ≤ 0 cycles
+     - 0
+     - tt
+     - schematic
+     - met
+     - CI, 2026-12-23
+   * - clockgen_power
+     - ≤ 10 uW
+     - 1.54996
+     - fast
+     - schematic
+     - met
+     - CI, 2026-12-23
 
 .. list-table:: Model figures of the same run, by corner
    :header-rows: 1
@@ -456,17 +481,17 @@ which is described below.
      - slow
      - fast
    * - SNDR at -6 dBFS (dB)
-     - 79.30
+     - 79.32
      - 80.56
-     - 78.28
+     - 78.10
    * - peak SNDR, -12 to -1 dBFS (dB)
-     - 80.83
-     - 81.78
-     - 79.98
+     - 80.93
+     - 81.84
+     - 80.00
    * - SNDR after the decimation chain (dB)
-     - 80.08
-     - 81.37
-     - 78.96
+     - 80.31
+     - 81.49
+     - 78.98
    * - OTA DC gain, 2 pF load (dB)
      - 76.7
      - 80.7
@@ -480,17 +505,17 @@ which is described below.
      - 2.10
      - 1.78
    * - int2 gain and leak a transfer
-     - 1.0007, 0.9959
-     - 1.0031, 0.9957
-     - 0.9979, 0.9970
+     - 0.9973, 0.9989
+     - 1.0001, 0.9986
+     - 0.9971, 0.9973
    * - residual at +0.1 V (µV)
-     - 65.9
-     - 31.3
-     - 29.1
+     - 59.4
+     - 14.0
+     - 29.8
 
 The planted fault that draws Cs1 at the size of C3 (0.124 pF read by the
-model at tt) drops the model's SNDR to 66.6 dB at fast and 68.4 dB at slow
-in the same run, under the 72 dB row.
+model at tt) drops the model's SNDR to 67.0 dB at fast and at most 68.6 dB
+at any corner in the same run, under the 72 dB row.
 
 .. image:: spectrum.png
 
@@ -506,22 +531,43 @@ corner, and the OTA's open-loop gain and phase with 2 pF on each output
 Whole-modulator runs
 --------------------
 
-The whole modulator on transistors (tran_dc, offset, model_agree) stops in
-ngspice at every corner, after 1 to 146 cycles of the 211 a run needs
-(tran_dc at 166.3 µs at tt, 64.7 µs at slow and 582.3 µs at fast). Each
-stop that was traced begins with a time step of a few ns that holds a slow
-edge through a gate with a small output, where Newton's iterates take a
-node volts outside the rails. The kit's PSP103 has no voltage limiting, and
-ngspice 45 restarts each retry of such a device from the diverged iterate,
-so the run does not recover. Until this is solved, the offset, supply,
-function, dout_match, chopper-timing and plate-margin rows and the model's
-agreement with the transistors have no figure. Over the 46 cycles that the
-+0.1 V run finished at tt, the transistors read 99 948.9 µV and the model
-100 059.8 µV (0.028% of full scale), which is no figure of the row. From
-the shorter benches: the clock generator bench gives 15.4 ns (tt) and
-12.8 ns (fast) from the fall of phi2 to the chopper edge and 12.3 ns and
-12.5 ns from the chopper edge to phi1, and the 16-cycle timing bench draws
-44.9 µA from AVDD at tt and 48.6 µA at fast.
+Every bench that runs the clock generator uses method=gear and reltol=1e-4,
+and the bench clock has a corner at 45 % of each 1 ns edge, so that ngspice
+restarts its step just below the clock buffer's threshold. With the
+synchronous clock generator every long run of the clean-clone CI run of
+2026-12-23 finished (whole modulator on transistors, drawn core extracted).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - offset, sample 1
+     - sample 2
+     - sample 3
+     - tran_dc error at +0.2 V
+   * - tt
+     - -2.0 µV
+     - 94.7 µV
+     - 234.4 µV
+     - 31.3 µV
+   * - slow
+     - 23.1 µV
+     - 58.9 µV
+     - 162.8 µV
+     - 16.3 µV
+   * - fast
+     - -212.7 µV
+     - 78.4 µV
+     - 858.8 µV
+     - 719.2 µV
+
+The offset misses its 500 µV limit at fast sample 3. At each corner the
+largest sample is the one whose OTA has the largest own offset (1.46 mV at
+tt, 1.38 mV at slow and 1.71 mV at fast, in the OTA offset table above), so a share of the
+OTA's offset survives the choppers, about a tenth at tt and slow and half
+at fast. Its path has not been traced. The same run of fast sample 3 at
+27 C (by hand, outside CI) read 475.3 µV, so about 380 µV of it depends on
+temperature.
 
 Offset budget
 -------------

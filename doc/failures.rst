@@ -430,3 +430,18 @@ points a sample period against 744, and a first clock inverter a third as
 wide gave 719. Neither was kept. About 30 points of each edge are spent while
 the bench's 1 ns clock ramp passes the clock buffer.
 
+Offset at fast (open)
+---------------------
+
+With every run finishing, the clean-clone CI run of 2026-12-23 read offsets
+of -2.0, 94.7 and 234.4 µV at tt, 23.1, 58.9 and 162.8 µV at slow, and
+-212.7, 78.4 and 858.8 µV at fast, so the row misses at fast sample 3. At
+each corner the largest sample is the one whose OTA has the largest own
+offset, and at fast about half of that offset survives the choppers. The
+same deck of fast sample 3 run by hand at 27 C, with the fast corner's
+models and 1.32 V, read 475.3 µV. tran_dc at fast also reads 719 µV of
+error at +0.2 V, against 16 to 31 µV at tt and slow. Leakage of the isolated
+Ch1 and Ch2 plates at 105 C is a candidate, since Ch1 is now isolated for
+three master periods of four, but it has not been measured. No fix has been
+tried.
+

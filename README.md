@@ -146,32 +146,32 @@ The picture is reduced from the flow's own after a run, with
 
 The table below is written by `python3 -m thessa.results --run "CI, 2026-12-23"`
 from `build/signoff/thessa/spec/values.csv` of the clean-clone CI run of
-2026-12-23 at commit 8391350 (`.ci/run`). Every figure is the worst over the
+2026-12-23 at commit 38dd27d (`.ci/run`, SIGNOFF PASS for signoff/core.toml
+and SIGNOFF OPEN for signoff/thessa.toml). Every figure is the worst over the
 row's corners. "schematic" marks a transistor bench with the other blocks as
 schematics and the drawn core extracted, "model" the Python model with its
 parameters from block runs of that kind at the same corner, "RTL" the
 decimator's Icarus runs and "routed layout" the decimator after the
-OpenROAD flow. A row with no value had no run that finished, and stands in
-`signoff/pending` with the stop times. The same run caught the planted
-faults sinc3_width (49 wrong outputs) and cs1_value (66.6 dB at fast,
-68.4 dB at slow), and could not judge cmfb_polarity, whose row fails
-without it.
+OpenROAD flow. The same run caught the three planted faults: sinc3_width
+(49 wrong outputs), cs1_value (67.0 dB at fast, 67.0 to 68.6 dB over the
+corners) and cmfb_polarity (36 cycles at every corner). The one unmet
+binding row, offset, stands in `signoff/pending`.
 
 | Row | Limit | Figure | Corner | Source | Status | Run |
 |---|---|---|---|---|---|---|
-| offset | ≤ 500 uV | no value | | | open | |
-| sndr | ≥ 72 dB | 78.2839 | fast | model | met | CI, 2026-12-23 |
+| offset | ≤ 500 uV | 858.798 | fast sample 3 | schematic | unmet | CI, 2026-12-23 |
+| sndr | ≥ 72 dB | 78.103 | fast | model | met | CI, 2026-12-23 |
 | noise | ≤ 25 uV | 13.7654 | fast temp=105 | schematic | met | CI, 2026-12-23 |
 | ota_gain | ≥ 55 dB | 68.0537 | fast | schematic | met | CI, 2026-12-23 |
-| ota_pm | ≥ 60 deg | 73.4712 | fast | schematic | met | CI, 2026-12-23 |
-| supply | ≤ 120 uA | no value | | | open | |
-| model_agreement | ≤ 0.1 %FS | no value | | | open | |
-| sndr_stretch | ≥ 78 dB | 78.2839 | fast | model | met (stretch) | CI, 2026-12-23 |
-| offset_stretch | ≤ 150 uV | no value | | | open | |
-| function_typical | ≤ 2000 uV | no value | | | open | |
-| function | ≤ 2000 uV | no value | | | open | |
-| cmfb_settle | ≤ 16 cycles | no value | | | open | |
-| cmfb_overshoot | ≤ 30 % | no value | | | open | |
+| ota_pm | ≥ 60 deg | 73.4713 | fast | schematic | met | CI, 2026-12-23 |
+| supply | ≤ 120 uA | 43.6785 | tt | schematic | met | CI, 2026-12-23 |
+| model_agreement | ≤ 0.1 %FS | 0.020059 | tt | model and schematic | met | CI, 2026-12-23 |
+| sndr_stretch | ≥ 78 dB | 78.103 | fast | model | met (stretch) | CI, 2026-12-23 |
+| offset_stretch | ≤ 150 uV | 858.798 | fast sample 3 | schematic | unmet (stretch) | CI, 2026-12-23 |
+| function_typical | ≤ 2000 uV | 31.323 | tt | schematic | met | CI, 2026-12-23 |
+| function | ≤ 2000 uV | 719.158 | fast | schematic | met | CI, 2026-12-23 |
+| cmfb_settle | ≤ 16 cycles | 7 | tt | schematic | met | CI, 2026-12-23 |
+| cmfb_overshoot | ≤ 30 % | 0.00605838 | tt | schematic | met | CI, 2026-12-23 |
 | decimator_bench | ≤ 0 outputs | 0 | none, logic | RTL | met | CI, 2026-12-23 |
 | decimator_outputs | ≥ 1000 outputs | 1312 | none, logic | RTL | met | CI, 2026-12-23 |
 | decimator_reset | ≤ 0 outputs | 0 | none, logic | RTL | met | CI, 2026-12-23 |
@@ -181,10 +181,15 @@ without it.
 | flow_route | ≤ 0 violations | 0 | slow and fast | routed layout | met | CI, 2026-12-23 |
 | flow_derate | ≥ 5 % | 5 | slow and fast | routed layout | met | CI, 2026-12-23 |
 | flow_period | ≤ 3906.25 ns | 3906.25 | slow and fast | routed layout | met | CI, 2026-12-23 |
-| dout_match | ≤ 0 cycles | no value | | | open | |
-| chop_after_phi2 | ≥ 3 ns | no value | | | open | |
-| chop_before_phi1 | ≥ 3 ns | no value | | | open | |
-| plate_margin | ≥ 50 mV | no value | | | open | |
+| dout_match | ≤ 0 cycles | 0 | tt | schematic | met | CI, 2026-12-23 |
+| chop_after_phi2 | ≥ 3 ns | 488.041 | slow | schematic | met | CI, 2026-12-23 |
+| chop_before_phi1 | ≥ 3 ns | 488.346 | fast | schematic | met | CI, 2026-12-23 |
+| plate_margin | ≥ 50 mV | 54.1556 | fast | schematic | met | CI, 2026-12-23 |
+| comparator_bits | ≤ 0 bits | 0 | tt | schematic | met | CI, 2026-12-23 |
+| comparator_decide | ≤ 5 ns | 1.74 | slow | schematic | met | CI, 2026-12-23 |
+| clockgen_logic | ≤ 0 cycles | 0 | tt | schematic | met | CI, 2026-12-23 |
+| clockgen_power | ≤ 10 uW | 1.54996 | fast | schematic | met | CI, 2026-12-23 |
+
 
 ## Model
 
@@ -219,65 +224,69 @@ the window spreads any DC level into them. The peak SNDR is the best of
 -12 to -1 dBFS, and the decimated SNDR is that of the same record after the
 sinc3 and half-band chain, over its last 2000 samples at 2 kS/s.
 
-The figures below come from `signoff sim signoff/thessa.toml model_sndr
---corner CORNER` at commit 0d3a1da on 2026-12-23, each with the block runs
-of its corner on the schematic with the extracted core. The CI run of the
-same day at commit 8391350 printed the same SNDR figures.
+The figures below come from the model_sndr runs of the same CI run, each
+with the block runs of its corner on the schematic with the extracted core.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| SNDR at -6 dBFS (dB) | 79.30 | 80.56 | 78.28 |
-| peak SNDR (dB) | 80.83 | 81.78 | 79.98 |
-| decimated SNDR (dB) | 80.08 | 81.37 | 78.96 |
+| SNDR at -6 dBFS (dB) | 79.32 | 80.56 | 78.10 |
+| peak SNDR (dB) | 80.93 | 81.84 | 80.00 |
+| decimated SNDR (dB) | 80.31 | 81.49 | 78.98 |
 | OTA static gain (dB) | 76.7 | 80.7 | 68.1 |
 | unity-gain frequency, 2 pF (MHz) | 12.8 | 15.1 | 10.6 |
 | slew, differential (V/µs) | 2.01 | 2.10 | 1.78 |
 | input noise floor (nV/√Hz) | 18.8 | 15.1 | 24.4 |
-| int2 gain / leak | 1.0007 / 0.9959 | 1.0031 / 0.9957 | 0.9979 / 0.9970 |
-| residual at +0.1 V (µV) | 65.9 | 31.3 | 29.1 |
-| CPU time of the bench (s) | 148 | 160 | 159 |
+| int2 gain / leak | 0.9973 / 0.9989 | 1.0001 / 0.9986 | 0.9971 / 0.9973 |
+| residual at +0.1 V (µV) | 59.4 | 14.0 | 29.8 |
 
-The fit finds an int2 leak of about 0.4% a cycle at every corner. Its cause
-has not been traced. The charge that Ch2's output-side switches release as
-they open depends on the output level, and would look the same to the fit.
-The residual includes the error of the DAC reference behind its 100 Ω
-source (C3 samples 0.4002 V).
+With the transfer run's phases in the synchronous generator's slots, the
+fitted int2 leak is 0.1 % to 0.3 % a cycle, against about 0.4 % with the
+previous phase timing. Its cause has not been traced. The residual includes
+the error of the DAC reference behind its 100 Ω source.
 
 The planted fault `tests/faults/cs1_value.patch` draws Cs1 at the size of C3.
-On a patched copy of the same commit the model reads Cs1 as 0.124 pF at tt
-and gives 67.6 dB at tt, 68.4 dB at slow and 66.6 dB at fast, each under the
-72 dB row.
+In the CI run the model then read 67.0 dB at fast and 68.6 dB at best, each
+under the 72 dB row.
 
 `model_agree` runs the same block runs and model, then the whole modulator
-at +0.1 V. At tt the model reads 100 065.8 µV over its 192 cycles. The
-transistor run stops at 252.2 µs (next section), so the bench fails and the
-model_agreement row stands in `signoff/pending`. Over the 46 cycles after
-settling that the run finished, the transistors read 99 948.9 µV and the
-model 100 059.8 µV, a difference of 0.028% of full scale. This is no figure
-of the row, which needs 192 cycles.
+at +0.1 V over 192 sample periods. At tt in the CI run the model read
+100 060 µV and the transistors 99 979 µV, a difference of 0.020 % of full
+scale against the 0.1 % row.
 
 ## Whole-modulator runs
 
-Since the simulator crutches were removed (rshunt, tightened reltol and
-trtol, cshunt, the comparator's deliberate skew), every bench runs at
-ngspice's default tolerances with method=gear. The 16-cycle timing bench
-then finishes at tt and fast, and the clockgen bench finishes 64 cycles at
-tt and fast. The timing and clockgen benches at slow, every 208-cycle run of
-tran_dc and offset (after 1 to 146 cycles) and the cmfb bench at tt and slow
-stop on NaN. Where a run stops moves with any change of the circuit.
+Every bench that runs the clock generator (tran_dc, offset, model_agree,
+cmfb, clockgen and timing) uses method=gear and reltol=1e-4, because the
+charge-balance estimate reads microvolts, and none carries rshunt, cshunt or
+trtol. The bench clock (`benches/clock.inc`) has a corner at 45 % of each
+1 ns edge, just below the clock buffer's threshold, so that ngspice restarts
+its step there, and its waveform repeats from the middle of the low half.
+Without that corner, one offset run at tt stopped on a 0.4 ns step across
+the threshold (`doc/failures.rst`, Synchronous clock generator).
 
-Each traced stop begins with a step of a few ns that holds a slow edge (a
-ramp, or the output of a restoring stage) through a gate with a small
-output. Newton's first iterates take a node of that gate volts outside the
-rails, because the kit's PSP103 has no voltage limiting, and ngspice 45
-restarts every retry of an OSDI device from the diverged iterate, so the
-run cannot recover. Moving the input that switches last next to the output
-of the phi1eb and phi2eb stacks lengthened tran_dc from 33.5 to 166.3 µs at
-tt and from 15.9 to 64.7 µs at slow. Other changes moved the stops without
-removing them. `doc/failures.rst` gives the runs and the attempts. Until
-this is solved, the rows that need these runs stand in `signoff/pending`,
-including function_typical and supply, which were met while the benches
-still used the crutches.
+With the synchronous clock generator every long run finishes: tran_dc at
+tt, slow and fast, offset with three mismatch samples at each corner,
+model_agree at tt, and the cmfb and clockgen benches at every corner. The
+offset by sample is given below, from the clean-clone CI run of 2026-12-23
+(whole modulator on transistors, drawn core extracted).
+
+| Corner | sample 1 (µV) | sample 2 (µV) | sample 3 (µV) |
+|---|---|---|---|
+| tt | -2.0 | 94.7 | 234.4 |
+| slow | 23.1 | 58.9 | 162.8 |
+| fast | -212.7 | 78.4 | 858.8 |
+
+The offset row misses at fast sample 3 and stands in `signoff/pending`. At
+each corner the largest sample is the one whose OTA has the largest own
+offset (1.46 mV at tt, 1.38 mV at slow and 1.71 mV at fast, from
+`make model-mismatch` at commit 733d0f4), so a share of the OTA's offset
+survives the choppers, about a tenth at tt and slow and half at fast. Its
+path has not been traced. The same run of fast sample 3 at 27 C, by hand
+outside CI with the fast corner's models and supply, read 475.3 µV, so
+about 380 µV of the 858.8 µV at 105 C depends on temperature, as leakage
+of the isolated plates would. At +0.2 V tran_dc reads errors of 31.3 µV (tt),
+16.3 µV (slow) and 719.2 µV (fast), with no DOUT error and the chopper edge
+488 ns from both phases at every corner.
 
 ## Crossings
 
@@ -338,21 +347,21 @@ off. SIGNOFF OPEN means that every failure stands in `signoff/pending`.
 
 ## Run time
 
-`make timing` runs the supply ramp and 16 clock cycles of the whole modulator
-on one core. On 2026-12-23, at commit f47f77c on an otherwise idle machine,
-the timing bench took 88.3 s of CPU at tt and 79.4 s at fast, which is 5.5 s
-and 5.0 s per cycle with the ramp charged to the cycles, against a budget of
-1.5 s per cycle at slow. At slow it stops (previous section), so
-`make timing` fails there. The budget is missed and stands in
-`signoff/pending`.
+`make timing` runs the supply ramp, the reset and 16 sample periods of the
+whole modulator on one core. On 2026-12-23 at commit eceda00, while eight
+other ngspice runs shared the eight cores, it took 113.5 s of CPU at tt and
+127.4 s at slow, which is 7.1 s and 8.0 s a sample period with the ramp and
+the reset charged to the 16 periods, against a budget of 3 s at slow. The
+budget is missed and stands in `signoff/pending`. The synchronous clock
+generator spends about 750 time points a sample period, most of them in the
+few ns after each of the eight master edges (`doc/failures.rst`).
 
-The whole CI run (`.ci/run` in a clean clone, 8 cores) took 23.3 minutes
-of wall time on 2026-12-23 at commit 8391350 (24.0 to 27.5 minutes at three
-earlier commits of the same day, with the same figures), short because most
-whole-modulator runs stop early, and ended SIGNOFF PASS for
-signoff/core.toml and SIGNOFF OPEN for signoff/thessa.toml. The model's
-three corners and their planted fault take about 2.5 minutes of one core
-each, the decimator's flow about 4 minutes on 2 cores.
+The whole CI run (`.ci/run` in a clean clone, 8 cores, empty HOME) took
+66.8 minutes of wall time and 394 minutes of CPU on 2026-12-23 at commit
+38dd27d, above the 60 minutes aimed at and under CI's 120. It ended SIGNOFF
+PASS for signoff/core.toml and SIGNOFF OPEN for signoff/thessa.toml. The
+thirteen whole-modulator runs take about 25 minutes each and run in two
+waves on eight cores.
 
 ## Tests
 
