@@ -561,7 +561,11 @@ synchronous clock generator every long run of the clean-clone CI run of
      - 858.8 µV
      - 719.2 µV
 
-The offset misses its 500 µV limit at fast sample 3. At each corner the
+``make robust`` drew a second set of samples (``--seed 2``) outside CI at
+commit dba3759, and all nine runs finished, with offsets of -85.5, -24.0
+and -27.1 µV at tt, -75.6, -20.6 and -27.6 µV at slow, and -188.3, 146.5
+and -262.2 µV at fast. The offset misses its 500 µV limit at fast sample 3
+of the CI run. At each corner the
 largest sample is the one whose OTA has the largest own offset (1.46 mV at
 tt, 1.38 mV at slow and 1.71 mV at fast, in the OTA offset table above), so a share of the
 OTA's offset survives the choppers, about a tenth at tt and slow and half

@@ -276,7 +276,18 @@ offset by sample is given below, from the clean-clone CI run of 2026-12-23
 | slow | 23.1 | 58.9 | 162.8 |
 | fast | -212.7 | 78.4 | 858.8 |
 
-The offset row misses at fast sample 3 and stands in `signoff/pending`. At
+`make robust` ran the offset bench with a second draw of mismatch
+(`--seed 2`, three samples at each corner) on 2026-12-23 at commit dba3759,
+outside CI, and all nine runs finished:
+
+| Corner | sample 1 (µV) | sample 2 (µV) | sample 3 (µV) |
+|---|---|---|---|
+| tt | -85.5 | -24.0 | -27.1 |
+| slow | -75.6 | -20.6 | -27.6 |
+| fast | -188.3 | 146.5 | -262.2 |
+
+The offset row misses at fast sample 3 of the CI run and stands in
+`signoff/pending`. At
 each corner the largest sample is the one whose OTA has the largest own
 offset (1.46 mV at tt, 1.38 mV at slow and 1.71 mV at fast, from
 `make model-mismatch` at commit 733d0f4), so a share of the OTA's offset
