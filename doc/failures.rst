@@ -430,18 +430,47 @@ points a sample period against 744, and a first clock inverter a third as
 wide gave 719. Neither was kept. About 30 points of each edge are spent while
 the bench's 1 ns clock ramp passes the clock buffer.
 
-Offset at fast (open)
----------------------
+Offset at fast
+--------------
 
 With every run finishing, the clean-clone CI run of 2026-12-23 read offsets
 of -2.0, 94.7 and 234.4 µV at tt, 23.1, 58.9 and 162.8 µV at slow, and
--212.7, 78.4 and 858.8 µV at fast, so the row misses at fast sample 3. At
-each corner the largest sample is the one whose OTA has the largest own
-offset, and at fast about half of that offset survives the choppers. The
+-212.7, 78.4 and 858.8 µV at fast, so the row missed at fast sample 3. The
 same deck of fast sample 3 run by hand at 27 C, with the fast corner's
-models and 1.32 V, read 475.3 µV. tran_dc at fast also reads 719 µV of
-error at +0.2 V, against 16 to 31 µV at tt and slow. Leakage of the isolated
-Ch1 and Ch2 plates at 105 C is a candidate, since Ch1 is now isolated for
-three master periods of four, but it has not been measured. No fix has been
-tried.
+models and 1.32 V, read 475.3 µV. tran_dc at fast also read 719 µV of
+error at +0.2 V, against 16 to 31 µV at tt and slow.
 
+The trace used copies of the run folder of fast sample 3 from
+`signoff sim signoff/thessa.toml offset --corner fast --samples 3` (same
+cells, extracted core, seed and mismatch), edited and run by hand with
+ngspice, with the plates, the OTA's inputs and outputs and both chopper buses
+saved. The unedited copy read 858.8 µV, as in CI.
+
+- The kit's mismatch (agauss with mm_ok) draws a number only for devices
+  with mm_ok=1, so switching mismatch off in one block gives every later
+  device a new draw. With mismatch off in the feedback block alone (the last
+  block but the comparator) the offset was 21.5 µV; with it off everywhere,
+  9.8 µV. With it off in the OTA, the sampler or the choppers, which are
+  earlier in the netlist and so redraw the feedback switches, it read -107.1,
+  -352.7 and -847.0 µV. The offset came from the Ch1 and Ch2 switches.
+- At fast, Ch1's plates fell 216 mV as phi2e opened its 6 µm switches, to
+  98 mV on the inner side, and Ch2's inner plates fell 173 mV as phi1 fell,
+  to 61 mV. The pairs hold their common mode on the bottom plates and wiring
+  alone (about 70 fF on Ch1, 25 fF on Ch2). There an off switch at 105 C
+  leaks nanoamperes from the 0.3 V nodes (95 nA at 0 V, 5 nA at 0.1 V and
+  17 pA at 0.4 V from a 6 µm by 0.35 µm switch with its other side at 0.3 V,
+  by a DC sweep at ff, 105 C). The plates climbed 60 mV back while isolated.
+  Ch1 and Ch2 both hang on bip and bin, between the OTA-side choppers, so
+  what leaks between them and int1's summing node is not chopped. Of the
+  858.8 µV, the drift of Ch1 while isolated gave 253 µV and the window from
+  phi2e's rise to its fall 606 µV. In that window Ch2's inner plates sat at
+  90 to 130 mV, below int1's summing node at 0.3 V, so their off switches
+  drew from it; that share was not measured apart.
+- First attempt: Ch1's switches 2 µm wide instead of 6, Ch2's 1 µm instead
+  of 2. Ch1's plates then fell 110 mV and Ch2's 122 mV; fast samples 1, 2 and
+  3 read -157.6, 158.8 and 261.3 µV.
+- Second attempt, kept: the same switches and a 120 fF cap_cmim from each
+  output-side plate of Ch1 and Ch2 to ground, which holds each pair's common
+  mode and loads only the OTA. The plates fall about 50 mV (Ch1) and 38 mV
+  (Ch2), Ch1's plate difference drifts 1.4 µV a cycle while isolated, and fast samples 1, 2
+  and 3 read -153.2, 76.9 and 158.3 µV.
