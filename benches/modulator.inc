@@ -1,6 +1,10 @@
 * whole-modulator stimulus, shared by tran_dc and offset
 * the deck sets vdiff (differential input, V) and cycles (sample periods after reset)
-.param tm=976.5625n tclk={4*tm} tramp=10u tfirst={tramp + 9*tm}
+* tramp 20 us: at slow and -40 C the clock generator's subthreshold currents
+* cannot follow a 10 us ramp, so its nodes lag the supply and then snap to
+* their reset states together near 0.45 V, where 3 of 100 mismatch draws of
+* the ramp stopped (doc/failures.rst, Supply ramp at slow)
+.param tm=976.5625n tclk={4*tm} tramp=20u tfirst={tramp + 9*tm}
 .param tstop={tfirst + (cycles + 0.05)*tclk}
 
 * reltol 1e-4: the charge-balance estimate reads microvolts, and at the default
@@ -50,8 +54,9 @@ settype notype phi1 phi2 chop d dout
 write tran.raw phi1 phi2 chop d dout w1
 let tend = time[length(time) - 1]
 let tstart = tend - 192*3.90625e-6
-if tstart < 20e-6
-  let tstart = 20e-6
+* short runs measure from the first sample period after the reset (tfirst is 28.8 us)
+if tstart < 30e-6
+  let tstart = 30e-6
 end
 meas tran iavdd avg i(vavdd) from=$&tstart to=$&tend
 meas tran idvdd avg i(vdvdd) from=$&tstart to=$&tend

@@ -581,6 +581,15 @@ time. It simulates the schematics, because its cell copies can switch
 mismatch off only there, and it was not run in this revision (18 runs of
 208 sample periods, about 8 hours of CPU).
 
+The trace of the fast-corner offset ran fast sample 3 by hand with mismatch
+off in one block at a time. The kit draws a mismatch number only for a
+device with mm_ok=1, so switching a block off redraws every later device,
+and only the feedback block (last but the comparator) gave a like-for-like
+figure: 21.5 µV without its mismatch against 858.8 µV with it, before the
+fix. After the fix that sample read 158.3 µV, about 11 µV of it from Ch1's
+drift while isolated and the rest from the window in which Ch1 is
+connected.
+
 Decimator implementation
 ------------------------
 
@@ -612,10 +621,9 @@ Crossings
 ---------
 
 ``make crossings`` ran the shortest bench of each block once at four
-crossings of the specification's ranges, on 2026-12-23 at commit f47f77c,
-on the schematic with the extracted core. That was the previous clock
-generator and comparator. The crossings have not been run with the
-synchronous clock generator, and stand open.
+crossings of the specification's ranges, on 2026-12-23 at commit 699ff54,
+outside CI, on the schematic with the extracted core. Every run finished and
+every row that these benches carry was met at every crossing.
 
 .. list-table::
    :header-rows: 1
@@ -628,32 +636,33 @@ synchronous clock generator, and stand open.
      - timing, 16 cycles
    * - ss, -40 C, 1.08 V, typical passives
      - 80.7 dB, 74.8°
-     - 12.9 µV
-     - stops at 166.1 µs
-     - stops at 56.7 µs
-     - stops at 4.7 µs
+     - 12.8 µV
+     - 8 cycles, 3.3 mV off
+     - 0 bit and logic errors, decides in 1.70 ns, 0.82 µW
+     - finishes, plates down to -0.2 mV
    * - ff, 105 C, 1.08 V
      - 67.9 dB, 73.7°
      - 13.9 µV
      - 0 cycles, 6.0 mV off
-     - margins met, decides in 7.7 ns, 0 errors
-     - stops at 64.7 µs
+     - 0 bit and logic errors, decides in 0.64 ns, 1.02 µW
+     - finishes, plates 166 mV inside the rails
    * - ff, 105 C, 1.32 V, wcs passives
      - 68.1 dB, 74.2°
-     - 12.5 µV
-     - 0 cycles, 5.1 mV off
-     - margins met, decides in 6.0 ns, 0 bit errors, 1 DOUT error
-     - finishes, plates 54 mV inside the rails
+     - 12.6 µV
+     - 1 cycle, 5.7 mV off
+     - 0 bit and logic errors, decides in 0.44 ns, 1.77 µW
+     - finishes, plates 163 mV inside the rails
    * - ss, -40 C, 1.08 V, bcs passives
      - 80.7 dB, 74.4°
-     - 13.6 µV
-     - 7 cycles, 3.5 mV off
-     - margins met, decides in 12.2 ns, 0 errors
-     - stops at 66.7 µs
+     - 13.5 µV
+     - 8 cycles, 3.4 mV off
+     - 0 bit and logic errors, decides in 1.69 ns, 0.75 µW
+     - finishes, plates down to -0.2 mV
 
-The DOUT error at the third crossing was one output bit of the previous
-clock generator, counted as wrong while every comparator decision was
-right. It was not investigated.
+The timing bench takes its plate extremes from 20 µs, the first sample
+period after the reset, so at the slow crossings they include the start-up,
+where a plate touched -0.2 mV. The plate_margin row is judged on tran_dc's
+192 measured cycles.
 
 Drawn core
 ----------

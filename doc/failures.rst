@@ -474,3 +474,29 @@ saved. The unedited copy read 858.8 µV, as in CI.
   mode and loads only the OTA. The plates fall about 50 mV (Ch1) and 38 mV
   (Ch2), Ch1's plate difference drifts 1.4 µV a cycle while isolated, and fast samples 1, 2
   and 3 read -153.2, 76.9 and 158.3 µV.
+
+Supply ramp at slow
+-------------------
+
+In the clean-clone CI run of 2026-12-24 at commit 699ff54, offset at slow
+sample 3 stopped at 4.537 µs, during the 10 µs supply ramp and before the
+clock starts (ngspice: timestep too small). The other eight offset runs and
+every other run finished. At -40 C and the ss models the subthreshold
+currents of the clock generator cannot follow the ramp: rst and ckb, each
+the output of an inverter whose input is held at 0 V, stayed near a seventh
+of DVDD up to 0.35 V and then rose to DVDD, and the masters, slaves,
+decoders and DAC gates followed within about 100 ns near 0.45 V. The stop
+falls in that step.
+
+- The same deck finished with the ramp 5 % longer or shorter, with the
+  previous feedback switches, or without the hold capacitors, so the stop
+  depends on where the steps fall. A bound on the step from a PWL source
+  (breakpoints every 10 ns from 2 µs to 6 µs) still stopped at 4.537 µs.
+- To count the stops, the ramp and three sample periods of the offset deck at
+  slow were run by hand with 100 seeds of mismatch: 3 stopped (seeds 3, 33
+  and 58), all between 4.17 µs and 4.54 µs.
+- Attempt kept: the whole-modulator benches ramp the supplies over 20 µs
+  (benches/modulator.inc), which halves the rate that the lagging nodes must
+  follow. With the same deck, 0 of 200 seeds stopped at slow, 0 of 40 at tt
+  and 0 of 40 at fast. The clockgen and cmfb benches keep their 10 µs ramp;
+  each of their runs finished in CI and at the four crossings.

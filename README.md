@@ -302,22 +302,23 @@ of the isolated plates would. At +0.2 V tran_dc reads errors of 31.3 µV (tt),
 ## Crossings
 
 `make crossings` runs the shortest bench of each block once at four
-crossings of the specification's ranges (`benches/crossings.toml`). It has
-not been run with the synchronous clock generator and the StrongARM
-comparator, so it stands in `signoff/pending`. The figures below are from
-the run of 2026-12-23 at commit f47f77c, with the previous clock generator
-and comparator, on the schematic with the extracted core. Their stops are
-those that the synchronous clock generator replaced.
+crossings of the specification's ranges (`benches/crossings.toml`). The
+figures below are from its run of 2026-12-23 at commit 699ff54, outside CI,
+on the schematic with the extracted core. Every run finished and every row
+that these benches carry was met at every crossing.
 
 | Crossing | ota_ac gain / PM | noise | cmfb | clockgen | timing (16 cycles) |
 |---|---|---|---|---|---|
-| ss, -40 C, 1.08 V, typical passives (ss_cold) | 80.7 dB / 74.8° | 12.9 µV | stops at 166.1 µs | stops at 56.7 µs | stops at 4.7 µs |
-| ff, 105 C, 1.08 V (ff_hot_low) | 67.9 dB / 73.7° | 13.9 µV | 0 cycles, 6.0 mV off | all margins met, decide 7.7 ns, 0 errors | stops at 64.7 µs |
-| ff, 105 C, 1.32 V, wcs passives (ff_wcs) | 68.1 dB / 74.2° | 12.5 µV | 0 cycles, 5.1 mV off | all margins met, decide 6.0 ns, 0 bit errors, 1 DOUT error | finishes, plates 54 mV inside the rails |
-| ss, -40 C, 1.08 V, bcs passives (ss_bcs) | 80.7 dB / 74.4° | 13.6 µV | 7 cycles, 3.5 mV off | all margins met, decide 12.2 ns, 0 errors | stops at 66.7 µs |
+| ss, -40 C, 1.08 V, typical passives (ss_cold) | 80.7 dB / 74.8° | 12.8 µV | 8 cycles, 3.3 mV off | 0 bit and logic errors, decide 1.70 ns, 0.82 µW | finishes, plates down to -0.2 mV |
+| ff, 105 C, 1.08 V (ff_hot_low) | 67.9 dB / 73.7° | 13.9 µV | 0 cycles, 6.0 mV off | 0 bit and logic errors, decide 0.64 ns, 1.02 µW | finishes, plates 166 mV inside the rails |
+| ff, 105 C, 1.32 V, wcs passives (ff_wcs) | 68.1 dB / 74.2° | 12.6 µV | 1 cycle, 5.7 mV off | 0 bit and logic errors, decide 0.44 ns, 1.77 µW | finishes, plates 163 mV inside the rails |
+| ss, -40 C, 1.08 V, bcs passives (ss_bcs) | 80.7 dB / 74.4° | 13.5 µV | 8 cycles, 3.4 mV off | 0 bit and logic errors, decide 1.69 ns, 0.75 µW | finishes, plates down to -0.2 mV |
 
-The OTA, the noise estimate and the drawn CMFB held wherever their benches
-finished.
+The timing bench takes its plate extremes from 20 µs, the first sample
+period after the reset, so at the slow crossings they include the start-up,
+where a plate touched -0.2 mV. plate_margin is judged on tran_dc's 192
+measured cycles, where the least margin at slow was 150.7 mV (tran_dc at tt,
+slow and fast by `signoff sim` at commit 699ff54).
 
 ## Offset budget
 
@@ -330,6 +331,20 @@ extracted netlists, so the target runs the schematics (`--schematic`), where
 CI runs the extracted core. It was not run in this revision, because its 18
 runs of 208 sample periods take about 8 hours of CPU. It stands in
 `signoff/pending`.
+
+The trace of the fast-corner offset (`doc/failures.rst`, Offset at fast) ran
+fast sample 3 by hand with mismatch off in one block at a time. The kit's
+mismatch draws a number only for a device with mm_ok=1, so switching a block
+off gives every later device in the netlist a new draw: such a run is another
+draw of the later blocks, not the same draw less one block, and the copies of
+`make budget` behave the same way. Only the feedback block, the last but the
+comparator, gave a like-for-like figure: 21.5 µV without its mismatch against
+858.8 µV with it, before the fix. After the fix the same sample read
+158.3 µV, of which the isolated drift of Ch1 is about 11 µV and the rest
+enters while Ch1 is connected, where the channel charge of its inner switches
+lands. A trial with those switches 1 µm wide instead of 2 read 111.5 µV on
+the same sample; it was not kept, because it was not run at slow, where the
+narrower switch settles Ch1 more slowly.
 
 ## Running
 
