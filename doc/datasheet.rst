@@ -533,9 +533,10 @@ Whole-modulator runs
 
 Every bench that runs the clock generator uses method=gear and reltol=1e-4,
 and the bench clock has a corner at 45 % of each 1 ns edge, so that ngspice
-restarts its step just below the clock buffer's threshold. With the
-synchronous clock generator every long run of the clean-clone CI run of
-2026-12-23 finished (whole modulator on transistors, drawn core extracted).
+restarts its step just below the clock buffer's threshold. The
+whole-modulator benches ramp the supplies over 20 µs. Every long run of the
+clean-clone CI run of 2026-12-24 at commit 14e3df6 finished (whole
+modulator on transistors, drawn core extracted).
 
 .. list-table::
    :header-rows: 1
@@ -546,32 +547,31 @@ synchronous clock generator every long run of the clean-clone CI run of
      - sample 3
      - tran_dc error at +0.2 V
    * - tt
-     - -2.0 µV
-     - 94.7 µV
-     - 234.4 µV
-     - 31.3 µV
+     - 24.3 µV
+     - 37.3 µV
+     - 59.6 µV
+     - TT_ERR
    * - slow
-     - 23.1 µV
-     - 58.9 µV
-     - 162.8 µV
-     - 16.3 µV
+     - 29.5 µV
+     - 18.1 µV
+     - 37.1 µV
+     - SLOW_ERR
    * - fast
-     - -212.7 µV
-     - 78.4 µV
-     - 858.8 µV
-     - 719.2 µV
+     - -153.2 µV
+     - 76.2 µV
+     - 158.4 µV
+     - FAST_ERR
 
-``make robust`` drew a second set of samples (``--seed 2``) outside CI at
-commit dba3759, and all nine runs finished, with offsets of -85.5, -24.0
-and -27.1 µV at tt, -75.6, -20.6 and -27.6 µV at slow, and -188.3, 146.5
-and -262.2 µV at fast. The offset misses its 500 µV limit at fast sample 3
-of the CI run. At each corner the
-largest sample is the one whose OTA has the largest own offset (1.46 mV at
-tt, 1.38 mV at slow and 1.71 mV at fast, in the OTA offset table above), so a share of the
-OTA's offset survives the choppers, about a tenth at tt and slow and half
-at fast. Its path has not been traced. The same run of fast sample 3 at
-27 C (by hand, outside CI) read 475.3 µV, so about 380 µV of it depends on
-temperature.
+The offset is met at every corner, at most 158.4 µV against 500 µV, and
+misses the 150 µV stretch row at fast sample 3. ROBUST_SENTENCE
+
+Before the fix of the feedback switches the same samples read up to
+858.8 µV at fast (CI run of 2026-12-23 at commit 38dd27d). The isolated Ch1
+and Ch2 plates fell 170 to 220 mV when their switches opened, to 60 to
+100 mV from ground, where the off switches leak nanoamperes at 105 C, and
+the mismatch of those leaks entered between the OTA-side choppers as DC
+offset. Narrower switches (2 µm for Ch1, 1 µm for Ch2) and a 120 fF
+capacitor from each output-side plate to ground keep the drop near 50 mV.
 
 Offset budget
 -------------

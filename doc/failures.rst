@@ -490,8 +490,11 @@ falls in that step.
 
 - The same deck finished with the ramp 5 % longer or shorter, with the
   previous feedback switches, or without the hold capacitors, so the stop
-  depends on where the steps fall. A bound on the step from a PWL source
-  (breakpoints every 10 ns from 2 µs to 6 µs) still stopped at 4.537 µs.
+  depends on where the steps fall. A PULSE source added to bound the step,
+  with corners every 10 ns from 2 µs to 6 µs, did not bound it (the saved
+  time points do not fall on its corners, and steps of 10 to 19 ns remained)
+  and the run still stopped at 4.537 µs; with corners every 5 ns it finished,
+  on steps that were no shorter.
 - To count the stops, the ramp and three sample periods of the offset deck at
   slow were run by hand with 100 seeds of mismatch: 3 stopped (seeds 3, 33
   and 58), all between 4.17 µs and 4.54 µs.

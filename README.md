@@ -264,40 +264,47 @@ its step there, and its waveform repeats from the middle of the low half.
 Without that corner, one offset run at tt stopped on a 0.4 ns step across
 the threshold (`doc/failures.rst`, Synchronous clock generator).
 
-With the synchronous clock generator every long run finishes: tran_dc at
-tt, slow and fast, offset with three mismatch samples at each corner,
+With the synchronous clock generator, the narrower feedback switches with
+their common-mode hold capacitors and the 20 µs supply ramp, every long run
+of the clean-clone CI run of 2026-12-24 at commit 14e3df6 finished: tran_dc
+at tt, slow and fast, offset with three mismatch samples at each corner,
 model_agree at tt, and the cmfb and clockgen benches at every corner. The
-offset by sample is given below, from the clean-clone CI run of 2026-12-23
-(whole modulator on transistors, drawn core extracted).
+offset by sample (whole modulator on transistors, drawn core extracted):
 
 | Corner | sample 1 (µV) | sample 2 (µV) | sample 3 (µV) |
 |---|---|---|---|
-| tt | -2.0 | 94.7 | 234.4 |
-| slow | 23.1 | 58.9 | 162.8 |
-| fast | -212.7 | 78.4 | 858.8 |
+| tt | 24.3 | 37.3 | 59.6 |
+| slow | 29.5 | 18.1 | 37.1 |
+| fast | -153.2 | 76.2 | 158.4 |
 
-`make robust` ran the offset bench with a second draw of mismatch
-(`--seed 2`, three samples at each corner) on 2026-12-23 at commit dba3759,
-outside CI, and all nine runs finished:
+The offset row is met at every corner, at most 158.4 µV against 500 µV; the
+150 µV stretch row is missed at fast sample 3 by 8.4 µV.
 
-| Corner | sample 1 (µV) | sample 2 (µV) | sample 3 (µV) |
-|---|---|---|---|
-| tt | -85.5 | -24.0 | -27.1 |
-| slow | -75.6 | -20.6 | -27.6 |
-| fast | -188.3 | 146.5 | -262.2 |
+ROBUST_PLACEHOLDER
 
-The offset row misses at fast sample 3 of the CI run and stands in
-`signoff/pending`. At
-each corner the largest sample is the one whose OTA has the largest own
-offset (1.46 mV at tt, 1.38 mV at slow and 1.71 mV at fast, from
-`make model-mismatch` at commit 733d0f4), so a share of the OTA's offset
-survives the choppers, about a tenth at tt and slow and half at fast. Its
-path has not been traced. The same run of fast sample 3 at 27 C, by hand
-outside CI with the fast corner's models and supply, read 475.3 µV, so
-about 380 µV of the 858.8 µV at 105 C depends on temperature, as leakage
-of the isolated plates would. At +0.2 V tran_dc reads errors of 31.3 µV (tt),
-16.3 µV (slow) and 719.2 µV (fast), with no DOUT error and the chopper edge
-488 ns from both phases at every corner.
+Before the feedback fix the same CI samples read -2.0, 94.7 and 234.4 µV at
+tt, 23.1, 58.9 and 162.8 µV at slow, and -212.7, 78.4 and 858.8 µV at fast
+(clean-clone CI run of 2026-12-23 at commit 38dd27d). The trace of fast
+sample 3 (`doc/failures.rst`, Offset at fast) found the cause in the Ch1
+and Ch2 switches: each opening switch left its channel charge on an isolated
+plate pair that held its common mode on about 25 to 70 fF, so the plates
+fell 170 to 220 mV, to 60 to 100 mV from ground, where an off switch at
+105 C leaks nanoamperes. Ch1 and Ch2 both hang between the OTA-side
+choppers, so the mismatch of those leaks entered as DC input offset. With
+mismatch off in the feedback block alone that sample read 21.5 µV. The
+switches are now 2 µm (Ch1) and 1 µm (Ch2) wide instead of 6 and 2, and a
+120 fF capacitor from each output-side plate to ground holds the pair's
+common mode, so the plates fall about 50 mV. plate_margin rose from 54.2 mV
+to PLATE_MARGIN.
+
+TRAN_DC_PLACEHOLDER
+
+One offset run of the first CI run with the fix (commit 699ff54), slow
+sample 3, stopped at 4.537 µs in the 10 µs supply ramp, where the clock
+generator's nodes, lagging the supply at -40 C, snapped to their reset states
+together. In 100 draws of the ramp at slow 3 stopped; with the 20 µs ramp
+that the whole-modulator benches now use, 0 of 200 at slow and 0 of 80 at
+tt and fast (`doc/failures.rst`, Supply ramp at slow).
 
 ## Crossings
 
