@@ -245,12 +245,13 @@ Results
 -------
 
 Every figure below is the worst over the row's corners, from the clean-clone
-CI run of 2026-12-23 at commit 38dd27d, and was written by
+CI run of 2026-12-24 at commit 5e52cd8, and was written by
 ``python3 -m thessa.results --format rst`` from that run's values. Its
 source is the schematic (transistor benches with the drawn core extracted
 and the other blocks as schematics), the model (with its parameters from
 such block runs at the same corner), the decimator's RTL in Icarus, or its
-routed layout. The offset row is missed at fast (see Whole-modulator runs).
+routed layout. Every binding row is met; the offset stretch row is missed
+at fast (see Whole-modulator runs).
 
 .. list-table::
    :header-rows: 1
@@ -264,214 +265,214 @@ routed layout. The offset row is missed at fast (see Whole-modulator runs).
      - Run
    * - offset
      - ≤ 500 uV
-     - 858.798
+     - 158.443
      - fast sample 3
      - schematic
-     - unmet
-     - CI, 2026-12-23
+     - met
+     - CI, 2026-12-24
    * - sndr
      - ≥ 72 dB
-     - 78.103
+     - 78.1662
      - fast
      - model
      - met
-     - CI, 2026-12-23
+     - CI, 2026-12-24
    * - noise
      - ≤ 25 uV
-     - 13.7654
+     - 13.787
      - fast temp=105
      - schematic
      - met
-     - CI, 2026-12-23
+     - CI, 2026-12-24
    * - ota_gain
      - ≥ 55 dB
      - 68.0537
      - fast
      - schematic
      - met
-     - CI, 2026-12-23
+     - CI, 2026-12-24
    * - ota_pm
      - ≥ 60 deg
      - 73.4713
      - fast
      - schematic
      - met
-     - CI, 2026-12-23
+     - CI, 2026-12-24
    * - supply
      - ≤ 120 uA
-     - 43.6785
+     - 43.6775
      - tt
      - schematic
      - met
-     - CI, 2026-12-23
+     - CI, 2026-12-24
    * - model_agreement
      - ≤ 0.1 %FS
-     - 0.020059
+     - 0.001064
      - tt
      - model and schematic
      - met
-     - CI, 2026-12-23
+     - CI, 2026-12-24
    * - sndr_stretch
      - ≥ 78 dB
-     - 78.103
+     - 78.1662
      - fast
      - model
      - met (stretch)
-     - CI, 2026-12-23
+     - CI, 2026-12-24
    * - offset_stretch
      - ≤ 150 uV
-     - 858.798
+     - 158.443
      - fast sample 3
      - schematic
      - unmet (stretch)
-     - CI, 2026-12-23
+     - CI, 2026-12-24
    * - function_typical
      - ≤ 2000 uV
-     - 31.323
+     - 36.847
      - tt
      - schematic
      - met
-     - CI, 2026-12-23
+     - CI, 2026-12-24
    * - function
      - ≤ 2000 uV
-     - 719.158
+     - 630.109
      - fast
      - schematic
      - met
-     - CI, 2026-12-23
+     - CI, 2026-12-24
    * - cmfb_settle
      - ≤ 16 cycles
      - 7
      - tt
      - schematic
      - met
-     - CI, 2026-12-23
+     - CI, 2026-12-24
    * - cmfb_overshoot
      - ≤ 30 %
      - 0.00605838
      - tt
      - schematic
      - met
-     - CI, 2026-12-23
+     - CI, 2026-12-24
    * - decimator_bench
      - ≤ 0 outputs
      - 0
      - none, logic
      - RTL
      - met
-     - CI, 2026-12-23
+     - CI, 2026-12-24
    * - decimator_outputs
      - ≥ 1000 outputs
      - 1312
      - none, logic
      - RTL
      - met
-     - CI, 2026-12-23
+     - CI, 2026-12-24
    * - decimator_reset
      - ≤ 0 outputs
      - 0
      - none, logic
      - RTL
      - met
-     - CI, 2026-12-23
+     - CI, 2026-12-24
    * - decimator_reset_checks
      - ≥ 100 outputs
      - 128
      - none, logic
      - RTL
      - met
-     - CI, 2026-12-23
+     - CI, 2026-12-24
    * - flow_setup
      - ≥ 0 ns
      - 3121.98
      - slow and fast
      - routed layout
      - met
-     - CI, 2026-12-23
+     - CI, 2026-12-24
    * - flow_hold
      - ≥ 0 ns
      - 0.129
      - slow and fast
      - routed layout
      - met
-     - CI, 2026-12-23
+     - CI, 2026-12-24
    * - flow_route
      - ≤ 0 violations
      - 0
      - slow and fast
      - routed layout
      - met
-     - CI, 2026-12-23
+     - CI, 2026-12-24
    * - flow_derate
      - ≥ 5 %
      - 5
      - slow and fast
      - routed layout
      - met
-     - CI, 2026-12-23
+     - CI, 2026-12-24
    * - flow_period
      - ≤ 3906.25 ns
      - 3906.25
      - slow and fast
      - routed layout
      - met
-     - CI, 2026-12-23
+     - CI, 2026-12-24
    * - dout_match
      - ≤ 0 cycles
      - 0
      - tt
      - schematic
      - met
-     - CI, 2026-12-23
+     - CI, 2026-12-24
    * - chop_after_phi2
      - ≥ 3 ns
      - 488.041
      - slow
      - schematic
      - met
-     - CI, 2026-12-23
+     - CI, 2026-12-24
    * - chop_before_phi1
      - ≥ 3 ns
-     - 488.346
+     - 488.338
      - fast
      - schematic
      - met
-     - CI, 2026-12-23
+     - CI, 2026-12-24
    * - plate_margin
      - ≥ 50 mV
-     - 54.1556
-     - fast
+     - 150.74
+     - slow
      - schematic
      - met
-     - CI, 2026-12-23
+     - CI, 2026-12-24
    * - comparator_bits
      - ≤ 0 bits
      - 0
      - tt
      - schematic
      - met
-     - CI, 2026-12-23
+     - CI, 2026-12-24
    * - comparator_decide
      - ≤ 5 ns
      - 1.74
      - slow
      - schematic
      - met
-     - CI, 2026-12-23
+     - CI, 2026-12-24
    * - clockgen_logic
      - ≤ 0 cycles
      - 0
      - tt
      - schematic
      - met
-     - CI, 2026-12-23
+     - CI, 2026-12-24
    * - clockgen_power
      - ≤ 10 uW
      - 1.54996
      - fast
      - schematic
      - met
-     - CI, 2026-12-23
+     - CI, 2026-12-24
 
 .. list-table:: Model figures of the same run, by corner
    :header-rows: 1
@@ -481,17 +482,17 @@ routed layout. The offset row is missed at fast (see Whole-modulator runs).
      - slow
      - fast
    * - SNDR at -6 dBFS (dB)
-     - 79.32
-     - 80.56
-     - 78.10
+     - 79.28
+     - 80.57
+     - 78.17
    * - peak SNDR, -12 to -1 dBFS (dB)
-     - 80.93
-     - 81.84
-     - 80.00
+     - 80.92
+     - 81.68
+     - 79.96
    * - SNDR after the decimation chain (dB)
-     - 80.31
-     - 81.49
-     - 78.98
+     - 80.16
+     - 81.42
+     - 78.91
    * - OTA DC gain, 2 pF load (dB)
      - 76.7
      - 80.7
@@ -505,16 +506,16 @@ routed layout. The offset row is missed at fast (see Whole-modulator runs).
      - 2.10
      - 1.78
    * - int2 gain and leak a transfer
-     - 0.9973, 0.9989
-     - 1.0001, 0.9986
-     - 0.9971, 0.9973
+     - 1.0002, 0.9995
+     - 1.0020, 0.9985
+     - 0.9998, 0.9989
    * - residual at +0.1 V (µV)
-     - 59.4
-     - 14.0
-     - 29.8
+     - -24.5
+     - -27.0
+     - -50.4
 
 The planted fault that draws Cs1 at the size of C3 (0.124 pF read by the
-model at tt) drops the model's SNDR to 67.0 dB at fast and at most 68.6 dB
+model at tt) drops the model's SNDR to 67.3 dB at fast and at most 68.9 dB
 at any corner in the same run, under the 72 dB row.
 
 .. image:: spectrum.png
@@ -550,20 +551,23 @@ modulator on transistors, drawn core extracted).
      - 24.3 µV
      - 37.3 µV
      - 59.6 µV
-     - TT_ERR
+     - 36.8 µV
    * - slow
      - 29.5 µV
      - 18.1 µV
      - 37.1 µV
-     - SLOW_ERR
+     - 27.8 µV
    * - fast
      - -153.2 µV
      - 76.2 µV
      - 158.4 µV
-     - FAST_ERR
+     - 630.1 µV
 
 The offset is met at every corner, at most 158.4 µV against 500 µV, and
-misses the 150 µV stretch row at fast sample 3. ROBUST_SENTENCE
+misses the 150 µV stretch row at fast sample 3. ``make robust`` (a second
+draw of mismatch, outside CI) was not run on the fixed feedback switches; its
+last run, at commit dba3759 before the fix, finished all nine runs with at
+most 262.2 µV (fast).
 
 Before the fix of the feedback switches the same samples read up to
 858.8 µV at fast (CI run of 2026-12-23 at commit 38dd27d). The isolated Ch1
@@ -579,16 +583,16 @@ Offset budget
 ``make budget`` runs the offset bench at tt with mismatch on one block at a
 time. It simulates the schematics, because its cell copies can switch
 mismatch off only there, and it was not run in this revision (18 runs of
-208 sample periods, about 8 hours of CPU).
+208 sample periods, about 6.5 hours of CPU).
 
 The trace of the fast-corner offset ran fast sample 3 by hand with mismatch
 off in one block at a time. The kit draws a mismatch number only for a
 device with mm_ok=1, so switching a block off redraws every later device,
 and only the feedback block (last but the comparator) gave a like-for-like
 figure: 21.5 µV without its mismatch against 858.8 µV with it, before the
-fix. After the fix that sample read 158.3 µV, about 11 µV of it from Ch1's
-drift while isolated and the rest from the window in which Ch1 is
-connected.
+fix. After the fix that sample read 158.3 µV (commit 699ff54), about 11 µV
+of it from Ch1's drift while isolated and the rest from the window in which
+Ch1 is connected, not traced further.
 
 Decimator implementation
 ------------------------

@@ -64,7 +64,7 @@ period after it is whole. While rstn is low every phase is low.
 | ota | folded-cascode OTA, PMOS input pair, gain-boosted NMOS cascodes, fold-node clamps (drawn) |
 | cmfb | switched-capacitor common-mode feedback, output common mode 0.4 V (drawn) |
 | chopper_ota | four-switch NMOS chopper, at the OTA input and output (drawn) |
-| feedback | Ch1 and Ch2 with their phase switches |
+| feedback | Ch1 and Ch2 with their phase switches, and a 120 fF common-mode hold capacitor on each output-side plate |
 | comparator | StrongARM latch with a PMOS input pair, and a NAND set-reset latch that holds d through reset and is cleared by rstn (29 MOS devices) |
 | bias | bias voltages mirrored from IBIAS |
 | thessa | top level, wires the blocks (cells/thessa.spice) |
@@ -144,51 +144,53 @@ The picture is reduced from the flow's own after a run, with
 
 ## Results
 
-The table below is written by `python3 -m thessa.results --run "CI, 2026-12-23"`
+The table below is written by `python3 -m thessa.results --run "CI, 2026-12-24"`
 from `build/signoff/thessa/spec/values.csv` of the clean-clone CI run of
-2026-12-23 at commit 38dd27d (`.ci/run`, SIGNOFF PASS for signoff/core.toml
-and SIGNOFF OPEN for signoff/thessa.toml). Every figure is the worst over the
+2026-12-24 at commit 5e52cd8 (`.ci/run`, SIGNOFF PASS for signoff/core.toml
+and SIGNOFF PASS for signoff/thessa.toml). Every figure is the worst over the
 row's corners. "schematic" marks a transistor bench with the other blocks as
 schematics and the drawn core extracted, "model" the Python model with its
 parameters from block runs of that kind at the same corner, "RTL" the
 decimator's Icarus runs and "routed layout" the decimator after the
 OpenROAD flow. The same run caught the three planted faults: sinc3_width
-(49 wrong outputs), cs1_value (67.0 dB at fast, 67.0 to 68.6 dB over the
-corners) and cmfb_polarity (36 cycles at every corner). The one unmet
-binding row, offset, stands in `signoff/pending`.
+(49 wrong outputs), cs1_value (67.3 dB at fast, 67.3 to 68.9 dB over the
+corners) and cmfb_polarity (36 cycles at every corner).
+Every binding row is met. The stretch row offset_stretch is missed at fast
+sample 3 (158.4 µV against 150 µV). `signoff/pending` holds two of the
+project's own rows, the offset budget and the CPU time a cycle.
 
 | Row | Limit | Figure | Corner | Source | Status | Run |
 |---|---|---|---|---|---|---|
-| offset | ≤ 500 uV | 858.798 | fast sample 3 | schematic | unmet | CI, 2026-12-23 |
-| sndr | ≥ 72 dB | 78.103 | fast | model | met | CI, 2026-12-23 |
-| noise | ≤ 25 uV | 13.7654 | fast temp=105 | schematic | met | CI, 2026-12-23 |
-| ota_gain | ≥ 55 dB | 68.0537 | fast | schematic | met | CI, 2026-12-23 |
-| ota_pm | ≥ 60 deg | 73.4713 | fast | schematic | met | CI, 2026-12-23 |
-| supply | ≤ 120 uA | 43.6785 | tt | schematic | met | CI, 2026-12-23 |
-| model_agreement | ≤ 0.1 %FS | 0.020059 | tt | model and schematic | met | CI, 2026-12-23 |
-| sndr_stretch | ≥ 78 dB | 78.103 | fast | model | met (stretch) | CI, 2026-12-23 |
-| offset_stretch | ≤ 150 uV | 858.798 | fast sample 3 | schematic | unmet (stretch) | CI, 2026-12-23 |
-| function_typical | ≤ 2000 uV | 31.323 | tt | schematic | met | CI, 2026-12-23 |
-| function | ≤ 2000 uV | 719.158 | fast | schematic | met | CI, 2026-12-23 |
-| cmfb_settle | ≤ 16 cycles | 7 | tt | schematic | met | CI, 2026-12-23 |
-| cmfb_overshoot | ≤ 30 % | 0.00605838 | tt | schematic | met | CI, 2026-12-23 |
-| decimator_bench | ≤ 0 outputs | 0 | none, logic | RTL | met | CI, 2026-12-23 |
-| decimator_outputs | ≥ 1000 outputs | 1312 | none, logic | RTL | met | CI, 2026-12-23 |
-| decimator_reset | ≤ 0 outputs | 0 | none, logic | RTL | met | CI, 2026-12-23 |
-| decimator_reset_checks | ≥ 100 outputs | 128 | none, logic | RTL | met | CI, 2026-12-23 |
-| flow_setup | ≥ 0 ns | 3121.98 | slow and fast | routed layout | met | CI, 2026-12-23 |
-| flow_hold | ≥ 0 ns | 0.129 | slow and fast | routed layout | met | CI, 2026-12-23 |
-| flow_route | ≤ 0 violations | 0 | slow and fast | routed layout | met | CI, 2026-12-23 |
-| flow_derate | ≥ 5 % | 5 | slow and fast | routed layout | met | CI, 2026-12-23 |
-| flow_period | ≤ 3906.25 ns | 3906.25 | slow and fast | routed layout | met | CI, 2026-12-23 |
-| dout_match | ≤ 0 cycles | 0 | tt | schematic | met | CI, 2026-12-23 |
-| chop_after_phi2 | ≥ 3 ns | 488.041 | slow | schematic | met | CI, 2026-12-23 |
-| chop_before_phi1 | ≥ 3 ns | 488.346 | fast | schematic | met | CI, 2026-12-23 |
-| plate_margin | ≥ 50 mV | 54.1556 | fast | schematic | met | CI, 2026-12-23 |
-| comparator_bits | ≤ 0 bits | 0 | tt | schematic | met | CI, 2026-12-23 |
-| comparator_decide | ≤ 5 ns | 1.74 | slow | schematic | met | CI, 2026-12-23 |
-| clockgen_logic | ≤ 0 cycles | 0 | tt | schematic | met | CI, 2026-12-23 |
-| clockgen_power | ≤ 10 uW | 1.54996 | fast | schematic | met | CI, 2026-12-23 |
+| offset | ≤ 500 uV | 158.443 | fast sample 3 | schematic | met | CI, 2026-12-24 |
+| sndr | ≥ 72 dB | 78.1662 | fast | model | met | CI, 2026-12-24 |
+| noise | ≤ 25 uV | 13.787 | fast temp=105 | schematic | met | CI, 2026-12-24 |
+| ota_gain | ≥ 55 dB | 68.0537 | fast | schematic | met | CI, 2026-12-24 |
+| ota_pm | ≥ 60 deg | 73.4713 | fast | schematic | met | CI, 2026-12-24 |
+| supply | ≤ 120 uA | 43.6775 | tt | schematic | met | CI, 2026-12-24 |
+| model_agreement | ≤ 0.1 %FS | 0.001064 | tt | model and schematic | met | CI, 2026-12-24 |
+| sndr_stretch | ≥ 78 dB | 78.1662 | fast | model | met (stretch) | CI, 2026-12-24 |
+| offset_stretch | ≤ 150 uV | 158.443 | fast sample 3 | schematic | unmet (stretch) | CI, 2026-12-24 |
+| function_typical | ≤ 2000 uV | 36.847 | tt | schematic | met | CI, 2026-12-24 |
+| function | ≤ 2000 uV | 630.109 | fast | schematic | met | CI, 2026-12-24 |
+| cmfb_settle | ≤ 16 cycles | 7 | tt | schematic | met | CI, 2026-12-24 |
+| cmfb_overshoot | ≤ 30 % | 0.00605838 | tt | schematic | met | CI, 2026-12-24 |
+| decimator_bench | ≤ 0 outputs | 0 | none, logic | RTL | met | CI, 2026-12-24 |
+| decimator_outputs | ≥ 1000 outputs | 1312 | none, logic | RTL | met | CI, 2026-12-24 |
+| decimator_reset | ≤ 0 outputs | 0 | none, logic | RTL | met | CI, 2026-12-24 |
+| decimator_reset_checks | ≥ 100 outputs | 128 | none, logic | RTL | met | CI, 2026-12-24 |
+| flow_setup | ≥ 0 ns | 3121.98 | slow and fast | routed layout | met | CI, 2026-12-24 |
+| flow_hold | ≥ 0 ns | 0.129 | slow and fast | routed layout | met | CI, 2026-12-24 |
+| flow_route | ≤ 0 violations | 0 | slow and fast | routed layout | met | CI, 2026-12-24 |
+| flow_derate | ≥ 5 % | 5 | slow and fast | routed layout | met | CI, 2026-12-24 |
+| flow_period | ≤ 3906.25 ns | 3906.25 | slow and fast | routed layout | met | CI, 2026-12-24 |
+| dout_match | ≤ 0 cycles | 0 | tt | schematic | met | CI, 2026-12-24 |
+| chop_after_phi2 | ≥ 3 ns | 488.041 | slow | schematic | met | CI, 2026-12-24 |
+| chop_before_phi1 | ≥ 3 ns | 488.338 | fast | schematic | met | CI, 2026-12-24 |
+| plate_margin | ≥ 50 mV | 150.74 | slow | schematic | met | CI, 2026-12-24 |
+| comparator_bits | ≤ 0 bits | 0 | tt | schematic | met | CI, 2026-12-24 |
+| comparator_decide | ≤ 5 ns | 1.74 | slow | schematic | met | CI, 2026-12-24 |
+| clockgen_logic | ≤ 0 cycles | 0 | tt | schematic | met | CI, 2026-12-24 |
+| clockgen_power | ≤ 10 uW | 1.54996 | fast | schematic | met | CI, 2026-12-24 |
 
 
 ## Model
@@ -229,29 +231,33 @@ with the block runs of its corner on the schematic with the extracted core.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| SNDR at -6 dBFS (dB) | 79.32 | 80.56 | 78.10 |
-| peak SNDR (dB) | 80.93 | 81.84 | 80.00 |
-| decimated SNDR (dB) | 80.31 | 81.49 | 78.98 |
+| SNDR at -6 dBFS (dB) | 79.28 | 80.57 | 78.17 |
+| peak SNDR (dB) | 80.92 | 81.68 | 79.96 |
+| decimated SNDR (dB) | 80.16 | 81.42 | 78.91 |
 | OTA static gain (dB) | 76.7 | 80.7 | 68.1 |
 | unity-gain frequency, 2 pF (MHz) | 12.8 | 15.1 | 10.6 |
 | slew, differential (V/µs) | 2.01 | 2.10 | 1.78 |
 | input noise floor (nV/√Hz) | 18.8 | 15.1 | 24.4 |
-| int2 gain / leak | 0.9973 / 0.9989 | 1.0001 / 0.9986 | 0.9971 / 0.9973 |
-| residual at +0.1 V (µV) | 59.4 | 14.0 | 29.8 |
+| int2 gain / leak | 1.0002 / 0.9995 | 1.0020 / 0.9985 | 0.9998 / 0.9989 |
+| residual at +0.1 V (µV) | -24.5 | -27.0 | -50.4 |
 
 With the transfer run's phases in the synchronous generator's slots, the
-fitted int2 leak is 0.1 % to 0.3 % a cycle, against about 0.4 % with the
-previous phase timing. Its cause has not been traced. The residual includes
+fitted int2 leak is 0.05 % to 0.15 % a cycle with the present feedback
+switches, against 0.1 % to 0.3 % with the 6 µm and 2 µm switches and about
+0.4 % with the previous phase timing. Its cause has not been traced. The residual includes
 the error of the DAC reference behind its 100 Ω source.
 
 The planted fault `tests/faults/cs1_value.patch` draws Cs1 at the size of C3.
-In the CI run the model then read 67.0 dB at fast and 68.6 dB at best, each
+In the CI run the model then read 67.3 dB at fast and 68.9 dB at best, each
 under the 72 dB row.
 
 `model_agree` runs the same block runs and model, then the whole modulator
 at +0.1 V over 192 sample periods. At tt in the CI run the model read
-100 060 µV and the transistors 99 979 µV, a difference of 0.020 % of full
-scale against the 0.1 % row.
+99 975 µV and the transistors 99 980 µV, a difference of 0.0011 % of full
+scale against the 0.1 % row. The model's residual is still taken from a
+transfer run at the same +0.1 V, so this agreement is not yet a check at a
+level the model was not fitted at (the design review's case W3, an open
+issue).
 
 ## Whole-modulator runs
 
@@ -280,7 +286,13 @@ offset by sample (whole modulator on transistors, drawn core extracted):
 The offset row is met at every corner, at most 158.4 µV against 500 µV; the
 150 µV stretch row is missed at fast sample 3 by 8.4 µV.
 
-ROBUST_PLACEHOLDER
+`make robust` (the offset bench with a second draw of mismatch,
+`--seed 2`, three samples at each corner, outside CI) was not run on the
+fixed feedback switches; there was no time left after the CI runs in this
+revision. Its last run, on 2026-12-23 at commit dba3759 with the 6 µm and
+2 µm switches, finished all nine runs with offsets of -85.5, -24.0 and
+-27.1 µV at tt, -75.6, -20.6 and -27.6 µV at slow, and -188.3, 146.5 and
+-262.2 µV at fast.
 
 Before the feedback fix the same CI samples read -2.0, 94.7 and 234.4 µV at
 tt, 23.1, 58.9 and 162.8 µV at slow, and -212.7, 78.4 and 858.8 µV at fast
@@ -295,9 +307,13 @@ mismatch off in the feedback block alone that sample read 21.5 µV. The
 switches are now 2 µm (Ch1) and 1 µm (Ch2) wide instead of 6 and 2, and a
 120 fF capacitor from each output-side plate to ground holds the pair's
 common mode, so the plates fall about 50 mV. plate_margin rose from 54.2 mV
-to PLATE_MARGIN.
+to 150.7 mV (slow).
 
-TRAN_DC_PLACEHOLDER
+At +0.2 V tran_dc reads errors of 36.8 µV (tt), 27.8 µV (slow) and
+630.1 µV (fast), with no DOUT error and the chopper edge 488 ns from both
+phases at every corner. The fast figure, an estimate 0.32 % below the input,
+changed little with the fix (719.2 µV before) and has not been traced; the
+function row allows 2000 µV.
 
 One offset run of the first CI run with the fix (commit 699ff54), slow
 sample 3, stopped at 4.537 µs in the 10 µs supply ramp, where the clock
@@ -336,7 +352,7 @@ other block, and prints each block's offset by sample. The copies can switch
 mismatch off only in the schematics that they hold, not in the drawn core's
 extracted netlists, so the target runs the schematics (`--schematic`), where
 CI runs the extracted core. It was not run in this revision, because its 18
-runs of 208 sample periods take about 8 hours of CPU. It stands in
+runs of 208 sample periods take about 6.5 hours of CPU. It stands in
 `signoff/pending`.
 
 The trace of the fast-corner offset (`doc/failures.rst`, Offset at fast) ran
@@ -347,9 +363,10 @@ draw of the later blocks, not the same draw less one block, and the copies of
 `make budget` behave the same way. Only the feedback block, the last but the
 comparator, gave a like-for-like figure: 21.5 µV without its mismatch against
 858.8 µV with it, before the fix. After the fix the same sample read
-158.3 µV, of which the isolated drift of Ch1 is about 11 µV and the rest
-enters while Ch1 is connected, where the channel charge of its inner switches
-lands. A trial with those switches 1 µm wide instead of 2 read 111.5 µV on
+158.3 µV (commit 699ff54), of which the isolated drift of Ch1 is about
+11 µV and the rest enters in the window while Ch1 is connected. The channel
+charge of Ch1's inner switches is a candidate there; it has not been shown
+apart. A trial with those switches 1 µm wide instead of 2 read 111.5 µV on
 the same sample; it was not kept, because it was not run at slow, where the
 narrower switch settles Ch1 more slowly.
 
@@ -381,20 +398,24 @@ off. SIGNOFF OPEN means that every failure stands in `signoff/pending`.
 ## Run time
 
 `make timing` runs the supply ramp, the reset and 16 sample periods of the
-whole modulator on one core. On 2026-12-23 at commit eceda00, while eight
-other ngspice runs shared the eight cores, it took 113.5 s of CPU at tt and
-127.4 s at slow, which is 7.1 s and 8.0 s a sample period with the ramp and
-the reset charged to the 16 periods, against a budget of 3 s at slow. The
-budget is missed and stands in `signoff/pending`. The synchronous clock
-generator spends about 750 time points a sample period, most of them in the
-few ns after each of the eight master edges (`doc/failures.rst`).
+whole modulator on one core. On 2026-12-24 at commit 14e3df6, with no other
+run on the machine, it took 94.1 s of CPU at tt and 104.5 s at slow, which
+is 5.9 s and 6.5 s a sample period with the 20 µs ramp and the reset charged
+to the 16 periods, against a budget of 3 s at slow. (On 2026-12-23 at commit
+eceda00, with the 10 µs ramp and eight other ngspice runs sharing the eight
+cores, it took 7.1 s and 8.0 s.) The budget is missed and stands in
+`signoff/pending`. The synchronous clock generator spends about 750 time
+points a sample period, most of them in the few ns after each of the eight
+master edges (`doc/failures.rst`).
 
 The whole CI run (`.ci/run` in a clean clone, 8 cores, empty HOME) took
-66.8 minutes of wall time and 394 minutes of CPU on 2026-12-23 at commit
-38dd27d, above the 60 minutes aimed at and under CI's 120. It ended SIGNOFF
-PASS for signoff/core.toml and SIGNOFF OPEN for signoff/thessa.toml. The
-thirteen whole-modulator runs take about 25 minutes each and run in two
-waves on eight cores.
+50.2 minutes of wall time on 2026-12-24 at commit 5e52cd8, within the 60
+minutes aimed at and CI's 120; the first run with the fixed feedback
+switches, at commit 699ff54, took 50.8 minutes. The thirteen
+whole-modulator runs take about 21 minutes of CPU each. The clean clones
+were made in /tmp, where the project's ../shared folder is absent, so
+signoff reported its lock comparison as not applicable there; `signoff lock`
+in the working tree passed.
 
 ## Tests
 
