@@ -43,9 +43,10 @@ timing: layout
 	    awk -v corner=$$corner '{ printf "timing %s: %.1f s of CPU, %.2f s per cycle\n", corner, $$1, $$1/16 }' build/timing/$$corner.cpu; \
 	done
 
-# offset at tt with mismatch on one block at a time
-budget:
-	$(PYTHON) -m thessa.budget --config $(CONFIG) --corner tt --samples 3
+# offset at tt on the extracted core with mismatch on one block at a time,
+# three blocks (nine runs) at once
+budget: layout
+	$(PYTHON) -m thessa.budget --config $(CONFIG) --corner tt --samples 3 --parallel 3
 
 crossings:
 	$(SIGNOFF) sim benches/crossings.toml ota_ac cmfb noise clockgen timing --corner $(CROSSINGS) -j 6 --out build/crossings

@@ -1,3 +1,5 @@
+import pytest
+
 from thessa import budget
 
 
@@ -23,3 +25,47 @@ def test_only_the_kept_block_keeps_mismatch(tmp_path):
     budget.cell_set(source, tmp_path / "copy", ["ota"])
     assert "mm_ok" not in (tmp_path / "copy" / "ota.spice").read_text()
     assert "mm_ok=0" in (tmp_path / "copy" / "sampler.spice").read_text()
+
+
+def test_extracted_device_loses_mismatch():
+    line = "X3 bdn vbnc btn btn sg13_lv_pmos ad=0.34p pd=2.68u w=1u l=2u pre_layout=0"
+    assert budget.quiet(line) == line + " mm_ok=0\n"
+
+
+CONFIG = """[[cell]]
+name = "ota"
+layout = "build/gds/ota.gds"
+
+[[cell]]
+name = "cmfb"
+layout = "build/gds/cmfb.gds"
+
+[[cell]]
+name = "chopper_ota"
+layout = "build/gds/chopper_ota.gds"
+
+[[cell]]
+name = "chopper_in"
+layout = "build/gds/chopper_in.gds"
+"""
+
+
+def test_config_reads_each_drawn_cell_from_the_copy():
+    text = budget.budget_config(CONFIG, "build/budget/ota/extracted")
+    assert text.count("extracted = ") == 4
+    assert 'layout = "build/gds/cmfb.gds"\nextracted = "build/budget/ota/extracted/cmfb.spice"' in text
+
+
+def test_config_without_the_whole_core_is_refused():
+    with pytest.raises(budget.BudgetError):
+        budget.budget_config(CONFIG.replace('layout = "build/gds/ota.gds"', ""), "x")
+
+
+def test_run_from_magic_netlist_is_refused(tmp_path):
+    (tmp_path / "netlists").mkdir()
+    for cell in budget.CORE:
+        (tmp_path / "netlists" / f"{cell}.spice").write_text(f"* {cell}, extracted by the project\n")
+    budget.simulated_core(tmp_path)
+    (tmp_path / "netlists" / "ota.spice").write_text("* ota, extracted by Magic\n")
+    with pytest.raises(budget.BudgetError):
+        budget.simulated_core(tmp_path)

@@ -1,3 +1,11 @@
+"""Offset budget: the offset bench at one corner with mismatch on one block at a time.
+
+Each block's run simulates what CI simulates, the drawn core as extracted, but
+from copies in which every kit device outside the block has mm_ok=0. The kit
+draws a mismatch number only for a device with mm_ok=1, so the block's devices
+take other draws than in the full run of the same seed: each share is a draw
+of that block alone, not the full run's figure split up.
+"""
 import argparse
 import math
 import re
@@ -8,15 +16,21 @@ from pathlib import Path
 
 from thessa import results
 
+# "none" keeps the mismatch of no device: the systematic offset, one run
 BLOCKS = {
+    "none": [],
     "input chopper": ["chopper_in"],
     "sampler": ["sampler"],
     "ota": ["ota", "cmfb", "bias"],
     "ota-side choppers": ["chopper_ota"],
     "feedback switches": ["feedback"],
     "comparator": ["comparator"],
+    "clock generator": ["clockgen"],
 }
-DEVICE = re.compile(r"^(x\S+\s.*?\s(?:sg13_lv_nmos|sg13_lv_pmos|cap_cmim)\b[^$]*?)(\s*\$.*)?$")
+# the drawn cells, which CI simulates as extracted from build/gds
+CORE = ["ota", "cmfb", "chopper_ota", "chopper_in"]
+DEVICE = re.compile(r"^([xX]\S+\s.*?\s(?:sg13_lv_nmos|sg13_lv_pmos|cap_cmim)\b[^$]*?)(\s*\$.*)?$")
+LAYOUT = re.compile(r'^layout = "build/gds/(\w+)\.gds"$', re.MULTILINE)
 
 
 class BudgetError(Exception):
@@ -34,20 +48,86 @@ def quiet(text):
     return "\n".join(lines) + "\n"
 
 
-def cell_set(source, folder, kept):
-    """A copy of the cells in which only the cells of one block keep their mismatch."""
+def cell_set(source, folder, kept, pattern="*.spice"):
+    """A copy of the netlists in which only those of one block keep their mismatch."""
     folder.mkdir(parents=True, exist_ok=True)
-    for path in sorted(source.glob("*.spice")):
+    for path in sorted(source.glob(pattern)):
         text = path.read_text()
         (folder / path.name).write_text(text if path.stem in kept else quiet(text))
 
 
+def budget_config(text, extracted):
+    """The sign-off configuration with each drawn cell read from its copy of the extraction."""
+    found = LAYOUT.findall(text)
+    if sorted(found) != sorted(CORE):
+        raise BudgetError(f"the configuration draws {sorted(found)}, not the core {sorted(CORE)}")
+    return LAYOUT.sub(lambda match: f'{match.group(0)}\nextracted = "{extracted}/{match.group(1)}.spice"', text)
+
+
 def shares(values):
     """Offset figures of one block's run, by sample."""
-    found = [value for value, where, _ in values.get("offset", [])]
+    found = values.get("offset", [])
     if not found:
         raise BudgetError("the run has no offset figure")
-    return found
+    return [value for value, _, _ in found]
+
+
+def simulated_core(run):
+    """Raises unless the run simulated each drawn cell from the budget's extracted copy."""
+    for cell in CORE:
+        path = run / "netlists" / f"{cell}.spice"
+        if not path.is_file():
+            raise BudgetError(f"the run holds no netlist of {cell}")
+        if "extracted by the project" not in path.read_text().splitlines()[0]:
+            raise BudgetError(f"the run simulated {cell} from another netlist than the budget's extraction")
+
+
+def extract(config):
+    """Magic's extraction of the drawn core, as `signoff extract` writes it."""
+    status = subprocess.run(["signoff", "extract", config, *CORE]).returncode
+    if status:
+        raise BudgetError(f"signoff extract exited {status}")
+    missing = [cell for cell in CORE if not Path(f"build/extracted/{cell}.spice").is_file()]
+    if missing:
+        raise BudgetError(f"signoff extract wrote no netlist of {', '.join(missing)}")
+    return Path("build/extracted")
+
+
+def start(config, block, cells, arguments, extracted):
+    """Writes one block's copies and configuration and starts its offset runs."""
+    folder = arguments.out / block.replace(" ", "_")
+    cell_set(Path("cells"), folder / "cells", cells)
+    cell_set(extracted, folder / "extracted", cells, pattern="*.spice")
+    (folder / "thessa.toml").write_text(budget_config(Path(config).read_text(), folder / "extracted"))
+    samples = arguments.samples if cells else 0
+    command = [
+        "signoff", "sim", str(folder / "thessa.toml"), "offset", "--corner", arguments.corner,
+        "--samples", str(samples), "-j", str(max(samples, 1)),
+        "-D", f"cellset={folder / 'cells'}", "--out", str(folder / "run"),
+    ]
+    log = (folder / "sim.log").open("w")
+    return folder, subprocess.Popen(command, stdout=log, stderr=subprocess.STDOUT)
+
+
+def table(outcome):
+    """The README's table of shares, and whether every block's run gave its figures."""
+    lines = ["| Block with mismatch | Offset by sample (uV) | RMS (uV) |", "|---|---|---|"]
+    failed = False
+    for block in BLOCKS:
+        status, folder = outcome[block]
+        try:
+            if status:
+                raise BudgetError(f"signoff sim exited {status}, see {folder / 'sim.log'}")
+            simulated_core(folder / "run")
+            figures = shares(results.read_values(folder / "run" / "spec" / "values.csv"))
+        except (BudgetError, results.ResultsError) as error:
+            lines.append(f"| {block} | failed: {error} | |")
+            failed = True
+            continue
+        rms = math.sqrt(sum(value * value for value in figures) / len(figures))
+        listed = ", ".join(f"{value:.1f}" for value in figures)
+        lines.append(f"| {block} | {listed} | {rms:.1f} |")
+    return lines, failed
 
 
 def main(argv=None):
@@ -61,40 +141,23 @@ def main(argv=None):
 
     if arguments.out.exists():
         shutil.rmtree(arguments.out)
+    try:
+        extracted = extract(arguments.config)
+    except BudgetError as error:
+        print(f"budget: {error}")
+        return 1
     waiting = list(BLOCKS.items())
     running = []
     outcome = {}
     while waiting or running:
         while waiting and len(running) < arguments.parallel:
             block, cells = waiting.pop(0)
-            folder = arguments.out / block.replace(" ", "_")
-            cell_set(Path("cells"), folder / "cells", cells)
-            command = [
-                "signoff", "sim", arguments.config, "offset", "--corner", arguments.corner,
-                "--samples", str(arguments.samples), "--schematic", "-j", str(arguments.samples),
-                "-D", f"cellset={folder / 'cells'}", "--out", str(folder / "run"),
-            ]
-            log = (folder / "sim.log").open("w")
-            running.append((block, folder, subprocess.Popen(command, stdout=log, stderr=subprocess.STDOUT)))
+            running.append((block, *start(arguments.config, block, cells, arguments, extracted)))
         block, folder, process = running.pop(0)
         outcome[block] = (process.wait(), folder)
 
-    failed = False
-    print("| Block with mismatch | Offset by sample (uV) | RMS (uV) |")
-    print("|---|---|---|")
-    for block in BLOCKS:
-        status, folder = outcome[block]
-        try:
-            if status:
-                raise BudgetError(f"signoff sim exited {status}, see {folder / 'sim.log'}")
-            figures = shares(results.read_values(folder / "run" / "spec" / "values.csv"))
-        except (BudgetError, results.ResultsError) as error:
-            print(f"| {block} | failed: {error} | |")
-            failed = True
-            continue
-        rms = math.sqrt(sum(value * value for value in figures) / len(figures))
-        listed = ", ".join(f"{value:.1f}" for value in figures)
-        print(f"| {block} | {listed} | {rms:.1f} |")
+    lines, failed = table(outcome)
+    print("\n".join(lines))
     return 1 if failed else 0
 
 
