@@ -31,10 +31,13 @@ def sndr(bits):
 
 
 def decimated_sndr(bits):
+    """SNDR after the decimation chain, over the chain's band only (0 to 500 Hz)."""
     samples = decimation.chain(((bits + 1) / 2).astype(int))
     if samples.size < DECIMATED:
         raise spectrum.SpectrumError(f"the chain gave {samples.size} samples, fewer than {DECIMATED}")
-    return spectrum.sndr(samples[-DECIMATED:], model.RATE / decimation.RATIO / 4, TONE)
+    if decimation.RATE != model.RATE:
+        raise spectrum.SpectrumError(f"the chain expects {decimation.RATE:g} S/s, the model runs at {model.RATE:g}")
+    return spectrum.sndr(samples[-DECIMATED:], decimation.OUTPUT_RATE, TONE, band=decimation.PASSBAND)
 
 
 def main():

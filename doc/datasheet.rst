@@ -137,6 +137,41 @@ rtl/sinc3.sv is a sinc3 decimator by 32, clocked with the modulator at
 range and its output is offset binary, from 0 (every bit 0) through 16384
 (zero input) to 32768 (every bit 1). Two half-band stages after it bring the
 rate to 2 kS/s. They are part of the model and are not built as logic.
+The phase counter wraps at RATIO, and the decimator bench also runs the RTL
+built with RATIO = 24 against the model (row decimator_other_ratio), so a
+counter that wraps at a power of two would be seen.
+
+The chain's passband is 0 to 500 Hz, narrower than the modulator's 1 kHz
+band. The second half-band takes 4 kS/s to 2 kS/s, and a half-band's
+response is symmetric about a quarter of its input rate, so it passes 0 to
+500 Hz and stops 1500 to 2000 Hz, the band that folds onto 0 to 500 Hz at its
+output; it cannot pass up to the output's Nyquist frequency of 1 kHz. The
+SNDR rows of the specification are taken on the bitstream over 1 kHz; the
+decimated SNDR of the model is taken over the chain's 500 Hz. The figures
+below are computed from the coefficients by thessa/decimation.py (response
+and sinc3_response, model), and tests/test_decimation.py holds each stage to
+them with some room.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Gain over 0 to 500 Hz
+     - Rejection of what folds onto 0 to 500 Hz
+   * - sinc3 by 32
+     - 0 to -0.17 dB (droop, not compensated)
+     - at least 70.7 dB, within 500 Hz of each multiple of 8 kHz
+   * - half-band 1
+     - within 0.0003 dB
+     - at least 92.0 dB, 3500 to 4000 Hz
+   * - half-band 2
+     - within 0.001 dB
+     - at least 78.7 dB, 1500 to 2000 Hz
+
+Half-band 2's coefficients sum to 1.000116. For a half-band with a centre
+tap of 0.5, the gains at DC and at half the input rate sum to 1, so this is
+its 0.001 dB ripple at DC, matched by -78.7 dB at 2 kHz, and not a gain
+error.
 
 .. list-table::
    :header-rows: 1
@@ -489,7 +524,7 @@ at fast (see Whole-modulator runs).
      - 80.92
      - 81.68
      - 79.96
-   * - SNDR after the decimation chain (dB)
+   * - SNDR after the decimation chain, 0 to 500 Hz (dB)
      - 80.16
      - 81.42
      - 78.91

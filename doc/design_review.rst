@@ -6,8 +6,9 @@ failing case that the review showed by reading and arithmetic, with the fix
 now in the design and the test or run of this project that covers it. A
 second review of the plan added the cases D1 and D2, and a review of the
 first cut, which read its netlists and reran its decks, added V1 to V3. A
-review after three landings, which also read ngspice's source, added W1 and
-W2.
+review after three landings, which also read ngspice's source, added W1 to
+W6; W3 (the model's residual fitted at the level it is compared at) and W4
+(the core's wiring not mirrored) are not repaired yet and have no row here.
 
 .. list-table::
    :header-rows: 1
@@ -184,4 +185,30 @@ W2.
      - The clockgen bench, 64 sample periods at tt, slow and fast, with
        ±100 µV, ±1 mV and ±0.2 V inputs: rows comparator_bits (0 wrong bits)
        and comparator_decide (at most 5 ns).
-
+   * - W5
+     - The decimated SNDR came from a chain whose passband ends near 450 Hz:
+       the second half-band is -1.1 dB at 800 Hz and -6 dB at 1 kHz, and
+       rejects 1.2 kHz by only 18.5 dB. The listed miss on that half-band's
+       DC gain misread a half-band, for which H(0) = 1 - H(fs/2), so its
+       1.000116 is the Nyquist ripple. The sinc3 phase counter wrapped at a
+       power of two, and the cocotb bench did not check at which clock each
+       output came.
+     - minor
+     - The chain's band is stated as 0 to 500 Hz (datasheet, Decimator), and
+       the model's decimated SNDR is taken over it. The listed miss gave way
+       to cases of each stage's ripple and of its rejection of what folds
+       onto the band. The phase counter wraps at RATIO, and the bench checks
+       the clock of every valid output.
+     - tests/test_decimation.py (ripple, rejection, H(0) + H(fs/2) = 1, and a
+       sine through both stages); the planted fault halfband_rejection (a
+       slipped decimal point in the second stage); the decimator bench at
+       RATIO = 32 and at RATIO = 24 (rows decimator_bench and
+       decimator_other_ratio, with misplaced outputs counted as mismatches).
+   * - W6
+     - Every spectrum test passed with the Hann window replaced by a
+       rectangular one.
+     - minor
+     - A case with a strong tone between bins just above the band, whose
+       leakage without a window takes the SNDR from 73 dB to 43 dB.
+     - tests/test_spectrum.py, and the planted fault spectrum_window (the
+       window removed).

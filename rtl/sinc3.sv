@@ -1,4 +1,4 @@
-// sinc3 decimator by 32 for the modulator bitstream
+// sinc3 decimator by RATIO (32 in the product) for the modulator bitstream
 module sinc3 #(
     parameter int WIDTH = 16,
     parameter int RATIO = 32
@@ -10,8 +10,8 @@ module sinc3 #(
     output logic             valid
 );
 
-    // integrators wrap modulo 2^WIDTH; the combs undo the wrap, because the
-    // full-scale output 32 ** 3 = 32768 still fits in 16 bits
+    // integrators wrap modulo 2^WIDTH; the combs undo the wrap as long as the
+    // full-scale output RATIO ** 3 fits in WIDTH bits (32 ** 3 = 32768 in 16)
     logic [WIDTH-1:0] integ1, integ2, integ3;
     logic [WIDTH-1:0] delay1, delay2, delay3;
     logic [WIDTH-1:0] comb1, comb2, comb3;
@@ -34,7 +34,8 @@ module sinc3 #(
         end
     end
 
-    // combs at the output rate
+    // combs at the output rate; the phase counter wraps at RATIO, which need
+    // not be a power of two
     always_ff @(posedge clk or negedge rstn) begin
         if (!rstn) begin
             count  <= '0;
@@ -44,7 +45,7 @@ module sinc3 #(
             dout   <= '0;
             valid  <= 1'b0;
         end else begin
-            count <= count + 1'b1;
+            count <= (count == RATIO - 1) ? '0 : count + 1'b1;
             valid <= 1'b0;
             if (count == RATIO - 1) begin
                 delay1 <= integ3;

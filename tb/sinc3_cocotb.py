@@ -18,8 +18,9 @@ def word(signal):
 
 @cocotb.test()
 async def against_model(dut):
+    ratio = int(os.environ["DECIMATOR_RATIO"])
     bits = stream()
-    expected = sinc3(bits).tolist()
+    expected = sinc3(bits, ratio).tolist()
 
     # reset
     cocotb.start_soon(Clock(dut.clk, PERIOD_NS, unit="ns").start())
@@ -30,7 +31,7 @@ async def against_model(dut):
     dut.rstn.value = 1
 
     # one bit a clock, driven on the falling edge
-    outputs, unknown_strobes, cycles = [], 0, 0
+    outputs, strobes, unknown_strobes, cycles = [], [], 0, 0
     for bit in bits:
         dut.din.value = int(bit)
         await RisingEdge(dut.clk)
@@ -41,17 +42,24 @@ async def against_model(dut):
             unknown_strobes += 1
         elif valid:
             outputs.append(word(dut.dout))
+            strobes.append(cycles)
         await FallingEdge(dut.clk)
 
-    # an unknown dout or valid counts as a mismatch, never as a match
+    # output m must follow clock (m + 1) * ratio after reset, the clock that
+    # takes integ3 into the combs
+    misplaced = sum(clock != (index + 1) * ratio for index, clock in enumerate(strobes))
+
+    # an unknown dout or valid, or an output at another clock, counts as a
+    # mismatch, never as a match
     checked = min(len(outputs), len(expected))
     mismatches = sum(got != want for got, want in zip(outputs, expected))
-    mismatches += abs(len(outputs) - len(expected)) + unknown_strobes
+    mismatches += abs(len(outputs) - len(expected)) + unknown_strobes + misplaced
 
     first = next((index for index, (got, want) in enumerate(zip(outputs, expected)) if got != want), None)
-    result = {"bits": len(bits), "cycles": cycles, "expected": len(expected), "received": len(outputs),
+    result = {"ratio": ratio, "bits": len(bits), "cycles": cycles, "expected": len(expected), "received": len(outputs),
+              "misplaced": misplaced,
               "checked": checked, "mismatches": mismatches, "first_mismatch": first,
-              "full_scale": expected.count(32768)}
+              "full_scale": expected.count(ratio ** 3)}
     if first is not None:
         result["first_values"] = [outputs[first], expected[first]]
     with open(os.environ["DECIMATOR_RESULT"], "w") as file:

@@ -3,7 +3,7 @@ import pytest
 
 from cases.decimator_stream import stream
 from thessa import decimation
-from thessa.decimation import BitstreamError, chain, halfband_taps, sinc3
+from thessa.decimation import BitstreamError, chain, halfband, halfband_taps, sinc3
 
 FULL_SCALE = 32768
 
@@ -94,13 +94,67 @@ def test_halfband_taps_are_symmetric_with_zeros_between(half):
     assert taps[0] == half[0]
 
 
-@pytest.mark.parametrize("half", [
-    decimation.HALFBAND1,
-    pytest.param(decimation.HALFBAND2, marks=pytest.mark.xfail(
-        strict=True, reason="the second stage's coefficients, given to four significant figures, sum to a DC gain of 1.000116")),
-])
-def test_halfband_dc_gain_is_one(half):
-    assert abs(halfband_taps(half).sum() - 1) <= 1e-4
+# The chain's band is 0 to decimation.PASSBAND (500 Hz). Each stage is held to
+# what its coefficients give with some room: the second half-band is within
+# 0.001 dB to 500 Hz and 78.7 dB down from 1500 to 2000 Hz, the first within
+# 0.0003 dB to 500 Hz and 92 dB down from 3500 to 4000 Hz, and sinc3 70.7 dB
+# down within 500 Hz of each multiple of 8 kHz.
+STAGES = [
+    pytest.param(decimation.HALFBAND1, 8000.0, 0.001, 90.0, id="first"),
+    pytest.param(decimation.HALFBAND2, 4000.0, 0.002, 75.0, id="second"),
+]
+
+
+def gain_db(gain):
+    return 20 * np.log10(np.abs(gain))
+
+
+@pytest.mark.parametrize("half, rate, ripple, rejection", STAGES)
+def test_halfband_gains_at_dc_and_half_rate_sum_to_one(half, rate, ripple, rejection):
+    taps = halfband_taps(half)
+    assert decimation.response(taps, 0.0, rate)[0] + decimation.response(taps, rate / 2, rate)[0] == pytest.approx(1, abs=1e-12)
+
+
+@pytest.mark.parametrize("half, rate, ripple, rejection", STAGES)
+def test_halfband_ripple_over_the_band(half, rate, ripple, rejection):
+    band = np.linspace(0, decimation.PASSBAND, 1001)
+    assert np.abs(gain_db(decimation.response(halfband_taps(half), band, rate))).max() <= ripple
+
+
+@pytest.mark.parametrize("half, rate, ripple, rejection", STAGES)
+def test_halfband_rejects_what_folds_onto_the_band(half, rate, ripple, rejection):
+    # at the stage's output rate rate / 2, rate / 2 - f folds onto f
+    folding = np.linspace(rate / 2 - decimation.PASSBAND, rate / 2, 1001)
+    assert gain_db(decimation.response(halfband_taps(half), folding, rate)).max() <= -rejection
+
+
+def test_sinc3_rejects_what_folds_onto_the_band():
+    output_rate = decimation.RATE / decimation.RATIO
+    worst = max(gain_db(decimation.sinc3_response(np.linspace(k * output_rate - decimation.PASSBAND,
+                                                              k * output_rate + decimation.PASSBAND, 1001))).max()
+                for k in range(1, decimation.RATIO // 2))
+    assert worst <= -70.0
+    assert gain_db(decimation.sinc3_response(decimation.PASSBAND))[0] >= -0.2
+
+
+def amplitude(samples, frequency, rate):
+    """Least-squares amplitude of a sine of the given frequency."""
+    time = np.arange(samples.size) / rate
+    basis = np.column_stack([np.sin(2 * np.pi * frequency * time), np.cos(2 * np.pi * frequency * time)])
+    fit, *_ = np.linalg.lstsq(basis, samples, rcond=None)
+    return float(np.hypot(*fit))
+
+
+@pytest.mark.parametrize("tone, folded, bound_db", [(400.0, 400.0, None), (1700.0, 300.0, -75.0), (3700.0, 300.0, -75.0)])
+def test_both_halfbands_pass_the_band_and_stop_its_images(tone, folded, bound_db):
+    # a sine at the first stage's rate of 8 kS/s through both stages to 2 kS/s
+    time = np.arange(8000 * 4) / 8000.0
+    output = halfband(halfband(np.sin(2 * np.pi * tone * time), decimation.HALFBAND1), decimation.HALFBAND2)
+    gain = amplitude(output[50:], folded, decimation.OUTPUT_RATE)
+    if bound_db is None:
+        assert abs(gain_db(gain)) <= 0.003
+    else:
+        assert gain_db(gain) <= bound_db
 
 
 # whole chain

@@ -52,6 +52,16 @@ def test_noise_out_of_band_does_not_count():
     assert spectrum.sndr(loud, RATE, TONE) == pytest.approx(spectrum.sndr(clean, RATE, TONE), abs=0.05)
 
 
+def test_strong_tone_off_the_bins_near_the_band_leaks_nothing_into_it():
+    # Half the tone's amplitude at 1500.37 Hz falls between bins. Without a
+    # window its leakage, falling as 1 / distance, puts about -34 dB of it in
+    # the band (43 dB of SNDR); the Hann window's sidelobes fall as
+    # 1 / distance ** 3 and leave the white-noise figure.
+    time = np.arange(SIZE) / RATE
+    loud = record(density=1e-6) + 0.1 * np.sin(2 * np.pi * 1500.37 * time)
+    assert spectrum.sndr(loud, RATE, TONE) == pytest.approx(expected(1e-6), abs=0.5)
+
+
 @pytest.mark.parametrize("size", [SIZE - 1, SIZE + 1000, 100000])
 def test_incoherent_length_fails(size):
     with pytest.raises(spectrum.SpectrumError):

@@ -224,7 +224,8 @@ cycles, with a Hann window, the tone's bin and two on each side as signal,
 and bins 3 to 1000 as noise and distortion. Bins 0 to 2 are left out because
 the window spreads any DC level into them. The peak SNDR is the best of
 -12 to -1 dBFS, and the decimated SNDR is that of the same record after the
-sinc3 and half-band chain, over its last 2000 samples at 2 kS/s.
+sinc3 and half-band chain, over its last 2000 samples at 2 kS/s and over
+the chain's band of 0 to 500 Hz (bins 3 to 500).
 
 The figures below come from the model_sndr runs of the same CI run, each
 with the block runs of its corner on the schematic with the extracted core.
@@ -422,12 +423,18 @@ in the working tree passed.
 `make test` runs the pytest cases of the charge-balance estimate, the raw-file
 reader, the results table, the FFT SNDR, the model, its block-run fits and
 the decimator's reference, and one that the agreement deck reads in the files
-it includes as signoff does. One case fails and stays in as a listed miss,
-marked as an expected failure so that it does not stop CI:
-
-| Case | Why it fails |
-|---|---|
-| tests/test_decimation.py::test_halfband_dc_gain_is_one[HALFBAND2] | the second half-band stage's coefficients, given to four significant figures, sum to a DC gain of 1.000116, outside the case's 1e-4 |
+it includes as signoff does, and of the offset budget's cell and
+configuration copies. No case is listed as a miss now. The earlier listed
+miss, test_halfband_dc_gain_is_one of the second half-band, expected a DC
+gain within 1e-4 of 1; a half-band with a centre tap of 0.5 has gains at DC
+and at half its input rate that sum to 1, so its 1.000116 is the mirror of
+its -78.7 dB at 2 kHz. As the review repairs asked (design review, W5), it
+gave way to cases of each stage's ripple over the chain's band of 0 to
+500 Hz, of its rejection of what folds onto that band, and of a sine through
+both stages. Two planted faults check that the tests can fail:
+spectrum_window takes the Hann window out of the SNDR, and
+halfband_rejection moves the decimal point of the second stage's outer
+coefficient; each must make its pytest file fail on the named case.
 
 ## Documents
 
