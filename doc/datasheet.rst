@@ -707,9 +707,10 @@ Drawn core
 ----------
 
 ota, cmfb, chopper_ota and chopper_in are drawn by layout/core.py with the
-kit's PCells. The OTA input pair is an ABBA/BAAB array with dummies, the
-choppers are mirrored and the CMFB capacitors are placed symmetrically.
-signoff/core.toml passed DRC, LVS and the extracted OTA's gain in the same
-CI run.
+kit's PCells. The OTA and the CMFB are each drawn as one half and its mirror
+image, so xinp (magenta in the plot) is in the left half of the OTA and xinn
+(cyan) in the right. The choppers are mirrored about their middle, with
+mirrored track orders.
+signoff/core.toml checks DRC, LVS and the extracted OTA's gain.
 
 .. image:: core.png

@@ -1,3 +1,4 @@
+import json
 import os
 
 import klayout.db as db
@@ -59,30 +60,34 @@ class Fet:
         return [self.drain if index % 2 else self.source for index in range(self.ng + 1)]
 
 
-TAP = "tap"
-
-
 def dummy(kind, rail, w, l, ng=1):
     return Fet(kind, rail, rail, rail, w, l, ng)
 
 
 class Block:
-    """A top cell whose rows reach their nets on metal2 tracks, joined by one metal3 column a net."""
+    """A top cell whose rows reach their nets on metal2 tracks, joined by one metal3 column a net.
 
-    def __init__(self, name):
-        self.cell = layout.create_cell(name)
+    With swap (a map of each p net to its n net and back) the rows and columns drawn are the
+    left half only, and finish places its mirror image, with the nets swapped, right of the
+    last column, which is the axis. Nets left out of swap are shared: their tracks cross the axis."""
+
+    def __init__(self, name, swap=None):
+        self.name = name
+        self.swap = swap
+        self.cell = layout.create_cell(f"{name}_half" if swap else name)
         self.tracks = []
+        self.devices = []
         self.right = 0.0
 
     def track(self, net, y, x):
         self.tracks.append((net, y, x))
 
     def row(self, y, items, well=None, order=()):
-        """Place the devices and extra taps left to right above y, with a tap at each end, and return the top of the row.
+        """Place the devices left to right above y, with a tap at each end, and return the top of the row.
 
         order gives the tracks above the row from the bottom up; a net may repeat, and its
         first track is the one wired to the devices."""
-        fets = [item for item in items if item != TAP]
+        fets = list(items)
         cell, pmos = self.cell, fets[0].kind == "pmos"
         tap_net = well if pmos else "vss"
         tops = list(order) or [tap_net]
@@ -106,13 +111,10 @@ class Block:
 
         tap(x)
         x += 1.0 + TAP_GAP
-        for fet in items:
-            if fet == TAP:
-                tap(x - UNIT_GAP + TAP_GAP)
-                x += 2 * TAP_GAP + 1.0 - UNIT_GAP
-                continue
+        for fet in fets:
             device = pcell(fet.kind, w=f"{fet.w * fet.ng:.3f}u", l=f"{fet.l}u", ng=str(fet.ng))
             place(cell, device, x, base)
+            self.devices.append((fet, boxes(device, "activ")[0].moved(db.DVector(x, base))))
             strips = sorted({(box.left + box.right) / 2 for box in boxes(device, "cont")})
             top = max(box.top for box in boxes(device, "metal1"))
             for strip, net in zip(strips, fet.strips()):
@@ -145,35 +147,72 @@ class Block:
         self.right = max(self.right, end + 0.5)
         return base + wide + 0.9 + (len(tops) - 1) * TRACK_PITCH + 0.15 + ROW_GAP
 
-    def finish(self, ports, order=(), trim=False):
+    def finish(self, ports, order=(), trim=False, span=False):
         """Draw the tracks and the columns, which follow order (a net may repeat) and then the names.
 
         With trim, the columns are order and any net it leaves out, once each, and every
-        track runs only as far as the outermost column of its net."""
-        if trim:
-            nets = list(order) + sorted(({net for net, _, _ in self.tracks} | set(ports)) - set(order))
+        track runs only as far as the outermost column of its net. With span, every column
+        runs from the lowest track to the highest, so that it crosses every track."""
+        drawn = {net for net, _, _ in self.tracks}
+        if self.swap:
+            # the axis column stays last, and the ports of the n half come from the mirror
+            half = drawn | set(order)
+            ports = [net for net in ports if net in half or self.swap.get(net) not in half]
+            nets = list(order[:-1]) + sorted((drawn | set(ports)) - set(order)) + [order[-1]]
+            trim = True
         else:
-            nets = list(order) + sorted({net for net, _, _ in self.tracks} | set(ports) - set(order))
+            nets = list(order) + sorted((drawn | set(ports)) - set(order))
         columns = [(net, self.right + 1.0 + index * COLUMN_PITCH) for index, net in enumerate(nets)]
         end = columns[-1][1] + 0.4
+
+        # A shared port with no tracks would leave its mirror image floating, so each gets a
+        # track of its own to the axis.
+        if self.swap:
+            spare = max(y for _, y, _ in self.tracks) + 1.0
+            for net, x in columns:
+                if net not in drawn and net not in self.swap:
+                    self.track(net, spare, x)
+                    spare += TRACK_PITCH
+
         for net, y, x in self.tracks:
             left, right = x, end
             if trim:
                 reach = [column for name, column in columns if name == net]
                 left, right = min(x, min(reach) - 0.4), max(x, max(reach) + 0.4)
+            if self.swap and net not in self.swap:
+                right = end
             rect(self.cell, "metal2", left, y - TRACK_WIDTH / 2, right, y + TRACK_WIDTH / 2)
-        labelled = set()
+        bottom = min(y for _, y, _ in self.tracks) - 0.25
+        top = max(y for _, y, _ in self.tracks) + 0.25
+        labels = {}
         for net, x in columns:
             ys = [y for name, y, _ in self.tracks if name == net]
             for y in ys:
                 via2(self.cell, x, y)
             ys = ys or [max(y for _, y, _ in self.tracks) + 1.0]
             low, high = min(ys) - 0.25, max(max(ys) + 0.25, min(ys) + 2.0)
+            if span:
+                low, high = bottom, max(top, bottom + 2.0)
             rect(self.cell, "metal3", x - 0.15, low, x + 0.15, high)
-            if net in ports and net not in labelled:
-                labelled.add(net)
-                label = db.DText(net, db.DTrans(x, high - 0.3))
-                self.cell.shapes(layout.layer(*LAYERS["metal3.label"])).insert(label)
+            if net in ports:
+                labels.setdefault(net, (x, high - 0.3))
+        cell = self.cell
+        if self.swap:
+            axis = columns[-1][1]
+            cell = layout.create_cell(self.name)
+            place(cell, self.cell, 0, 0)
+            cell.insert(db.DCellInstArray(self.cell.cell_index(), db.DTrans(db.DTrans.M90, db.DVector(2 * axis, 0))))
+            cell.flatten(1, False)
+            for net, (x, y) in list(labels.items()):
+                if net in self.swap:
+                    labels[self.swap[net]] = (2 * axis - x, y)
+            for fet, box in list(self.devices):
+                mirror = Fet(fet.kind, *(self.swap.get(net, net) for net in (fet.gate, fet.source, fet.drain)),
+                             fet.w, fet.l, fet.ng)
+                self.devices.append((mirror, db.DBox(2 * axis - box.right, box.bottom, 2 * axis - box.left, box.top)))
+            self.cell = cell
+        for net, (x, y) in labels.items():
+            cell.shapes(layout.layer(*LAYERS["metal3.label"])).insert(db.DText(net, db.DTrans(x, y)))
 
 
 def capacitor(block, x, y, w, top, bottom, track_y, mirror=False):
@@ -198,9 +237,17 @@ def capacitor(block, x, y, w, top, bottom, track_y, mirror=False):
         block.track(net, track_y[net], stub - 0.4 if mirror else stub + 0.4)
 
 
+OTA_SWAP = dict(inp="inn", outp="outn", foldp="foldn", loadp="loadn", btp="btn", bdp="bdn", gbp="gbn")
+CMFB_SWAP = dict(outp="outn", tph="tnh", tpl="tnl", bph="bnh", bpl="bnl")
+
+
+def mirrored(pairs):
+    return {**pairs, **{value: key for key, value in pairs.items()}}
+
+
 def ota():
     pair = dict(w=5, l=0.5, ng=2)    # xinp and xinn, 8 fingers each
-    tail = dict(w=6, l=2, ng=3)      # two halves, a well tap between them
+    tail = dict(w=6, l=2, ng=3)      # two halves, one in each half of the cell
     load = dict(w=3, l=2)            # xplp and xpln, two halves each
     pcas = dict(w=6, l=1)            # xpcp and xpcn, two halves each
     btail = dict(w=2, l=2)
@@ -210,7 +257,9 @@ def ota():
     bload = dict(w=1, l=2)
     clamp = dict(w=0.5, l=0.13)      # xclp and xcln
 
-    block = Block("ota")
+    # Only the foldp half is drawn. Its mirror image about the last column carries the foldn
+    # half, so every coupling of a p net equals that of its n net.
+    block = Block("ota", swap=mirrored(OTA_SWAP))
 
     def p(gate, source, drain, size):
         return Fet("pmos", gate, source, drain, **size)
@@ -219,46 +268,41 @@ def ota():
         return Fet("nmos", gate, source, drain, **size)
 
     # nmos sinks, interdigitated
-    a, b = n("vbn", "vss", "foldp", sink), n("vbn", "vss", "foldn", sink)
-    c, d = n("cmc", "vss", "foldp", sink), n("cmc", "vss", "foldn", sink)
+    a, c = n("vbn", "vss", "foldp", sink), n("cmc", "vss", "foldp", sink)
     end = dummy("nmos", "vss", **sink)
-    y = block.row(0, [end, a, b, c, d, d, c, b, a, TAP, a, b, c, d, d, c, b, a, end])
+    y = block.row(0, [end, a, c, c, a, a, c, c, a], order="vss foldp vss".split())
 
-    # nmos cascodes, fold clamps at the ends, and booster loads
+    # nmos cascodes with the fold clamp, and booster loads
     end = dummy("nmos", "vss", **ncas)
-    y = block.row(y, [end, n("foldp", "vss", "foldp", clamp), n("gbp", "foldp", "outn", ncas),
-                      n("gbn", "foldn", "outp", ncas), n("gbn", "foldn", "outp", ncas),
-                      n("gbp", "foldp", "outn", ncas), n("foldn", "vss", "foldn", clamp), end])
+    cascode = n("gbp", "foldp", "outn", ncas)
+    y = block.row(y, [end, n("foldp", "vss", "foldp", clamp), cascode, cascode, end],
+                  order="vss foldp outn vss".split())
     end = dummy("nmos", "vss", **bload)
-    y = block.row(y, [end, n("bdp", "vss", "bdp", bload), n("bdp", "vss", "gbp", bload),
-                      n("bdn", "vss", "gbn", bload), n("bdn", "vss", "bdn", bload), end])
+    y = block.row(y, [end, n("bdp", "vss", "bdp", bload), n("bdp", "vss", "gbp", bload), end],
+                  order="vss bdp gbp vss".split())
 
-    # booster input pairs, each in its own well
-    for side, fold in (("btp", "foldp"), ("btn", "foldn")):
-        end = dummy("pmos", side, **bpair)
-        drains = ("bdp", "gbp") if side == "btp" else ("bdn", "gbn")
-        y = block.row(y, [end, p("vbnc", side, drains[0], bpair), p(fold, side, drains[1], bpair), end], well=side)
+    # booster input pair in its own well
+    end = dummy("pmos", "btp", **bpair)
+    y = block.row(y, [end, p("vbnc", "btp", "bdp", bpair), p("foldp", "btp", "gbp", bpair), end], well="btp",
+                  order="btp bdp gbp btp".split())
 
     # pmos cascodes
-    end = dummy("pmos", "avdd", **pcas)
-    y = block.row(y, [end, p("vbpc", "loadp", "outn", pcas), p("vbpc", "loadn", "outp", pcas),
-                      p("vbpc", "loadn", "outp", pcas), p("vbpc", "loadp", "outn", pcas), end], well="avdd")
+    end, cascode = dummy("pmos", "avdd", **pcas), p("vbpc", "loadp", "outn", pcas)
+    y = block.row(y, [end, cascode, cascode, end], well="avdd", order="avdd loadp outn avdd".split())
 
-    # tail, loads and booster tails on vbp
+    # load, booster tail and half the tail on vbp
     end, half = dummy("pmos", "avdd", **load), p("vbp", "avdd", "tail", tail)
     y = block.row(y, [end, p("vbp", "avdd", "btp", btail), p("vbp", "avdd", "loadp", load),
-                      p("vbp", "avdd", "loadn", load), half, TAP, half,
-                      p("vbp", "avdd", "loadn", load), p("vbp", "avdd", "loadp", load),
-                      p("vbp", "avdd", "btn", btail), end], well="avdd")
+                      p("vbp", "avdd", "loadp", load), half], well="avdd", order="avdd btp loadp tail avdd".split())
 
-    # input pair, common centroid
+    # input pair, xinp here and xinn in the mirror
     end = dummy("pmos", "tail", **pair)
-    plus, minus = p("inp", "tail", "foldp", pair), p("inn", "tail", "foldn", pair)
-    y = block.row(y, [end, plus, minus, minus, plus, end], well="tail")
-    block.row(y, [end, minus, plus, plus, minus, end], well="tail")
+    plus = p("inp", "tail", "foldp", pair)
+    y = block.row(y, [end, plus, plus, end], well="tail", order="tail foldp tail".split())
+    block.row(y, [end, plus, plus, end], well="tail", order="tail foldp tail".split())
 
     block.finish("inp inn outp outn cmc vbp vbpc vbnc vbn avdd vss".split(),
-                 order="inp inn foldp foldn outp outn tail".split())
+                 order="inp foldp outn gbp bdp btp loadp tail vbn cmc vbnc vbpc vbp avdd vss".split())
     return block
 
 
@@ -270,7 +314,8 @@ def cmfb():
     gap = 2.5
     sense_gap = 2.6                  # puts the cmc stubs of xsp and xsn on their columns
 
-    block = Block("cmfb")
+    # the outp half only, mirrored about the phi1b column as in the ota
+    block = Block("cmfb", swap=mirrored(CMFB_SWAP))
 
     def n(gate, source, drain, size=switch):
         return Fet("nmos", gate, source, drain, **size)
@@ -278,28 +323,23 @@ def cmfb():
     # Top and bottom plate tracks are kept in separate groups, because a track between a top
     # plate and a bottom plate acts as an extra switched capacitor to the wrong reference.
 
-    # references in phi2, mirrored about the middle
+    # references in phi2
     end = dummy("nmos", "vss", **switch)
     y = block.row(0, [end, n("phi2", "vcm", "tpl"), n("phi2", "vbcm", "bpl"), n("phi2", "vrefp", "tph"),
-                      n("phi2", "vbcm", "bph"), n("phi2", "bnh", "vbcm"), n("phi2", "tnh", "vrefp"),
-                      n("phi2", "bnl", "vbcm"), n("phi2", "tnl", "vcm"), end],
-                  order="vss vcm tpl tnl vrefp tph tnh vss vbcm bpl bnl bph bnh vss".split())
+                      n("phi2", "vbcm", "bph"), end],
+                  order="vss vcm tpl vrefp tph vss vbcm bpl bph vss".split())
 
     # outputs in phi1 with the cmc dummies, cmc on top between vss shields
     y = block.row(y, [end, n("phi1", "outp", "tpl"), n("phi1", "cmc", "bpl"), n("phi1b", "cmc", "cmc", half),
-                      n("phi1", "outp", "tph"), n("phi1", "cmc", "bph"), n("phi1b", "cmc", "cmc", half),
-                      n("phi1b", "cmc", "cmc", half), n("phi1", "bnh", "cmc"), n("phi1", "tnh", "outn"),
-                      n("phi1b", "cmc", "cmc", half), n("phi1", "bnl", "cmc"), n("phi1", "tnl", "outn"), end],
-                  order="vss outp tpl tph outn tnh tnl vss bpl bph bnh bnl vss cmc vss".split())
+                      n("phi1", "outp", "tph"), n("phi1", "cmc", "bph"), n("phi1b", "cmc", "cmc", half), end],
+                  order="vss outp tpl tph vss bpl bph vss cmc vss".split())
 
-    # columns, mirrored about phi1b with both cmc columns between vss
-    outside = "avdd phi2b phi2 vcm tpl tph vrefp vss bpl bph vbcm vss outp vss cmc vss phi1".split()
-    swap = dict(tpl="tnl", tph="tnh", bpl="bnl", bph="bnh", outp="outn")
-    columns = outside + ["phi1b"] + [swap.get(net, net) for net in reversed(outside)]
-    middle = block.right + 1.0 + len(outside) * COLUMN_PITCH
+    # columns, both cmc columns between vss
+    columns = "avdd phi2b phi2 vcm tpl tph vrefp vss bpl bph vbcm vss outp vss cmc vss phi1 phi1b".split()
+    middle = block.right + 1.0 + (len(columns) - 1) * COLUMN_PITCH
 
-    # capacitor tracks, the p side left of the middle and the n side right of it
-    bundle = "cmc outp outn vss tpl tnl tph tnh vss bpl bnl bph bnh".split()
+    # capacitor tracks
+    bundle = "cmc outp vss tpl tph vss bpl bph".split()
     track_y = {}
     for index, net in enumerate(bundle):
         if net == "vss":
@@ -307,18 +347,14 @@ def cmfb():
         else:
             track_y[net] = y + index * TRACK_PITCH
 
-    # capacitors, sense pair in the middle over the columns, switched ones mirrored outside it
+    # capacitors, the sense one next to the axis over the columns
     cap_y = y + len(bundle) * TRACK_PITCH + 3.0
     x = middle - sense_gap / 2 - sense
     capacitor(block, x, cap_y, sense, "cmc", "outp", track_y, mirror=True)
     capacitor(block, x - gap - unit, cap_y, unit, "tph", "bph", track_y, mirror=True)
     capacitor(block, x - 2 * (gap + unit), cap_y, unit, "tpl", "bpl", track_y, mirror=True)
-    x = middle + sense_gap / 2
-    capacitor(block, x, cap_y, sense, "cmc", "outn", track_y)
-    capacitor(block, x + sense + gap, cap_y, unit, "tnh", "bnh", track_y)
-    capacitor(block, x + sense + gap + unit + gap, cap_y, unit, "tnl", "bnl", track_y)
 
-    block.finish("outp outn cmc vbcm vcm vrefp phi1 phi1b phi2 phi2b avdd vss".split(), order=columns, trim=True)
+    block.finish("outp outn cmc vbcm vcm vrefp phi1 phi1b phi2 phi2b avdd vss".split(), order=columns)
     return block
 
 
@@ -331,7 +367,7 @@ def chopper_ota():
     block.row(0, [end, Fet("nmos", "c", "ap", "bp", **switch), Fet("nmos", "cb", "ap", "bn", **switch),
                   Fet("nmos", "cb", "bp", "an", **switch), Fet("nmos", "c", "bn", "an", **switch), end],
               order="vss ap bp bn an vss".split())
-    block.finish("ap an bp bn c cb vss".split(), order="c vss ap bp cb bn an vss c".split())
+    block.finish("ap an bp bn c cb vss".split(), order="c vss ap bp cb bn an vss c".split(), span=True)
     return block
 
 
@@ -347,11 +383,19 @@ def chopper_in():
                           Fet(kind, off, "outp", "inn", **switch), Fet(kind, on, "outn", "inn", **switch), end],
                       well=well, order=[rail, "inp", "outp", "outn", "inn", rail])
     block.finish("inp inn outp outn ci cib avdd vss".split(),
-                 order="ci vss avdd inp outp cib outn inn avdd vss ci".split())
+                 order="ci vss avdd inp outp cib outn inn avdd vss ci".split(), span=True)
     return block
 
 
+# devices and their nets, for the plot
 os.makedirs("build/gds", exist_ok=True)
+placement = {}
 for build in (ota, cmfb, chopper_ota, chopper_in):
     block = build()
     block.cell.write(f"build/gds/{block.cell.name}.gds")
+    placement[block.cell.name] = [
+        dict(kind=fet.kind, gate=fet.gate, source=fet.source, drain=fet.drain,
+             box=[round(value, 3) for value in (box.left, box.bottom, box.right, box.top)])
+        for fet, box in block.devices]
+with open("build/gds/placement.json", "w") as file:
+    json.dump(placement, file, indent=1)

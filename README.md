@@ -90,11 +90,19 @@ isolated capacitor pair holds its common mode on it.
 
 ota, cmfb, chopper_ota and chopper_in are drawn by `layout/core.py`, a
 klayout.db script that places the kit's PCells one at a time and writes
-`build/gds/CELL.gds` (`make layout`). The OTA input pair is an ABBA/BAAB array
-in its own well tied to the tail, with a dummy at each end of each row, the
-sinks and loads are interdigitated, both choppers are mirrored with matched
-wiring, and the CMFB capacitors are placed symmetrically about a central
-column bank with cmc shielded by vss. `signoff/core.toml` checks the four
+`build/gds/CELL.gds` (`make layout`). The OTA and the CMFB are drawn as their
+p half only, and the n half is its mirror image about the central column, so
+every coupling of a p net equals that of its n net. Nets shared by both halves
+(supplies, bias, clocks, tail and cmc) cross the axis on their own tracks. The
+OTA input pair therefore has xinp in the left half and xinn in the right, two
+rows of two units each with a dummy at each end of each row, in wells tied to
+the tail. The choppers hold crossed pairs, which no mirror image can split into
+halves, so their devices are mirrored about the middle, every row's tracks are
+mirrored about the middle of the row with a rail outermost, and every column
+crosses every track. `python3 layout/couplings.py`, run after `signoff
+extract`, prints each extracted coupling beside its mirror and fails above
+0.3 fF on the ports (inp, inn, outp, outn and the chopper ports) or above 10 %
+on the OTA's internal nodes and the CMFB's plates. `signoff/core.toml` checks the four
 cells (DRC, LVS, extraction) and holds the extracted OTA's gain. Every bench
 of `signoff/thessa.toml` simulates these four cells as extracted, with the
 other blocks as schematics, so a figure whose source reads "schematic" in the
@@ -103,10 +111,10 @@ these cells.
 
 | Cell | Area (µm²) |
 |---|---|
-| ota | 8040 |
-| cmfb | 4626 |
-| chopper_ota | 389 |
-| chopper_in | 728 |
+| ota | 7182 |
+| cmfb | 3850 |
+| chopper_ota | 285 |
+| chopper_in | 572 |
 
 ![drawn core](doc/core.png)
 
