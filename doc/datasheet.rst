@@ -708,9 +708,10 @@ Drawn core
 
 ota, cmfb, chopper_ota and chopper_in are drawn by layout/core.py with the
 kit's PCells. The OTA and the CMFB are each drawn as one half and its mirror
-image, so xinp (magenta in the plot) is in the left half of the OTA and xinn
-(cyan) in the right. The choppers are mirrored about their middle, with
-mirrored track orders.
+image with the p and n nets swapped. The OTA's input pair is a common-centroid
+array of two rows, with xinp (magenta in the plot) and xinn (cyan) in both
+halves, and inp and inn cross once at the axis. The choppers are mirrored
+about their middle, with mirrored track orders.
 signoff/core.toml checks DRC, LVS and the extracted OTA's gain.
 
 .. image:: core.png

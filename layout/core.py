@@ -20,6 +20,8 @@ TRACK_PITCH = 0.7
 TRACK_WIDTH = 0.3
 COLUMN_PITCH = 0.8
 ROW_GAP = 1.5
+AXIS_GAP = 2.0       # row end to axis, for NW.b1 between the booster wells btp and btn
+CROSSING = 0.6       # half tracks of a crossing pair stop this far short of the axis
 
 
 def rect(cell, name, x1, y1, x2, y2):
@@ -69,26 +71,36 @@ class Block:
 
     With swap (a map of each p net to its n net and back) the rows and columns drawn are the
     left half only, and finish places its mirror image, with the nets swapped, right of the
-    last column, which is the axis. Nets left out of swap are shared: their tracks cross the axis."""
+    last column, which is the axis. Nets left out of swap are shared: their tracks cross the axis.
 
-    def __init__(self, name, swap=None):
+    With outer, the rows end at the axis instead and the columns stand left of them, at the
+    outer edges of the cell, so that matched devices sit close to the axis."""
+
+    def __init__(self, name, swap=None, outer=False):
         self.name = name
         self.swap = swap
+        self.outer = outer
         self.cell = layout.create_cell(f"{name}_half" if swap else name)
         self.tracks = []
         self.devices = []
+        self.crossings = []
         self.right = 0.0
 
-    def track(self, net, y, x):
-        self.tracks.append((net, y, x))
+    def track(self, net, y, x, reach=None):
+        self.tracks.append((net, y, x, reach))
 
-    def row(self, y, items, well=None, order=()):
+    def row(self, y, items, well=None, order=(), cross=()):
         """Place the devices left to right above y, with a tap at each end, and return the top of the row.
 
         order gives the tracks above the row from the bottom up; a net may repeat, and its
-        first track is the one wired to the devices."""
+        first track is the one wired to the devices. cross names pairs of a p net and its n net
+        whose tracks in this row run to the axis and change places there (outer only)."""
         fets = list(items)
         cell, pmos = self.cell, fets[0].kind == "pmos"
+        devices = [pcell(fet.kind, w=f"{fet.w * fet.ng:.3f}u", l=f"{fet.l}u", ng=str(fet.ng)) for fet in fets]
+        widths = [boxes(device, "activ")[0].width() for device in devices]
+        length = 2 * (1.0 + TAP_GAP) + sum(widths) + (len(fets) - 1) * UNIT_GAP
+        start = -length if self.outer else 0.0
         tap_net = well if pmos else "vss"
         tops = list(order) or [tap_net]
         tops += [net for net in dict.fromkeys(net for fet in fets for net in fet.strips()) if net not in tops]
@@ -97,12 +109,13 @@ class Block:
         bar = -0.5 - 0.18
         base = y + 0.15 + (len(gates) - 1) * TRACK_PITCH + 0.6 - bar
         top_y = {}
-        for index, net in enumerate(tops):
-            top_y.setdefault(net, base + wide + 0.9 + index * TRACK_PITCH)
-            self.track(net, base + wide + 0.9 + index * TRACK_PITCH, -0.5)
+        tracks = [(net, base + wide + 0.9 + index * TRACK_PITCH) for index, net in enumerate(tops)]
+        for net, ty in tracks:
+            top_y.setdefault(net, ty)
         gate_y = {net: base + bar - 0.6 - index * TRACK_PITCH for index, net in enumerate(gates)}
+        tracks += gate_y.items()
         highest, lowest = max(top_y.values()) + 0.105, min(gate_y.values()) - 0.105
-        x = 0.0
+        x = start
 
         def tap(x):
             place(cell, pcell("ntap1" if pmos else "ptap1", w="1u", l="1u"), x, base)
@@ -111,8 +124,7 @@ class Block:
 
         tap(x)
         x += 1.0 + TAP_GAP
-        for fet in fets:
-            device = pcell(fet.kind, w=f"{fet.w * fet.ng:.3f}u", l=f"{fet.l}u", ng=str(fet.ng))
+        for fet, device in zip(fets, devices):
             place(cell, device, x, base)
             self.devices.append((fet, boxes(device, "activ")[0].moved(db.DVector(x, base))))
             strips = sorted({(box.left + box.right) / 2 for box in boxes(device, "cont")})
@@ -141,9 +153,18 @@ class Block:
         # The kit's deck derives nBuLay from every NWell over 3 um wide, and ntap1 draws its own.
         # A well 1.3 um beyond the taps holds the taps' nBuLay inside the derived one.
         if pmos:
-            rect(cell, "nwell", -1.3, base - 1.3, end + 1.3, base + max(wide + 0.4, 2.3))
-        for net, gy in gate_y.items():
-            self.track(net, gy, -0.5)
+            rect(cell, "nwell", start - 1.3, base - 1.3, end + 1.3, base + max(wide + 0.4, 2.3))
+
+        # each pair crosses on its first tracks in the row
+        crossing = {net for pair in cross for net in pair}
+        for net, ty in tracks:
+            if net in crossing:
+                crossing.discard(net)
+                self.track(net, ty, start - 0.5, "axis")
+            else:
+                self.track(net, ty, start - 0.5, end)
+        self.crossings += [(top_y.get(first, gate_y.get(first)), top_y.get(second, gate_y.get(second)))
+                           for first, second in cross]
         self.right = max(self.right, end + 0.5)
         return base + wide + 0.9 + (len(tops) - 1) * TRACK_PITCH + 0.15 + ROW_GAP
 
@@ -153,8 +174,13 @@ class Block:
         With trim, the columns are order and any net it leaves out, once each, and every
         track runs only as far as the outermost column of its net. With span, every column
         runs from the lowest track to the highest, so that it crosses every track."""
-        drawn = {net for net, _, _ in self.tracks}
-        if self.swap:
+        drawn = {net for net, _, _, _ in self.tracks}
+        if self.outer:
+            half = drawn | set(order)
+            ports = [net for net in ports if net in half or self.swap.get(net) not in half]
+            nets = list(order) + sorted((drawn | set(ports)) - set(order))
+            trim = True
+        elif self.swap:
             # the axis column stays last, and the ports of the n half come from the mirror
             half = drawn | set(order)
             ports = [net for net in ports if net in half or self.swap.get(net) not in half]
@@ -162,34 +188,43 @@ class Block:
             trim = True
         else:
             nets = list(order) + sorted((drawn | set(ports)) - set(order))
-        columns = [(net, self.right + 1.0 + index * COLUMN_PITCH) for index, net in enumerate(nets)]
-        end = columns[-1][1] + 0.4
+        if self.outer:
+            start = min(x for _, _, x, _ in self.tracks) - 1.0 - (len(nets) - 1) * COLUMN_PITCH
+            columns = [(net, start + index * COLUMN_PITCH) for index, net in enumerate(nets)]
+            axis = self.right + AXIS_GAP
+            end = axis
+        else:
+            columns = [(net, self.right + 1.0 + index * COLUMN_PITCH) for index, net in enumerate(nets)]
+            axis = columns[-1][1]
+            end = axis + 0.4
 
         # A shared port with no tracks would leave its mirror image floating, so each gets a
         # track of its own to the axis.
         if self.swap:
-            spare = max(y for _, y, _ in self.tracks) + 1.0
+            spare = max(y for _, y, _, _ in self.tracks) + 1.0
             for net, x in columns:
                 if net not in drawn and net not in self.swap:
                     self.track(net, spare, x)
                     spare += TRACK_PITCH
 
-        for net, y, x in self.tracks:
+        for net, y, x, reach in self.tracks:
             left, right = x, end
             if trim:
-                reach = [column for name, column in columns if name == net]
-                left, right = min(x, min(reach) - 0.4), max(x, max(reach) + 0.4)
+                stubs = [column for name, column in columns if name == net]
+                left, right = min(x, min(stubs) - 0.4), max(x, max(stubs) + 0.4)
+            if self.outer and reach is not None:
+                right = axis - CROSSING if reach == "axis" else reach
             if self.swap and net not in self.swap:
                 right = end
             rect(self.cell, "metal2", left, y - TRACK_WIDTH / 2, right, y + TRACK_WIDTH / 2)
-        bottom = min(y for _, y, _ in self.tracks) - 0.25
-        top = max(y for _, y, _ in self.tracks) + 0.25
+        bottom = min(y for _, y, _, _ in self.tracks) - 0.25
+        top = max(y for _, y, _, _ in self.tracks) + 0.25
         labels = {}
         for net, x in columns:
-            ys = [y for name, y, _ in self.tracks if name == net]
+            ys = [y for name, y, _, _ in self.tracks if name == net]
             for y in ys:
                 via2(self.cell, x, y)
-            ys = ys or [max(y for _, y, _ in self.tracks) + 1.0]
+            ys = ys or [max(y for _, y, _, _ in self.tracks) + 1.0]
             low, high = min(ys) - 0.25, max(max(ys) + 0.25, min(ys) + 2.0)
             if span:
                 low, high = bottom, max(top, bottom + 2.0)
@@ -198,7 +233,6 @@ class Block:
                 labels.setdefault(net, (x, high - 0.3))
         cell = self.cell
         if self.swap:
-            axis = columns[-1][1]
             cell = layout.create_cell(self.name)
             place(cell, self.cell, 0, 0)
             cell.insert(db.DCellInstArray(self.cell.cell_index(), db.DTrans(db.DTrans.M90, db.DVector(2 * axis, 0))))
@@ -210,9 +244,28 @@ class Block:
                 mirror = Fet(fet.kind, *(self.swap.get(net, net) for net in (fet.gate, fet.source, fet.drain)),
                              fet.w, fet.l, fet.ng)
                 self.devices.append((mirror, db.DBox(2 * axis - box.right, box.bottom, 2 * axis - box.left, box.top)))
+            for first, second in self.crossings:
+                cross(cell, axis, first, second)
             self.cell = cell
         for net, (x, y) in labels.items():
             cell.shapes(layout.layer(*LAYERS["metal3.label"])).insert(db.DText(net, db.DTrans(x, y)))
+
+
+def cross(cell, axis, first, second):
+    """Join the half tracks at first and second (a p net and its n net) to their mirror images.
+
+    The p net steps across on metal2 and the n net bridges it on metal3, which is the one
+    place where the two halves differ."""
+    low, high = min(first, second) - TRACK_WIDTH / 2, max(first, second) + TRACK_WIDTH / 2
+    half = TRACK_WIDTH / 2
+    rect(cell, "metal2", axis - CROSSING, first - half, axis + half, first + half)
+    rect(cell, "metal2", axis - half, low, axis + half, high)
+    rect(cell, "metal2", axis - half, second - half, axis + CROSSING, second + half)
+    via2(cell, axis - CROSSING - half, second)
+    rect(cell, "metal3", axis - CROSSING - TRACK_WIDTH, min(first, second) - half,
+         axis - CROSSING, max(first, second) + half)
+    rect(cell, "metal3", axis - CROSSING - TRACK_WIDTH, first - half, axis + CROSSING + TRACK_WIDTH, first + half)
+    via2(cell, axis + CROSSING + half, first)
 
 
 def capacitor(block, x, y, w, top, bottom, track_y, mirror=False):
@@ -257,9 +310,9 @@ def ota():
     bload = dict(w=1, l=2)
     clamp = dict(w=0.5, l=0.13)      # xclp and xcln
 
-    # Only the foldp half is drawn. Its mirror image about the last column carries the foldn
-    # half, so every coupling of a p net equals that of its n net.
-    block = Block("ota", swap=mirrored(OTA_SWAP))
+    # Only the left half is drawn. Its mirror image with the nets swapped completes the cell, so
+    # every coupling of a p net equals that of its n net.
+    block = Block("ota", swap=mirrored(OTA_SWAP), outer=True)
 
     def p(gate, source, drain, size):
         return Fet("pmos", gate, source, drain, **size)
@@ -267,10 +320,11 @@ def ota():
     def n(gate, source, drain, size):
         return Fet("nmos", gate, source, drain, **size)
 
-    # nmos sinks, interdigitated
+    # nmos sinks, interdigitated over two rows
     a, c = n("vbn", "vss", "foldp", sink), n("cmc", "vss", "foldp", sink)
     end = dummy("nmos", "vss", **sink)
-    y = block.row(0, [end, a, c, c, a, a, c, c, a], order="vss foldp vss".split())
+    y = block.row(0, [end, a, c, c, a], order="vss foldp vss".split())
+    y = block.row(y, [end, c, a, a, c], order="vss foldp vss".split())
 
     # nmos cascodes with the fold clamp, and booster loads
     end = dummy("nmos", "vss", **ncas)
@@ -290,19 +344,22 @@ def ota():
     end, cascode = dummy("pmos", "avdd", **pcas), p("vbpc", "loadp", "outn", pcas)
     y = block.row(y, [end, cascode, cascode, end], well="avdd", order="avdd loadp outn avdd".split())
 
-    # load, booster tail and half the tail on vbp
+    # booster tail, half the tail and the load on vbp
     end, half = dummy("pmos", "avdd", **load), p("vbp", "avdd", "tail", tail)
-    y = block.row(y, [end, p("vbp", "avdd", "btp", btail), p("vbp", "avdd", "loadp", load),
-                      p("vbp", "avdd", "loadp", load), half], well="avdd", order="avdd btp loadp tail avdd".split())
+    y = block.row(y, [end, p("vbp", "avdd", "btp", btail), half, p("vbp", "avdd", "loadp", load),
+                      p("vbp", "avdd", "loadp", load)], well="avdd", order="avdd btp loadp tail avdd".split())
 
-    # input pair, xinp here and xinn in the mirror
+    # input pair in common centroid
+    # The mirror turns each xinp unit into an xinn unit, so the rows read A B | A B and B A | B A
+    # across the axis. inp and inn, and foldp and foldn, change places at the axis in the lower row.
     end = dummy("pmos", "tail", **pair)
-    plus = p("inp", "tail", "foldp", pair)
-    y = block.row(y, [end, plus, plus, end], well="tail", order="tail foldp tail".split())
-    block.row(y, [end, plus, plus, end], well="tail", order="tail foldp tail".split())
+    plus, minus = p("inp", "tail", "foldp", pair), p("inn", "tail", "foldn", pair)
+    y = block.row(y, [end, plus, minus, end], well="tail", order="tail foldp foldn tail".split(),
+                  cross=[("inp", "inn"), ("foldp", "foldn")])
+    block.row(y, [end, minus, plus, end], well="tail", order="tail foldp foldn tail".split())
 
     block.finish("inp inn outp outn cmc vbp vbpc vbnc vbn avdd vss".split(),
-                 order="inp foldp outn gbp bdp btp loadp tail vbn cmc vbnc vbpc vbp avdd vss".split())
+                 order="inp inn foldp foldn outn gbp bdp btp loadp tail vbn cmc vbnc vbpc vbp avdd vss".split())
     return block
 
 

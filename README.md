@@ -91,16 +91,22 @@ isolated capacitor pair holds its common mode on it.
 ota, cmfb, chopper_ota and chopper_in are drawn by `layout/core.py`, a
 klayout.db script that places the kit's PCells one at a time and writes
 `build/gds/CELL.gds` (`make layout`). The OTA and the CMFB are drawn as their
-p half only, and the n half is its mirror image about the central column, so
-every coupling of a p net equals that of its n net. Nets shared by both halves
-(supplies, bias, clocks, tail and cmc) cross the axis on their own tracks. The
-OTA input pair therefore has xinp in the left half and xinn in the right, two
-rows of two units each with a dummy at each end of each row, in wells tied to
-the tail. The choppers hold crossed pairs, which no mirror image can split into
-halves, so their devices are mirrored about the middle, every row's tracks are
-mirrored about the middle of the row with a rail outermost, and every column
-crosses every track. `python3 layout/couplings.py`, run after `signoff
-extract`, prints each extracted coupling beside its mirror and fails above
+p half only, and the n half is its mirror image with the p and n nets swapped,
+so every coupling of a p net equals that of its n net. Nets shared by both
+halves (supplies, bias, clocks, tail and cmc) cross the axis on their own
+tracks. The CMFB is mirrored about its phi1b column. In the OTA the rows end
+at the axis and the columns stand at the outer edges, so that matched devices
+are placed close to the axis. The mirror turns each unit of xinp into a unit of
+xinn, so the input pair is a common-centroid array of two rows that read
+A B | A B and B A | B A across the axis (A for xinp, B for xinn), with a dummy
+at each end of each half row, in wells tied to the tail. inp and inn, and foldp
+and foldn, must then change places at the axis in the lower pair row. This
+crossing is the only place where the two halves differ: the p net steps across
+on metal2 and the n net bridges it on metal3. The choppers hold crossed pairs,
+which no mirror image can split into halves, so their devices are mirrored
+about the middle, every row's tracks are mirrored about the middle of the row
+with a rail outermost, and every column crosses every track.
+`python3 layout/couplings.py`, run after `signoff extract`, prints each extracted coupling beside its mirror and fails above
 0.3 fF on the ports (inp, inn, outp, outn and the chopper ports) or above 10 %
 on the OTA's internal nodes and the CMFB's plates. `signoff/core.toml` checks the four
 cells (DRC, LVS, extraction) and holds the extracted OTA's gain. Every bench
@@ -111,10 +117,23 @@ these cells.
 
 | Cell | Area (µm²) |
 |---|---|
-| ota | 7182 |
+| ota | 7367 |
 | cmfb | 3850 |
 | chopper_ota | 285 |
 | chopper_in | 572 |
+
+Both devices of each matched pair of the OTA have their centroids at the same
+height. Their horizontal distance, from the diffusion boxes in
+`build/gds/placement.json`, is listed below.
+
+| Devices | Centroid distance (µm) |
+|---|---|
+| xinp, xinn | 0 |
+| xsbp, xsbn | 20.2 |
+| xscp, xscn | 20.2 |
+| xplp, xpln | 14.3 |
+| xpcp, xpcn | 16.2 |
+| xncp, xncn | 16.2 |
 
 ![drawn core](doc/core.png)
 
