@@ -5,7 +5,7 @@ CONFIG = signoff/thessa.toml
 CORNERS = tt,slow,fast
 CROSSINGS = ss_cold,ff_hot_low,ff_wcs,ss_bcs
 
-.PHONY: all typical check test layout signoff pending robust timing budget crossings decimator model model-mismatch plots clean
+.PHONY: all typical check test layout couplings signoff pending robust timing budget crossings decimator model model-mismatch plots clean
 
 all: typical
 
@@ -13,7 +13,7 @@ typical: layout
 	$(SIGNOFF) sim $(CONFIG) tran_dc --corner tt
 	@cat build/signoff/thessa.sim.tran_dc/spec/table.md
 
-check: test layout
+check: test layout couplings
 	$(SIGNOFF) run signoff/core.toml; core=$$?; \
 	$(SIGNOFF) run $(CONFIG); status=$$?; \
 	$(MAKE) --no-print-directory pending; \
@@ -24,6 +24,11 @@ layout:
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# each extracted coupling of the core beside its mirror
+couplings: layout
+	$(SIGNOFF) extract $(CONFIG) ota cmfb chopper_ota chopper_in
+	$(PYTHON) layout/couplings.py
 
 pending:
 	@echo "signoff/pending:"

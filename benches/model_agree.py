@@ -52,7 +52,7 @@ def main():
     try:
         corner = blocks.Corner()
         parameters, figures = blocks.parameters(corner)
-        record = model.Modulator(parameters).run(model.level(LEVEL), CYCLES)
+        record = model.Modulator(parameters, c_start=blocks.C_START).run(model.level(LEVEL), CYCLES)
         from_model = model_estimate(record, CYCLES - balance.CYCLES - 1, balance.CYCLES)
         print(f"model_estimate_uv = {from_model * 1e6:.3f}")
         print(f"residual_uv = {figures['residual_uv']:.3f}")

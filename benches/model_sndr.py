@@ -48,6 +48,7 @@ def main():
 
         main_record = record(parameters, AMPLITUDE)
         figures["sndr_db"] = sndr(main_record.y)
+        figures["sndr_jitter10_db"] = sndr(record(replace(parameters, jitter=10 * JITTER), AMPLITUDE).y)
         figures["decimated_sndr_db"] = decimated_sndr(main_record.y)
         figures["int1_peak_vref"] = float(np.abs(main_record.w1).max() / parameters.vref)
         figures["int2_peak_vref"] = float(np.abs(main_record.w2).max() / parameters.vref)

@@ -1,7 +1,13 @@
+import re
+from pathlib import Path
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 
 from thessa import blocks, model
+
+ROOT = Path(__file__).resolve().parents[1]
 
 CAPS = model.Capacitors(1.25e-12, 1e-12, 0.125e-12, 10e-12, 2e-12)
 LEAK = 0.998
@@ -50,6 +56,40 @@ def test_fit_reads_the_residual_of_int1():
     found = blocks.fit(CAPS, c, d, shifted, w2, s2, s3, vref)
     assert found["residual_uv"] == pytest.approx(offset * 1e6, abs=1.0)
     assert found["int2_fit_rms_uv"] < 20.0
+
+
+def test_model_is_fitted_on_no_run_at_the_level_it_is_compared_at(tmp_path, monkeypatch):
+    written = []
+
+    def stop(corner, deck, name):
+        written.append((deck, (corner.folder / name / "decisions.inc").read_text()))
+        raise blocks.BlockError("stopped before ngspice")
+
+    # every transistor run that the model's parameters start, stopped at its deck
+    monkeypatch.setattr(blocks, "simulate", stop)
+    monkeypatch.setattr(blocks, "ota", lambda corner: {"parameters": None})
+    corner = SimpleNamespace(folder=tmp_path, dvdd=1.2, capacitors=lambda: CAPS)
+    with pytest.raises(blocks.BlockError):
+        blocks.parameters(corner)
+    assert [deck for deck, _ in written] == ["model_transfer.sp"]
+    fitted = float(re.search(r"vdiff=(\S+)", written[0][1]).group(1))
+
+    compared = float(re.search(r"vdiff=(\S+)", (ROOT / "benches/model_agree.sp").read_text()).group(1))
+    level = float(re.search(r"^LEVEL = (\S+)$", (ROOT / "benches/model_agree.py").read_text(), re.M).group(1))
+    assert fitted == 0.0
+    assert compared == level == 0.1
+
+
+def test_bits_reach_the_clock_generator_after_latch_and_before_phi2():
+    c, d = blocks.bits(8, 0.1)
+    first = 30e-6
+    text = blocks.decisions(d, 1.2, first)
+    source = re.search(r"^vd ds 0 pwl\((.*)\)$", text, re.M).group(1).split()
+    points = np.array(source, dtype=float).reshape(-1, 2)
+    edges = points[2::2, 0]
+    phase = (edges - first) % model.PERIOD
+    assert len(edges) == np.count_nonzero(np.diff(d))
+    assert ((phase > model.SAMPLE) & (phase + blocks.EDGE < model.PHI2_START)).all()
 
 
 def test_fit_fails_on_a_flipped_sample():

@@ -10,10 +10,11 @@ from thessa import balance, model, rawfile
 
 ROOT = Path(__file__).resolve().parents[1]
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
-TRAMP = 10e-6
+TRAMP = 20e-6
 EDGE = 2e-9
-GATE_DELAY = 1e-9
-TRANSFER_INPUT = 0.1
+DECISION = 3e-9
+C_START = -1.0
+TRANSFER_INPUT = 0.0
 TRANSFER_CYCLES = 32
 FIT_CYCLES = 16
 BENCH_LOAD = 2e-12
@@ -195,74 +196,67 @@ def crossing(time, signal, level):
     return instants[rising][0]
 
 
-# one phi1 transfer of int2, in a run of the analog path
+# one phi1 transfer of int2, in a run of the analog path and clock generator
 
 def bits(cycles, level, c_start=1.0):
     record = model.Modulator(model.Parameters.ideal(), c_start=c_start).run(model.level(level), cycles)
     return record.c, record.d
 
 
-def pwl(name, events, dvdd, start=0.0):
-    """A phase source through 50 ohm: events are (time, high) pairs."""
-    points = [(0.0, start)]
-    for time, high in events:
-        value = dvdd if high else 0.0
-        if value != points[-1][1]:
-            points += [(time, points[-1][1]), (time + EDGE, value)]
-    text = " ".join(f"{time:.12g} {value:.6g}" for time, value in points)
-    return f"v{name} {name}s 0 pwl({text})\nr{name} {name}s {name} 50\n"
-
-
-def phases(c, d, dvdd, first):
-    """Phase, chopper and DAC gate sources in the clock generator's slots, for cycles from the instant first."""
-    period = model.PERIOD
-    signals = {name: [] for name in ("phi1", "phi1e", "phi2", "phi2e", "c", "ci", "dacp", "dacn")}
-    for n in range(len(c)):
-        start = first + n * period
-        phi2 = start + model.PHI2_START
-        signals["phi1"] += [(start, True), (start + model.PHI1_END, False)]
-        signals["phi1e"] += [(start, True), (start + model.SAMPLE, False)]
-        signals["phi2"] += [(phi2, True), (start + model.PHI2_END, False)]
-        signals["phi2e"] += [(phi2, True), (start + model.PHI2E_END, False)]
-        next_c = c[n + 1] if n + 1 < len(c) else -c[n]
-        signals["ci"] += [(phi2, next_c > 0)]
-        signals["c"] += [(start + model.CHOP, next_c > 0)]
-        signals["dacp"] += [(phi2 + GATE_DELAY, d[n] > 0), (start + model.PHI2_END + GATE_DELAY, False)]
-        signals["dacn"] += [(phi2 + GATE_DELAY, d[n] < 0), (start + model.PHI2_END + GATE_DELAY, False)]
-
-    text = []
-    for name, events in signals.items():
-        begin = c[0] > 0 if name in ("c", "ci") else False
-        text.append(pwl(name, events, dvdd, dvdd if begin else 0.0))
-        if name in ("phi1", "phi2", "c", "ci", "dacp", "dacn"):
-            inverted = [(time, not high) for time, high in events]
-            text.append(pwl(name + "b", inverted, dvdd, 0.0 if begin else dvdd))
-    return "".join(text)
+def decisions(d, dvdd, first, delay=DECISION):
+    """The comparator's bits as sources through 50 ohm, each set delay after the master edge that raises latch."""
+    sources = []
+    for name, high in (("d", d > 0), ("db", d < 0)):
+        points = [(0.0, 0.0), (TRAMP, dvdd if high[0] else 0.0)]
+        for n in range(1, len(d)):
+            if high[n] != high[n - 1]:
+                edge = first + n * model.PERIOD + model.SAMPLE + delay
+                points += [(edge, points[-1][1]), (edge + EDGE, dvdd if high[n] else 0.0)]
+        text = " ".join(f"{time:.12g} {value:.6g}" for time, value in points)
+        sources.append(f"v{name} {name}s 0 pwl({text})\nr{name} {name}s {name} 50\n")
+    return "".join(sources)
 
 
 def transfer(corner, caps, level=TRANSFER_INPUT, cycles=TRANSFER_CYCLES):
     """int1 and int2 on transistors through a fixed bit sequence, and int2's fitted gain, leak and injection."""
-    c, d = bits(cycles, level)
-    first = TRAMP + 1e-6
+    # the clock generator leaves reset with c low
+    c, d = bits(cycles, level, C_START)
+    first = TRAMP + 9 * model.MASTER
     folder = corner.folder / "transfer"
     folder.mkdir(parents=True, exist_ok=True)
-    stop = first + cycles * model.PERIOD
+    stop = first + (cycles + 0.05) * model.PERIOD
     header = f".param vdiff={level} tstop={stop:.12g}\n"
-    (folder / "phases.inc").write_text(header + phases(c, d, corner.dvdd, first))
+    (folder / "decisions.inc").write_text(header + decisions(d, corner.dvdd, first))
     simulate(corner, "model_transfer.sp", "transfer")
 
     vectors = rawfile.read(folder / "transfer.raw")
-    for name in ("time", "w1", "w2", "s2", "s3", "vref"):
+    for name in ("time", "w1", "w2", "s2", "s3", "vref", "chop", "p1", "p2"):
         if name not in vectors or not np.isfinite(vectors[name]).all():
             raise BlockError(f"transfer.raw has no finite vector {name}")
     time = vectors["time"]
     if time[-1] < stop * (1 - 1e-6):
         raise BlockError(f"the transfer run stopped at {time[-1] * 1e6:.2f} us of {stop * 1e6:.2f} us")
 
+    # the clock generator's own phases, one pulse of each a cycle after reset
+    threshold = corner.dvdd / 2
+    rises2, falls2 = balance.pulses(time, vectors["p2"], threshold)
+    after = rises2 > first
+    rises2, falls2 = rises2[after], falls2[after]
+    falls1 = balance.pulses(time, vectors["p1"], threshold)[1]
+    falls1 = falls1[falls1 > first]
+    if rises2.size != cycles or falls1.size < cycles:
+        raise BlockError(f"the clock generator gave {rises2.size} phi2 and {falls1.size} phi1 pulses in {cycles} cycles")
+    try:
+        chopped = balance.level(time, vectors["chop"], (rises2 + falls2) / 2, threshold, "c")
+    except balance.CycleError as error:
+        raise BlockError(f"transfer run: {error}") from None
+    if not np.array_equal(chopped, c):
+        raise BlockError("the clock generator's chopper states differ from those that the bits were made for")
+
     # states after each phase, taken once its switches are open
-    ends2 = first + np.arange(cycles) * model.PERIOD + model.PHI2_END + 0.25 * model.MASTER
-    ends1 = first + np.arange(cycles) * model.PERIOD + model.PHI1_END + 0.25 * model.MASTER
     at = lambda name, instants: np.interp(instants, time, vectors[name])
+    ends2 = falls2 + 0.25 * model.MASTER
+    ends1 = falls1[:cycles] + 0.25 * model.MASTER
     w1 = at("w1", ends2)
     w2 = at("w2", ends1)
     s2 = at("s2", ends2)
@@ -301,8 +295,10 @@ def fit(caps, c, d, w1, w2, s2, s3, vref, level=TRANSFER_INPUT, count=FIT_CYCLES
     step1 = np.diff(w1[cycles - count - 1:])
     ideal1 = np.array([caps.cs1 / caps.ch1 * (level - c[n] * vref[n] * d[n]) for n in rows])
     gain1 = float(np.dot(step1, ideal1) / np.dot(ideal1, ideal1))
+    # the estimate with the netlist's Cs1 and Ch1 and the reference as sampled
     y = np.array([c[n] * d[n] for n in rows])
-    residual = balance.estimate(y, w1[cycles - count - 1:]) - level
+    sampled = float(np.mean(vref[cycles - count:]))
+    residual = balance.estimate(y, w1[cycles - count - 1:], vref=sampled, ratio=caps.ch1 / caps.cs1) - level
     return {
         "int2_gain": gain,
         "int2_leak": leak,
@@ -312,6 +308,7 @@ def fit(caps, c, d, w1, w2, s2, s3, vref, level=TRANSFER_INPUT, count=FIT_CYCLES
         "int1_gain": gain1,
         "residual_uv": residual * 1e6,
         "c3_sample_v": float(np.mean(np.abs(s3[cycles - count - 1:]))),
+        "vref_v": sampled,
         "parameters": model.Transfer(gain, leak, injection_rise, injection_fall),
         "residual": residual,
     }
@@ -330,6 +327,6 @@ def parameters(corner):
     figures.update((key, value) for key, value in moved.items() if key not in ("parameters", "residual"))
     result = model.Parameters(
         capacitors=caps, ota=found["parameters"], int2=moved["parameters"], temperature=corner.temperature,
-        residual_offset=moved["residual"], noise=True,
+        residual_offset=moved["residual"], noise=True, vref=moved["vref_v"],
     )
     return result, figures
