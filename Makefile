@@ -69,10 +69,10 @@ model: layout
 model-mismatch: layout
 	$(SIGNOFF) sim $(CONFIG) model_sndr --corner $(CORNERS) --samples 3 -j 6 --out build/model_mismatch
 
-# the datasheet's curves, from the OTA and the model at tt, slow and fast
-plots: layout
-	$(SIGNOFF) sim $(CONFIG) ota_ac model_sndr --corner $(CORNERS) -j 3 --out build/plots
-	$(PYTHON) -m thessa.plots build/plots/spec doc
+# the datasheet's curves, from the runs of the last `make check` (RUNS=... for a clone's)
+RUNS ?= build/signoff/thessa/spec
+plots:
+	$(PYTHON) -m thessa.plots $(RUNS) doc
 
 clean:
 	rm -rf build

@@ -235,21 +235,32 @@ corner.
    * - input noise
      - .noise of the same circuit
    * - int2 gain, leak and chopper injection
-     - 32 cycles of the analog path on transistors at +0.1 V, fitted over the
-       last 16 phi1 transfers
+     - 32 cycles of the analog path and the clock generator cell on
+       transistors at 0 V input, with the comparator's bits of a fixed
+       sequence driven onto d, fitted over the last 16 phi1 transfers
    * - residual offset
-     - charge-balance estimate of the same run, less its input
+     - charge-balance estimate of the same run, with the netlist's Ch1 over
+       Cs1 and the reference as sampled in the run
+   * - reference
+     - vrefp - vrefn as sampled in the same run
    * - clock jitter
      - not simulated, 100 ps rms assumed
+
+No block run is made at +0.1 V, the level at which model_agree compares the
+model with the whole modulator on transistors.
 
 The OTA block run finds the differential input that balances the OTA's
 output, which is its own input offset. With signoff's fixed-seed mismatch
 samples 1 to 3, the seeds of the offset row's samples, it gave the values
-below (``make model-mismatch`` on 2026-12-23, schematic bias with the
-extracted OTA and CMFB). The mirrored integrators chop this offset to fs/2,
-so it enters Ch1 with the sign of c and averages out. The modulator's own
-offset over the same samples is given under Whole-modulator runs. The model's SNDR at -6 dBFS over these nine samples lies between
-78.10 dB (fast, sample 1) and 80.39 dB (slow, sample 1).
+below (``make model-mismatch`` on 2026-12-24 at commit 2e6a0f3, schematic
+bias with the extracted OTA and CMFB). The mirrored integrators chop this
+offset to fs/2, so it enters Ch1 with the sign of c and averages out. Note
+that the kit draws its mismatch numbers in the order of the devices in the
+netlist, and the OTA's block run holds fewer cells ahead of the OTA than the
+whole modulator does, so a sample's OTA here is another draw than the OTA of
+the offset run of the same seed. The model's SNDR at -6 dBFS over these nine
+samples lies between 77.80 dB (fast, sample 2) and 80.63 dB (slow,
+sample 1).
 
 .. list-table:: OTA input offset with mismatch, µV
    :header-rows: 1
@@ -259,17 +270,17 @@ offset over the same samples is given under Whole-modulator runs. The model's SN
      - sample 2
      - sample 3
    * - tt
-     - -57.6
-     - 1055.3
-     - 1460.8
+     - 1052.2
+     - 25.2
+     - 1596.2
    * - slow
-     - 176.3
-     - 1104.2
-     - 1380.5
+     - 1080.5
+     - -83.9
+     - 1592.1
    * - fast
-     - -563.5
-     - 1280.0
-     - 1705.4
+     - 862.0
+     - 222.8
+     - 1634.6
 
 The SNDR is taken from 256 000 bits under a Hann window, with the tone's bin
 and two on each side as signal and bins 3 to 1000 as noise and distortion.

@@ -7,8 +7,7 @@ now in the design and the test or run of this project that covers it. A
 second review of the plan added the cases D1 and D2, and a review of the
 first cut, which read its netlists and reran its decks, added V1 to V3. A
 review after three landings, which also read ngspice's source, added W1 to
-W6; W3 (the model's residual fitted at the level it is compared at) and W4
-(the core's wiring not mirrored) are not repaired yet and have no row here.
+W6.
 
 .. list-table::
    :header-rows: 1
@@ -185,6 +184,36 @@ W6; W3 (the model's residual fitted at the level it is compared at) and W4
      - The clockgen bench, 64 sample periods at tt, slow and fast, with
        ±100 µV, ±1 mV and ±0.2 V inputs: rows comparator_bits (0 wrong bits)
        and comparator_decide (at most 5 ns).
+   * - W3
+     - The model's residual offset was the estimate of a transfer run at
+       +0.1 V less 0.1 V, and model_agree compared the model with the
+       transistors at +0.1 V, so the agreement partly read back its own fit.
+       The estimate took VREF = 0.4 and a ratio of 8 as constants, and the
+       transfer run's phases came from sources with assumed delays.
+     - major
+     - The transfer run is made at 0 V with the clock generator cell driving
+       the analog path and only the comparator's bits from a source. The
+       residual is estimated with the netlist's Ch1 over Cs1 and the
+       reference as sampled in the run, which also sets the model's DAC
+       level. Clock jitter stays an assumption (100 ps rms), and the model's
+       SNDR at ten times it is printed.
+     - tests/test_blocks.py (no block run at the agreement level, bits on d
+       between latch and phi2); model_agree at tt over 192 cycles in CI
+       (row model_agreement); model_sndr prints sndr_jitter10_db.
+   * - W4
+     - The drawn core's wiring was not mirrored: the extracted OTA had
+       foldp-vss at 47.4 fF against foldn-vss at 17.9 fF, and btn-tail at
+       9.5 fF against btp-tail at 0.1 fF, so chopper and booster charge
+       differed between the halves.
+     - major
+     - The OTA and the CMFB are drawn as one half and its mirror image with
+       the p and n nets swapped, with one crossing at the axis where the
+       common-centroid input pair needs inp and inn to change sides. The
+       choppers keep mirrored device rows with mirrored track orders.
+     - `make couplings` in `make check` (layout/couplings.py on the
+       extraction: within 0.3 fF on the ports, within 10 % on the fold and
+       booster nodes and the CMFB plates); signoff/core.toml with the planted
+       fault core_dummy_gate; the offset rows in CI on the new extraction.
    * - W5
      - The decimated SNDR came from a chain whose passband ends near 450 Hz:
        the second half-band is -1.1 dB at 800 Hz and -6 dB at 1 kHz, and

@@ -503,3 +503,42 @@ falls in that step.
   follow. With the same deck, 0 of 200 seeds stopped at slow, 0 of 40 at tt
   and 0 of 40 at fast. The clockgen and cmfb benches keep their 10 µs ramp;
   each of their runs finished in CI and at the four crossings.
+
+Mirrored core
+-------------
+
+- The first mirrored OTA placed xinp wholly in the left half and xinn in the
+  right, so the input pair's centroids were 72.9 µm apart. Each half now
+  holds units of both devices, and inp and inn change sides once at the axis
+  (the p net on metal2, the n net bridging it on metal3). The worst coupling
+  difference on the ports is 0.083 fF.
+- Chopper columns made to span the full track height first made the
+  couplings worse (ap-bn 1.72 fF against an-bp 0.60 fF). Block.finish read
+  ``a | b - c`` as ``a | (b - c)`` and appended every net again after the
+  given column order, so each cell carried a second set of columns that was
+  not mirrored. With the set expression in parentheses every chopper
+  coupling matched its mirror within 0.04 fF.
+- Mirroring the CMFB half left the copies of the avdd and phi2b columns
+  floating, because those ports had no tracks. Each now has a track to the
+  axis, which joins it to its mirror copy.
+
+Gain-boost loop bench
+---------------------
+
+- With the OTA open as in ota_ac and cmc held, the booster loop gain read
+  4.9 dB at 1 kHz (tt). The floating outputs fix the cascode current, so
+  the cascode cannot move its fold node. The OTA now sits as int1 in phi2
+  with 1 Gohm DC paths, and the loop gain stays at 18.8 dB or more from
+  1 kHz up.
+- The first deck did not save v(cmc) and v(vbcm), so its CMFB level search
+  failed and the outputs settled at 0.95 V. Both are saved now.
+
+Transfer run on the clock generator
+-----------------------------------
+
+- With the clock generator cell in the transfer run, the chopper states
+  differed from those the fixed bits were made for: the generator leaves
+  reset with c low, while the bits were made from a model started with c
+  high. The bits are now made from c low, and model_agree starts its model
+  the same way.
+

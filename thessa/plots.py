@@ -1,4 +1,5 @@
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -91,9 +92,46 @@ def sndr_by_level(runs, output):
     plt.close(figure)
 
 
+def offsets(runs):
+    """Signed offset of each mismatch sample by corner, from each offset run's post-processing log."""
+    found = {}
+    for folder in sorted((runs / "offset").glob("*_sample_*")):
+        corner, _, sample = folder.name.partition("_sample_")
+        log = folder / "post.log"
+        if not log.is_file():
+            raise PlotError(f"{log} does not exist")
+        match = re.search(r"^estimate_uv = (\S+)$", log.read_text(), re.MULTILINE)
+        if not match:
+            raise PlotError(f"{log} holds no estimate_uv")
+        found.setdefault(corner, []).append((int(sample), float(match.group(1))))
+    missing = [corner for corner in CORNERS if corner not in found]
+    if missing:
+        raise PlotError(f"no offset runs at {', '.join(missing)} in {runs / 'offset'}")
+    return {corner: [value for _, value in sorted(found[corner])] for corner in CORNERS}
+
+
+def offset_by_sample(runs, output):
+    figure, axis = plt.subplots(figsize=SIZE)
+    for shift, (corner, values) in zip((-0.1, 0.0, 0.1), offsets(runs).items()):
+        axis.plot(np.arange(1, len(values) + 1) + shift, values, marker="o", linestyle="none", label=corner)
+    for bound, style in ((500, "-"), (150, ":")):
+        for sign in (1, -1):
+            axis.axhline(sign * bound, color="grey", linewidth=0.5, linestyle=style)
+    axis.axhline(0, color="black", linewidth=0.3)
+    axis.set_xlabel("mismatch sample")
+    axis.set_ylabel("offset (uV)")
+    axis.set_xticks([1, 2, 3])
+    axis.set_title("whole modulator, extracted core, 192 cycles at 0 V (limit 500 uV, stretch 150 uV)", fontsize=9)
+    axis.legend()
+    axis.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(output, dpi=DPI)
+    plt.close(figure)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m thessa.plots")
-    parser.add_argument("runs", type=Path, help="spec folder of a signoff sim of ota_ac and model_sndr")
+    parser.add_argument("runs", type=Path, help="spec folder of a sign-off run with ota_ac, model_sndr and offset")
     parser.add_argument("out", type=Path)
     parser.add_argument("--spectrum-corner", default="fast", choices=CORNERS)
     arguments = parser.parse_args(argv)
@@ -101,6 +139,7 @@ def main(argv=None):
         ota_bode(arguments.runs, arguments.out / "ota_ac.png")
         output_spectrum(arguments.runs, arguments.spectrum_corner, arguments.out / "spectrum.png")
         sndr_by_level(arguments.runs, arguments.out / "sndr_level.png")
+        offset_by_sample(arguments.runs, arguments.out / "offset.png")
     except (PlotError, OSError, ValueError) as error:
         print(f"thessa.plots: {error}", file=sys.stderr)
         return 1

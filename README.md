@@ -233,15 +233,20 @@ model is the ideal loop, whose NTF is exactly (1 - z^-1)^2 and whose SNDR at
 -6 dBFS is 84.7 dB (tests/test_model.py).
 
 The model takes every parameter from the netlist and from block runs at the
-corner (`thessa/blocks.py`), so `model_sndr` simulates before it models.
+corner (`thessa/blocks.py`), so `model_sndr` simulates before it models. No
+block run is made at +0.1 V, the level at which `model_agree` compares the
+model with the whole modulator on transistors (tests/test_blocks.py holds
+this). The clock generator leaves reset with c low, and the model starts in
+the same chopper state.
 
 | Parameter | Source | Use in the model |
 |---|---|---|
 | Cs1, C2, C3, Ch1, Ch2 | cap_cmim w and l in the simulated netlist, with the kit's cmim_core area, perimeter and temperature coefficients of the corner's cornerCAP section | charge transfers and kT/C |
 | static transfer, unity-gain frequency, slew | OTA open loop with 2 pF on each output (benches/model_ota.sp): DC sweep, ac, a ±25 mV input step | output-dependent gain, settling and slew within each phase |
 | input noise | .noise of the same circuit, least density from 100 kHz to the unity-gain frequency | OTA noise sampled at the end of each phase |
-| int2 gain, leak and injection | 32 cycles of the analog path on transistors with a fixed bit sequence at +0.1 V and the clock phases from sources (benches/model_transfer.sp), fitted over the last 16 phi1 transfers | int2, with the critical chopper's charge by edge direction |
-| residual | the charge-balance estimate of the same run, less its input | an input-referred offset of int1 |
+| int2 gain, leak and injection | 32 cycles of the analog path and the clock generator cell on transistors at 0 V input (benches/model_transfer.sp), with the comparator held in reset and its bits of a fixed sequence driven onto d 3 ns after each rise of latch, fitted over the last 16 phi1 transfers | int2, with the critical chopper's charge by edge direction |
+| residual | the charge-balance estimate of the same run at 0 V, with the netlist's Ch1 over Cs1 and the reference as sampled in the run | an input-referred offset of int1 |
+| reference | the sampled difference vrefp - vrefn of the same run | the DAC level |
 | clock jitter | not simulated, 100 ps rms assumed | instant of the input sample |
 
 The kT/C noise of Cs1 enters in both phases, that of C2 and C3 in int2. The
