@@ -409,20 +409,22 @@ The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT` (default
 `/opt/pdk`), KLayout with its Python module, Magic and Netgen (for the drawn
 core), Icarus Verilog and cocotb 2.1.0 (for the decimator's benches),
 OpenROAD and Yosys with OpenROAD-flow-scripts under `$FLOW_HOME` (default
-`/opt/orfs/flow`, for the decimator's flow), Python 3.11 with NumPy and
-pytest, GNU make, and `signoff`, the sign-off command installed on the build
+`/opt/orfs/flow`, for the decimator's flow), Python 3.11 with NumPy,
+Matplotlib and pytest, GNU make, and `signoff`, the sign-off command installed on the build
 machine. Only a `signoff run` whose last line reads SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that every failure stands in `signoff/pending`.
 
 | Command | Does |
 |---|---|
 | `make` | draws the core, runs the whole modulator at tt (+0.2 V in) and prints its rows |
-| `.ci/run` | installs pytest, NumPy and cocotb, then `make check`: pytest, the layout, `signoff run` on signoff/core.toml and signoff/thessa.toml, and the pending list |
+| `.ci/run` | installs pytest, NumPy, Matplotlib and cocotb, then `make check`: pytest, the layout, the coupling check, `signoff run` on signoff/core.toml and signoff/thessa.toml, and the pending list |
 | `make layout` | writes the GDS of the drawn core to build/gds |
 | `bash flow/run.sh` | routes the decimator in build/flow and prints its timing and DRC figures |
 | `make robust` | the offset bench with a second draw of mismatch (`--seed 2`, three samples) at tt, slow and fast, outside CI |
 | `make timing` | CPU time of the timing bench (ramp, reset and 16 sample periods) at tt and slow |
-| `make budget` | offset at tt with mismatch on one block at a time |
+| `make budget` | offset at tt on the extracted core with mismatch on one block at a time, and once with none |
+| `make couplings` | extracts the core and prints each coupling beside its mirror, failing on an unbalanced one |
+| `make plots` | the datasheet's plots from the runs of the last `make check` (`RUNS=` another spec folder) |
 | `make crossings` | the shortest bench of each block at the four crossings |
 | `make decimator` | the decimator's cocotb bench and its reset test |
 | `make model` | the model's SNDR with its block runs at tt, slow and fast |
