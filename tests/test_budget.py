@@ -69,3 +69,21 @@ def test_run_from_magic_netlist_is_refused(tmp_path):
     (tmp_path / "netlists" / "ota.spice").write_text("* ota, extracted by Magic\n")
     with pytest.raises(budget.BudgetError):
         budget.simulated_core(tmp_path)
+
+
+def test_shares_are_the_signed_estimates_by_sample(tmp_path):
+    for sample, value in ((2, "61.839"), (1, "-1.003"), (3, "-9.758")):
+        folder = tmp_path / "spec" / "offset" / f"tt_sample_{sample}"
+        folder.mkdir(parents=True)
+        (folder / "post.log").write_text(f"offset_uv = {value.lstrip('-')}\nestimate_uv = {value}\n")
+    assert budget.shares(tmp_path, 3) == [-1.003, 61.839, -9.758]
+    with pytest.raises(budget.BudgetError):
+        budget.shares(tmp_path, 2)
+
+
+def test_sample_without_an_estimate_fails(tmp_path):
+    folder = tmp_path / "spec" / "offset" / "tt_sample_1"
+    folder.mkdir(parents=True)
+    (folder / "post.log").write_text("offset_uv = 1.0\n")
+    with pytest.raises(budget.BudgetError):
+        budget.shares(tmp_path, 1)

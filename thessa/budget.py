@@ -14,7 +14,6 @@ import subprocess
 import sys
 from pathlib import Path
 
-from thessa import results
 
 # "none" keeps the mismatch of no device: the systematic offset, one run
 BLOCKS = {
@@ -64,12 +63,25 @@ def budget_config(text, extracted):
     return LAYOUT.sub(lambda match: f'{match.group(0)}\nextracted = "{extracted}/{match.group(1)}.spice"', text)
 
 
-def shares(values):
-    """Offset figures of one block's run, by sample."""
-    found = values.get("offset", [])
-    if not found:
-        raise BudgetError("the run has no offset figure")
-    return [value for value, _, _ in found]
+ESTIMATE = re.compile(r"^estimate_uv = (\S+)$", re.MULTILINE)
+
+
+def shares(run, count):
+    """Signed offset of each sample of one block's run, from the post-processing log of each."""
+    folders = sorted((run / "spec" / "offset").glob("*"))
+    if len(folders) != count:
+        raise BudgetError(f"the run holds {len(folders)} offset runs, not {count}")
+    found = []
+    for folder in folders:
+        log = folder / "post.log"
+        match = ESTIMATE.search(log.read_text()) if log.is_file() else None
+        if not match:
+            raise BudgetError(f"{log} holds no estimate, so its simulation did not finish")
+        try:
+            found.append(float(match.group(1)))
+        except ValueError:
+            raise BudgetError(f"{log}: estimate {match.group(1)!r}") from None
+    return found
 
 
 def simulated_core(run):
@@ -109,18 +121,20 @@ def start(config, block, cells, arguments, extracted):
     return folder, subprocess.Popen(command, stdout=log, stderr=subprocess.STDOUT)
 
 
-def table(outcome):
-    """The README's table of shares, and whether every block's run gave its figures."""
+def table(outcome, samples):
+    """The README's table of shares, and whether every block's run gave its figures.
+
+    signoff's exit status is not read: it also judges the offset row, and a
+    share is a figure, not a verdict.
+    """
     lines = ["| Block with mismatch | Offset by sample (uV) | RMS (uV) |", "|---|---|---|"]
     failed = False
-    for block in BLOCKS:
-        status, folder = outcome[block]
+    for block, cells in BLOCKS.items():
+        folder = outcome[block]
         try:
-            if status:
-                raise BudgetError(f"signoff sim exited {status}, see {folder / 'sim.log'}")
             simulated_core(folder / "run")
-            figures = shares(results.read_values(folder / "run" / "spec" / "values.csv"))
-        except (BudgetError, results.ResultsError) as error:
+            figures = shares(folder / "run", samples if cells else 1)
+        except (BudgetError, OSError) as error:
             lines.append(f"| {block} | failed: {error} | |")
             failed = True
             continue
@@ -137,7 +151,13 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--out", type=Path, default=Path("build/budget"))
     parser.add_argument("--parallel", type=int, default=2, help="blocks simulated at once")
+    parser.add_argument("--table", action="store_true", help="tabulate the runs already in --out")
     arguments = parser.parse_args(argv)
+
+    if arguments.table:
+        lines, failed = table({block: arguments.out / block.replace(" ", "_") for block in BLOCKS}, arguments.samples)
+        print("\n".join(lines))
+        return 1 if failed else 0
 
     if arguments.out.exists():
         shutil.rmtree(arguments.out)
@@ -154,9 +174,10 @@ def main(argv=None):
             block, cells = waiting.pop(0)
             running.append((block, *start(arguments.config, block, cells, arguments, extracted)))
         block, folder, process = running.pop(0)
-        outcome[block] = (process.wait(), folder)
+        process.wait()
+        outcome[block] = folder
 
-    lines, failed = table(outcome)
+    lines, failed = table(outcome, arguments.samples)
     print("\n".join(lines))
     return 1 if failed else 0
 
