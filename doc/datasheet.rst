@@ -291,13 +291,14 @@ Results
 -------
 
 Every figure below is the worst over the row's corners, from the clean-clone
-CI run of 2026-12-24 at commit 5e52cd8, and was written by
+CI run of 2026-12-24 at commit 129762d, and was written by
 ``python3 -m thessa.results --format rst`` from that run's values. Its
 source is the schematic (transistor benches with the drawn core extracted
 and the other blocks as schematics), the model (with its parameters from
 such block runs at the same corner), the decimator's RTL in Icarus, or its
-routed layout. Every binding row is met; the offset stretch row is missed
-at fast (see Whole-modulator runs).
+routed layout. Every row is met, the two stretch rows too. The DVDD power of
+the clock generator at 1.024 MHz is the row clockgen_power (1.55 µW at
+fast, 1.02 µW at tt, 0.89 µW at slow).
 
 .. list-table::
    :header-rows: 1
@@ -311,21 +312,21 @@ at fast (see Whole-modulator runs).
      - Run
    * - offset
      - ≤ 500 uV
-     - 158.443
+     - 136.65
      - fast sample 3
      - schematic
      - met
      - CI, 2026-12-24
    * - sndr
      - ≥ 72 dB
-     - 78.1662
+     - 78.0156
      - fast
      - model
      - met
      - CI, 2026-12-24
    * - noise
      - ≤ 25 uV
-     - 13.787
+     - 14.0499
      - fast temp=105
      - schematic
      - met
@@ -339,7 +340,7 @@ at fast (see Whole-modulator runs).
      - CI, 2026-12-24
    * - ota_pm
      - ≥ 60 deg
-     - 73.4713
+     - 76.5492
      - fast
      - schematic
      - met
@@ -353,35 +354,35 @@ at fast (see Whole-modulator runs).
      - CI, 2026-12-24
    * - model_agreement
      - ≤ 0.1 %FS
-     - 0.001064
+     - 0.003955
      - tt
      - model and schematic
      - met
      - CI, 2026-12-24
    * - sndr_stretch
      - ≥ 78 dB
-     - 78.1662
+     - 78.0156
      - fast
      - model
      - met (stretch)
      - CI, 2026-12-24
    * - offset_stretch
      - ≤ 150 uV
-     - 158.443
+     - 136.65
      - fast sample 3
      - schematic
-     - unmet (stretch)
+     - met (stretch)
      - CI, 2026-12-24
    * - function_typical
      - ≤ 2000 uV
-     - 36.847
+     - 36.227
      - tt
      - schematic
      - met
      - CI, 2026-12-24
    * - function
      - ≤ 2000 uV
-     - 630.109
+     - 606.868
      - fast
      - schematic
      - met
@@ -395,7 +396,7 @@ at fast (see Whole-modulator runs).
      - CI, 2026-12-24
    * - cmfb_overshoot
      - ≤ 30 %
-     - 0.00605838
+     - 0.00525056
      - tt
      - schematic
      - met
@@ -430,14 +431,14 @@ at fast (see Whole-modulator runs).
      - CI, 2026-12-24
    * - flow_setup
      - ≥ 0 ns
-     - 3121.98
+     - 3121.96
      - slow and fast
      - routed layout
      - met
      - CI, 2026-12-24
    * - flow_hold
      - ≥ 0 ns
-     - 0.129
+     - 0.126
      - slow and fast
      - routed layout
      - met
@@ -472,21 +473,49 @@ at fast (see Whole-modulator runs).
      - CI, 2026-12-24
    * - chop_after_phi2
      - ≥ 3 ns
-     - 488.041
+     - 488.011
      - slow
      - schematic
      - met
      - CI, 2026-12-24
    * - chop_before_phi1
      - ≥ 3 ns
-     - 488.338
+     - 488.356
      - fast
      - schematic
      - met
      - CI, 2026-12-24
    * - plate_margin
      - ≥ 50 mV
-     - 150.74
+     - 148.598
+     - slow
+     - schematic
+     - met
+     - CI, 2026-12-24
+   * - gain_boost_pm_p
+     - ≥ 60 deg
+     - 69.5948
+     - slow
+     - schematic
+     - met
+     - CI, 2026-12-24
+   * - gain_boost_overshoot_p
+     - ≤ 10 %
+     - 8.89653
+     - slow
+     - schematic
+     - met
+     - CI, 2026-12-24
+   * - gain_boost_pm_n
+     - ≥ 60 deg
+     - 69.6031
+     - slow
+     - schematic
+     - met
+     - CI, 2026-12-24
+   * - gain_boost_overshoot_n
+     - ≤ 10 %
+     - 8.89124
      - slow
      - schematic
      - met
@@ -519,6 +548,13 @@ at fast (see Whole-modulator runs).
      - schematic
      - met
      - CI, 2026-12-24
+   * - decimator_other_ratio
+     - ≤ 0 outputs
+     - 0
+     - none, logic
+     - RTL
+     - met
+     - CI, 2026-12-24
 
 .. list-table:: Model figures of the same run, by corner
    :header-rows: 1
@@ -528,40 +564,49 @@ at fast (see Whole-modulator runs).
      - slow
      - fast
    * - SNDR at -6 dBFS (dB)
-     - 79.28
-     - 80.57
-     - 78.17
-   * - peak SNDR, -12 to -1 dBFS (dB)
-     - 80.92
-     - 81.68
+     - 79.44
+     - 80.30
+     - 78.02
+   * - the same at 1 ns rms clock jitter, ten times the assumed (dB)
+     - 79.33
      - 79.96
+     - 78.06
+   * - peak SNDR, -12 to -1 dBFS (dB)
+     - 80.80
+     - 81.83
+     - 79.67
    * - SNDR after the decimation chain, 0 to 500 Hz (dB)
-     - 80.16
-     - 81.42
-     - 78.91
+     - 83.56
+     - 85.26
+     - 82.00
    * - OTA DC gain, 2 pF load (dB)
      - 76.7
      - 80.7
      - 68.1
    * - OTA unity-gain frequency, 2 pF load (MHz)
-     - 12.8
-     - 15.1
-     - 10.6
+     - 14.0
+     - 16.5
+     - 11.8
    * - OTA slew, differential (V/µs)
-     - 2.01
-     - 2.10
-     - 1.78
+     - 2.05
+     - 2.16
+     - 1.83
    * - int2 gain and leak a transfer
-     - 1.0002, 0.9995
-     - 1.0020, 0.9985
-     - 0.9998, 0.9989
-   * - residual at +0.1 V (µV)
-     - -24.5
-     - -27.0
-     - -50.4
+     - 1.0007, 1.0000
+     - 1.0002, 1.0006
+     - 1.0003, 0.9991
+   * - residual at 0 V (µV)
+     - -0.17
+     - 0.64
+     - -4.56
+
+These figures come from the model_sndr runs of the same CI run. model_agree
+at tt read 99 996.4 µV from the model and 99 980.5 µV from the whole
+modulator on transistors at +0.1 V over 192 cycles, 0.0040 % of full scale
+apart.
 
 The planted fault that draws Cs1 at the size of C3 (0.124 pF read by the
-model at tt) drops the model's SNDR to 67.3 dB at fast and at most 68.9 dB
+model at tt) drops the model's SNDR to 67.3 dB at fast and at most 68.8 dB
 at any corner in the same run, under the 72 dB row.
 
 .. image:: spectrum.png
@@ -570,10 +615,44 @@ at any corner in the same run, under the 72 dB row.
 
 .. image:: ota_ac.png
 
-The three plots come from ``make plots`` on 2026-12-23 at commit d4594be:
-the model's output spectrum at fast, its SNDR by input level at every
-corner, and the OTA's open-loop gain and phase with 2 pF on each output
-(schematic bias, extracted OTA and CMFB).
+.. image:: offset.png
+
+The four plots are made by ``make plots`` from the runs of the clean-clone
+CI run of 2026-12-24 at commit 129762d: the model's output spectrum at fast,
+its SNDR by input level at every corner, the OTA's open-loop gain and phase
+with 2 pF on each output (schematic bias, extracted OTA and CMFB), and the
+whole modulator's offset by mismatch sample (extracted core).
+
+Gain-boost loops
+----------------
+
+Each NMOS cascode's gain-boost amplifier closes a loop inside the OTA, so
+benches/gain_boost.sp drives each booster as a follower from its reference
+vbnc and reads the fold node. The loop gain is H/(1 - H), with H the fold
+node's response to vbnc, and a 2 mV step on vbnc gives the step response.
+The OTA sits as int1 in phi2 with Ch1, Cs1 and 2 pF on each output. The
+figures are from the CI run of 2026-12-24 at commit 129762d (schematic bias,
+extracted OTA and CMFB); the bounds are 60 degrees and 10 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - phase margin, p / n booster (deg)
+     - 70.3 / 70.3
+     - 69.6 / 69.6
+     - 72.4 / 72.4
+   * - overshoot of the 2 mV step, p / n (%)
+     - 8.53 / 8.53
+     - 8.90 / 8.89
+     - 7.90 / 7.89
+   * - loop crossover (MHz)
+     - 16.5
+     - 18.8
+     - 13.3
 
 Whole-modulator runs
 --------------------
@@ -582,38 +661,65 @@ Every bench that runs the clock generator uses method=gear and reltol=1e-4,
 and the bench clock has a corner at 45 % of each 1 ns edge, so that ngspice
 restarts its step just below the clock buffer's threshold. The
 whole-modulator benches ramp the supplies over 20 µs. Every long run of the
-clean-clone CI run of 2026-12-24 at commit 14e3df6 finished (whole
-modulator on transistors, drawn core extracted).
+clean-clone CI run of 2026-12-24 at commit 129762d finished (whole
+modulator on transistors, drawn core extracted). Beside each offset stands
+the residual of the model's transfer run for the same seed (``make
+model-mismatch`` at commit 2e6a0f3, the same netlist), whose deck holds the
+same cells in the same order and so takes the same mismatch draws, and the
+OTA's own input offset from its block run of that seed, which holds fewer
+cells and so is another draw of the OTA.
 
-.. list-table::
+.. list-table:: Offset by mismatch sample, µV
    :header-rows: 1
 
    * - Corner
-     - offset, sample 1
-     - sample 2
-     - sample 3
-     - tran_dc error at +0.2 V
+     - Sample
+     - Whole modulator (CI)
+     - Transfer run residual
+     - OTA input offset
    * - tt
-     - 24.3 µV
-     - 37.3 µV
-     - 59.6 µV
-     - 36.8 µV
+     - 1, 2, 3
+     - 11.3, 7.3, -40.2
+     - 11.2, 7.2, -40.3
+     - 1052.2, 25.2, 1596.2
    * - slow
-     - 29.5 µV
-     - 18.1 µV
-     - 37.1 µV
-     - 27.8 µV
+     - 1, 2, 3
+     - 1.0, 0.0, -18.2
+     - 1.7, 0.5, -18.0
+     - 1080.5, -83.9, 1592.1
    * - fast
-     - -153.2 µV
-     - 76.2 µV
-     - 158.4 µV
-     - 630.1 µV
+     - 1, 2, 3
+     - 53.9, 64.8, -136.7
+     - 51.3, 64.5, -140.9
+     - 862.0, 222.8, 1634.6
 
-The offset is met at every corner, at most 158.4 µV against 500 µV, and
-misses the 150 µV stretch row at fast sample 3. ``make robust`` (a second
-draw of mismatch, outside CI) was not run on the fixed feedback switches; its
-last run, at commit dba3759 before the fix, finished all nine runs with at
-most 262.2 µV (fast).
+.. list-table:: tran_dc at +0.2 V
+   :header-rows: 1
+
+   * - Corner
+     - Error
+     - AVDD current
+     - Least plate margin
+   * - tt
+     - 36.2 µV
+     - 43.7 µA
+     - 157.0 mV
+   * - slow
+     - 26.8 µV
+     - 39.4 µA
+     - 148.6 mV
+   * - fast
+     - 606.9 µV
+     - 47.2 µA
+     - 178.9 mV
+
+The offset is met at every corner, at most 136.7 µV against 500 µV, and so
+is the 150 µV stretch row. The OTA's offset of up to 1.6 mV is chopped away.
+``make robust`` (a second draw of mismatch, outside CI) ran on 2026-12-24 on
+the offset netlist of commit 861db1c, with the fixed feedback switches and
+before the mirrored core, and finished all nine runs: -36.9, -7.9 and
+-18.1 µV at tt, -36.9, -13.4 and -10.0 µV at slow, and 62.2, 96.3 and
+-78.9 µV at fast. It was not run again on the mirrored core.
 
 Before the fix of the feedback switches the same samples read up to
 858.8 µV at fast (CI run of 2026-12-23 at commit 38dd27d). The isolated Ch1
@@ -626,19 +732,46 @@ capacitor from each output-side plate to ground keep the drop near 50 mV.
 Offset budget
 -------------
 
-``make budget`` runs the offset bench at tt with mismatch on one block at a
-time. It simulates the schematics, because its cell copies can switch
-mismatch off only there, and it was not run in this revision (18 runs of
-208 sample periods, about 6.5 hours of CPU).
+``make budget`` runs the offset bench at tt on the extracted core with
+mismatch on one block at a time and once with none (run of 2026-12-24, the
+offset netlist of commits 7d633e1 and 129762d, three samples a block, schematic with the
+extracted core). The kit draws mismatch numbers only for devices with
+mm_ok=1, so a block's devices take other draws than in the full run of the
+same seed, and the shares are draws of each block alone.
 
-The trace of the fast-corner offset ran fast sample 3 by hand with mismatch
-off in one block at a time. The kit draws a mismatch number only for a
-device with mm_ok=1, so switching a block off redraws every later device,
-and only the feedback block (last but the comparator) gave a like-for-like
-figure: 21.5 µV without its mismatch against 858.8 µV with it, before the
-fix. After the fix that sample read 158.3 µV (commit 699ff54), about 11 µV
-of it from Ch1's drift while isolated and the rest from the window in which
-Ch1 is connected, not traced further.
+.. list-table:: Offset with mismatch on one block, µV
+   :header-rows: 1
+
+   * - Block with mismatch
+     - by sample
+     - RMS
+   * - none
+     - -0.2
+     - 0.2
+   * - input chopper
+     - -0.2, -0.3, -0.2
+     - 0.2
+   * - sampler
+     - -0.2, -0.3, -0.2
+     - 0.3
+   * - OTA, CMFB and bias
+     - 0.0, 0.1, -0.1
+     - 0.1
+   * - OTA-side choppers
+     - -4.3, 5.9, -17.3
+     - 10.8
+   * - feedback switches
+     - -1.0, 61.8, -9.8
+     - 36.1
+   * - comparator
+     - -0.2, 0.0, 0.0
+     - 0.1
+   * - clock generator
+     - -0.2, -0.2, -0.2
+     - 0.2
+
+The feedback switches take the largest share and the OTA-side choppers the
+next, so the next step toward 150 µV lies in the Ch1 and Ch2 switches.
 
 Decimator implementation
 ------------------------

@@ -521,6 +521,11 @@ Mirrored core
 - Mirroring the CMFB half left the copies of the avdd and phi2b columns
   floating, because those ports had no tracks. Each now has a track to the
   axis, which joins it to its mirror copy.
+- The first clean-clone CI run with the mirrored core (commit 7d633e1)
+  ended SIGNOFF FAIL in its faults check: the planted cmfb_polarity patch
+  no longer applied to layout/core.py, whose sink and load rows had moved.
+  Every row of that run was met. The patch was made again for the new rows
+  and its faulted layout checked to match its faulted netlist.
 
 Gain-boost loop bench
 ---------------------
@@ -541,4 +546,15 @@ Transfer run on the clock generator
   reset with c low, while the bits were made from a model started with c
   high. The bits are now made from c low, and model_agree starts its model
   the same way.
+
+Offset budget
+-------------
+
+- The first run of ``make budget`` on the extracted core finished all 22
+  runs, but signoff refused shares of 0.2 to 0.3 µV as "not printed in uV"
+  against the offset row's 500 µV, so the target reported them as failed.
+  The target now reads each sample's signed estimate from its run, and the
+  offset and tran_dc benches list their microvolt figures as printed, since
+  the mirrored core's offsets can stand three decades under the limit (slow
+  sample 2 read 0.004 µV in CI).
 

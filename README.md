@@ -122,6 +122,66 @@ these cells.
 | chopper_ota | 285 |
 | chopper_in | 572 |
 
+The coupling check (`make couplings`, in `make check`) read the extraction of
+the drawn core as CI builds it (2026-12-24, commit 129762d). Every one of the
+123 mirrored couplings that carry a limit is within it, and 61 more couplings
+are their own mirror. The worst difference for each limit:
+
+| Cell | Limit | Worst difference | Share of the limit |
+|---|---|---|---|
+| ota | 10 % | 0.95 % | 9 % |
+| ota | 0.3 fF | 0.083 fF | 28 % |
+| cmfb | 0.3 fF | 0.000 fF | 0 % |
+| cmfb | 10 % | 0.00 % | 0 % |
+| chopper_ota | 0.3 fF | 0.024 fF | 8 % |
+| chopper_in | 0.3 fF | 0.036 fF | 12 % |
+
+Each coupling of 2 fF or more that carries a limit, beside its mirror (the
+script prints every one):
+
+| Cell | Coupling | fF | Mirror | fF | Difference (fF) | Limit | Met |
+|---|---|---|---|---|---|---|---|
+| ota | foldn-vss | 32.462 | foldp-vss | 32.369 | 0.093 | 10 % | yes |
+| ota | foldp-tail | 18.424 | foldn-tail | 18.249 | 0.175 | 10 % | yes |
+| ota | inp-tail | 12.569 | inn-tail | 12.488 | 0.081 | 0.3 fF | yes |
+| ota | bdn-vss | 10.854 | bdp-vss | 10.854 | 0.000 | 10 % | yes |
+| ota | bdn-gbn | 8.561 | bdp-gbp | 8.561 | 0.000 | 10 % | yes |
+| ota | gbn-vss | 7.931 | gbp-vss | 7.931 | 0.000 | 10 % | yes |
+| ota | avdd-loadn | 5.918 | avdd-loadp | 5.918 | 0.000 | 10 % | yes |
+| ota | outn-vss | 5.530 | outp-vss | 5.530 | 0.000 | 0.3 fF | yes |
+| ota | foldn-outp | 5.522 | foldp-outn | 5.522 | 0.000 | 10 %, 0.3 fF | yes |
+| ota | foldn-gbn | 4.702 | foldp-gbp | 4.702 | 0.000 | 10 % | yes |
+| ota | loadn-outp | 4.658 | loadp-outn | 4.658 | 0.000 | 10 %, 0.3 fF | yes |
+| ota | btn-loadn | 4.657 | btp-loadp | 4.657 | 0.000 | 10 % | yes |
+| ota | inn-vss | 4.575 | inp-vss | 4.492 | 0.083 | 0.3 fF | yes |
+| ota | bdn-btn | 4.569 | bdp-btp | 4.569 | 0.000 | 10 % | yes |
+| ota | avdd-btn | 4.201 | avdd-btp | 4.201 | 0.000 | 10 % | yes |
+| ota | btn-gbn | 4.153 | btp-gbp | 4.153 | 0.000 | 10 % | yes |
+| ota | btn-vbnc | 4.007 | btp-vbnc | 4.007 | 0.000 | 10 % | yes |
+| ota | avdd-outn | 3.899 | avdd-outp | 3.899 | 0.000 | 0.3 fF | yes |
+| ota | btn-vss | 3.762 | btp-vss | 3.762 | 0.000 | 10 % | yes |
+| ota | loadn-tail | 3.456 | loadp-tail | 3.456 | 0.000 | 10 % | yes |
+| ota | foldn-vbnc | 3.203 | foldp-vbnc | 3.203 | 0.000 | 10 % | yes |
+| cmfb | outn-vss | 10.582 | outp-vss | 10.582 | 0.000 | 0.3 fF | yes |
+| cmfb | bnh-vss | 10.391 | bph-vss | 10.391 | 0.000 | 10 % | yes |
+| cmfb | bnh-bnl | 9.206 | bph-bpl | 9.206 | 0.000 | 10 % | yes |
+| cmfb | bnl-vss | 8.735 | bpl-vss | 8.735 | 0.000 | 10 % | yes |
+| cmfb | tnh-vss | 8.288 | tph-vss | 8.288 | 0.000 | 10 % | yes |
+| cmfb | tnh-tnl | 5.711 | tph-tpl | 5.711 | 0.000 | 10 % | yes |
+| cmfb | tnl-vss | 4.453 | tpl-vss | 4.453 | 0.000 | 10 % | yes |
+| cmfb | bnl-vbcm | 2.999 | bpl-vbcm | 2.999 | 0.000 | 10 % | yes |
+| cmfb | tnh-vrefp | 2.826 | tph-vrefp | 2.826 | 0.000 | 10 % | yes |
+| cmfb | tnl-vcm | 2.765 | tpl-vcm | 2.765 | 0.000 | 10 % | yes |
+| cmfb | outn-tnl | 2.656 | outp-tpl | 2.656 | 0.000 | 0.3 fF, 10 % | yes |
+| cmfb | cmc-outn | 2.450 | cmc-outp | 2.450 | 0.000 | 0.3 fF | yes |
+| cmfb | tnl-vrefp | 2.378 | tpl-vrefp | 2.378 | 0.000 | 10 % | yes |
+| chopper_ota | ap-vss | 5.157 | an-vss | 5.133 | 0.024 | 0.3 fF | yes |
+| chopper_ota | ap-bp | 4.751 | an-bn | 4.743 | 0.008 | 0.3 fF | yes |
+| chopper_in | inp-outp | 9.136 | inn-outn | 9.120 | 0.016 | 0.3 fF | yes |
+| chopper_in | avdd-inp | 5.592 | avdd-inn | 5.556 | 0.036 | 0.3 fF | yes |
+| chopper_in | inp-vss | 4.642 | inn-vss | 4.632 | 0.011 | 0.3 fF | yes |
+| chopper_in | cib-outp | 2.258 | cib-outn | 2.257 | 0.000 | 0.3 fF | yes |
+
 Both devices of each matched pair of the OTA have their centroids at the same
 height. Their horizontal distance, from the diffusion boxes in
 `build/gds/placement.json`, is listed below.
@@ -173,52 +233,57 @@ The picture is reduced from the flow's own after a run, with
 
 The table below is written by `python3 -m thessa.results --run "CI, 2026-12-24"`
 from `build/signoff/thessa/spec/values.csv` of the clean-clone CI run of
-2026-12-24 at commit 5e52cd8 (`.ci/run`, SIGNOFF PASS for signoff/core.toml
+2026-12-24 at commit 129762d (`.ci/run`, SIGNOFF PASS for signoff/core.toml
 and SIGNOFF PASS for signoff/thessa.toml). Every figure is the worst over the
 row's corners. "schematic" marks a transistor bench with the other blocks as
 schematics and the drawn core extracted, "model" the Python model with its
 parameters from block runs of that kind at the same corner, "RTL" the
 decimator's Icarus runs and "routed layout" the decimator after the
-OpenROAD flow. The same run caught the three planted faults: sinc3_width
-(49 wrong outputs), cs1_value (67.3 dB at fast, 67.3 to 68.9 dB over the
-corners) and cmfb_polarity (36 cycles at every corner).
-Every binding row is met. The stretch row offset_stretch is missed at fast
-sample 3 (158.4 µV against 150 µV). `signoff/pending` holds two of the
-project's own rows, the offset budget and the CPU time a cycle.
+OpenROAD flow. The same run caught the five planted faults: sinc3_width
+(49 wrong outputs), cs1_value (67.3 dB at fast, 67.3 to 68.8 dB over the
+corners), cmfb_polarity (36 cycles at every corner), and spectrum_window and
+halfband_rejection, each of which made its pytest file fail on the named
+case.
+Every row is met, the two stretch rows too. `signoff/pending` holds two of
+the project's own rows, the CPU time a cycle and CI's wall time.
 
 | Row | Limit | Figure | Corner | Source | Status | Run |
 |---|---|---|---|---|---|---|
-| offset | ≤ 500 uV | 158.443 | fast sample 3 | schematic | met | CI, 2026-12-24 |
-| sndr | ≥ 72 dB | 78.1662 | fast | model | met | CI, 2026-12-24 |
-| noise | ≤ 25 uV | 13.787 | fast temp=105 | schematic | met | CI, 2026-12-24 |
+| offset | ≤ 500 uV | 136.65 | fast sample 3 | schematic | met | CI, 2026-12-24 |
+| sndr | ≥ 72 dB | 78.0156 | fast | model | met | CI, 2026-12-24 |
+| noise | ≤ 25 uV | 14.0499 | fast temp=105 | schematic | met | CI, 2026-12-24 |
 | ota_gain | ≥ 55 dB | 68.0537 | fast | schematic | met | CI, 2026-12-24 |
-| ota_pm | ≥ 60 deg | 73.4713 | fast | schematic | met | CI, 2026-12-24 |
+| ota_pm | ≥ 60 deg | 76.5492 | fast | schematic | met | CI, 2026-12-24 |
 | supply | ≤ 120 uA | 43.6775 | tt | schematic | met | CI, 2026-12-24 |
-| model_agreement | ≤ 0.1 %FS | 0.001064 | tt | model and schematic | met | CI, 2026-12-24 |
-| sndr_stretch | ≥ 78 dB | 78.1662 | fast | model | met (stretch) | CI, 2026-12-24 |
-| offset_stretch | ≤ 150 uV | 158.443 | fast sample 3 | schematic | unmet (stretch) | CI, 2026-12-24 |
-| function_typical | ≤ 2000 uV | 36.847 | tt | schematic | met | CI, 2026-12-24 |
-| function | ≤ 2000 uV | 630.109 | fast | schematic | met | CI, 2026-12-24 |
+| model_agreement | ≤ 0.1 %FS | 0.003955 | tt | model and schematic | met | CI, 2026-12-24 |
+| sndr_stretch | ≥ 78 dB | 78.0156 | fast | model | met (stretch) | CI, 2026-12-24 |
+| offset_stretch | ≤ 150 uV | 136.65 | fast sample 3 | schematic | met (stretch) | CI, 2026-12-24 |
+| function_typical | ≤ 2000 uV | 36.227 | tt | schematic | met | CI, 2026-12-24 |
+| function | ≤ 2000 uV | 606.868 | fast | schematic | met | CI, 2026-12-24 |
 | cmfb_settle | ≤ 16 cycles | 7 | tt | schematic | met | CI, 2026-12-24 |
-| cmfb_overshoot | ≤ 30 % | 0.00605838 | tt | schematic | met | CI, 2026-12-24 |
+| cmfb_overshoot | ≤ 30 % | 0.00525056 | tt | schematic | met | CI, 2026-12-24 |
 | decimator_bench | ≤ 0 outputs | 0 | none, logic | RTL | met | CI, 2026-12-24 |
 | decimator_outputs | ≥ 1000 outputs | 1312 | none, logic | RTL | met | CI, 2026-12-24 |
 | decimator_reset | ≤ 0 outputs | 0 | none, logic | RTL | met | CI, 2026-12-24 |
 | decimator_reset_checks | ≥ 100 outputs | 128 | none, logic | RTL | met | CI, 2026-12-24 |
-| flow_setup | ≥ 0 ns | 3121.98 | slow and fast | routed layout | met | CI, 2026-12-24 |
-| flow_hold | ≥ 0 ns | 0.129 | slow and fast | routed layout | met | CI, 2026-12-24 |
+| flow_setup | ≥ 0 ns | 3121.96 | slow and fast | routed layout | met | CI, 2026-12-24 |
+| flow_hold | ≥ 0 ns | 0.126 | slow and fast | routed layout | met | CI, 2026-12-24 |
 | flow_route | ≤ 0 violations | 0 | slow and fast | routed layout | met | CI, 2026-12-24 |
 | flow_derate | ≥ 5 % | 5 | slow and fast | routed layout | met | CI, 2026-12-24 |
 | flow_period | ≤ 3906.25 ns | 3906.25 | slow and fast | routed layout | met | CI, 2026-12-24 |
 | dout_match | ≤ 0 cycles | 0 | tt | schematic | met | CI, 2026-12-24 |
-| chop_after_phi2 | ≥ 3 ns | 488.041 | slow | schematic | met | CI, 2026-12-24 |
-| chop_before_phi1 | ≥ 3 ns | 488.338 | fast | schematic | met | CI, 2026-12-24 |
-| plate_margin | ≥ 50 mV | 150.74 | slow | schematic | met | CI, 2026-12-24 |
+| chop_after_phi2 | ≥ 3 ns | 488.011 | slow | schematic | met | CI, 2026-12-24 |
+| chop_before_phi1 | ≥ 3 ns | 488.356 | fast | schematic | met | CI, 2026-12-24 |
+| plate_margin | ≥ 50 mV | 148.598 | slow | schematic | met | CI, 2026-12-24 |
+| gain_boost_pm_p | ≥ 60 deg | 69.5948 | slow | schematic | met | CI, 2026-12-24 |
+| gain_boost_overshoot_p | ≤ 10 % | 8.89653 | slow | schematic | met | CI, 2026-12-24 |
+| gain_boost_pm_n | ≥ 60 deg | 69.6031 | slow | schematic | met | CI, 2026-12-24 |
+| gain_boost_overshoot_n | ≤ 10 % | 8.89124 | slow | schematic | met | CI, 2026-12-24 |
 | comparator_bits | ≤ 0 bits | 0 | tt | schematic | met | CI, 2026-12-24 |
 | comparator_decide | ≤ 5 ns | 1.74 | slow | schematic | met | CI, 2026-12-24 |
 | clockgen_logic | ≤ 0 cycles | 0 | tt | schematic | met | CI, 2026-12-24 |
 | clockgen_power | ≤ 10 uW | 1.54996 | fast | schematic | met | CI, 2026-12-24 |
-
+| decimator_other_ratio | ≤ 0 outputs | 0 | none, logic | RTL | met | CI, 2026-12-24 |
 
 ## Model
 
@@ -264,33 +329,73 @@ with the block runs of its corner on the schematic with the extracted core.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| SNDR at -6 dBFS (dB) | 79.28 | 80.57 | 78.17 |
-| peak SNDR (dB) | 80.92 | 81.68 | 79.96 |
-| decimated SNDR (dB) | 80.16 | 81.42 | 78.91 |
+| SNDR at -6 dBFS (dB) | 79.44 | 80.30 | 78.02 |
+| the same at 1 ns rms jitter, ten times the assumed (dB) | 79.33 | 79.96 | 78.06 |
+| peak SNDR (dB) | 80.80 | 81.83 | 79.67 |
+| decimated SNDR, 0 to 500 Hz (dB) | 83.56 | 85.26 | 82.00 |
 | OTA static gain (dB) | 76.7 | 80.7 | 68.1 |
-| unity-gain frequency, 2 pF (MHz) | 12.8 | 15.1 | 10.6 |
-| slew, differential (V/µs) | 2.01 | 2.10 | 1.78 |
-| input noise floor (nV/√Hz) | 18.8 | 15.1 | 24.4 |
-| int2 gain / leak | 1.0002 / 0.9995 | 1.0020 / 0.9985 | 0.9998 / 0.9989 |
-| residual at +0.1 V (µV) | -24.5 | -27.0 | -50.4 |
+| unity-gain frequency, 2 pF (MHz) | 14.0 | 16.5 | 11.8 |
+| slew, differential (V/µs) | 2.05 | 2.16 | 1.83 |
+| input noise floor (nV/√Hz) | 18.7 | 15.0 | 24.7 |
+| int2 gain / leak | 1.0007 / 1.0000 | 1.0002 / 1.0006 | 1.0003 / 0.9991 |
+| residual at 0 V (µV) | -0.17 | 0.64 | -4.56 |
+| sampled reference (V) | 0.400 | 0.400 | 0.400 |
 
-With the transfer run's phases in the synchronous generator's slots, the
-fitted int2 leak is 0.05 % to 0.15 % a cycle with the present feedback
-switches, against 0.1 % to 0.3 % with the 6 µm and 2 µm switches and about
-0.4 % with the previous phase timing. Its cause has not been traced. The residual includes
-the error of the DAC reference behind its 100 Ω source.
+model_agree at tt compared the model with the whole modulator on transistors
+at +0.1 V over 192 cycles: the model's estimate was 99 996.4 µV and the
+transistors' 99 980.5 µV, an error of 0.0040 % of full scale against the
+0.1 % row. The residual at 0 V is much smaller than the one that the
+earlier fit at +0.1 V read (-24.5 µV at tt), so the transistors' error at
++0.1 V (about -20 µV) is a gain and level effect that the model does not
+carry. With the clock generator cell in the transfer run the fitted int2
+leak is within 0.1 % of 1 at every corner, and at slow slightly above 1.
+With mismatch, the transfer run's residual follows the whole modulator's
+offset of the same seed closely (`make model-mismatch` at commit 2e6a0f3:
+11.2, 7.2 and -40.3 µV at tt against 11.3, 7.3 and -40.2 µV in CI), because
+its deck holds the same cells in the same order, so the kit draws the same
+mismatch numbers.
 
 The planted fault `tests/faults/cs1_value.patch` draws Cs1 at the size of C3.
-In the CI run the model then read 67.3 dB at fast and 68.9 dB at best, each
+In the CI run the model then read 67.3 dB at fast and 68.8 dB at best, each
 under the 72 dB row.
 
 `model_agree` runs the same block runs and model, then the whole modulator
-at +0.1 V over 192 sample periods. At tt in the CI run the model read
-99 975 µV and the transistors 99 980 µV, a difference of 0.0011 % of full
-scale against the 0.1 % row. The model's residual is still taken from a
-transfer run at the same +0.1 V, so this agreement is not yet a check at a
-level the model was not fitted at (the design review's case W3, an open
-issue).
+at +0.1 V over 192 sample periods. The block runs are made at 0 V, so the
+agreement is checked at a level that the model was not fitted at.
+
+## Gain-boost loops
+
+Each NMOS cascode of the OTA has its own gain-boost amplifier, which closes a
+local loop from the fold node through the booster to the cascode gate. The
+loop closes inside the cell, so no probe can break it without changing the
+OTA. `benches/gain_boost.sp` drives each booster instead as the follower it
+is: a source in series with the booster reference vbnc carries an ac signal
+and a 2 mV step, and the fold nodes are read as v(xota.foldp) and
+v(xota.foldn). The loop gain is H/(1 - H), where H is the response of the
+fold node to vbnc, which holds while the booster's tail keeps the paths from
+its two inputs equal. The OTA sits as int1 in phi2 (Ch1 = 10 pF,
+Cs1 = 1.25 pF, 2 pF on each output), with the CMFB held in phi1 and 1 Gohm
+DC paths that set the input bus at 0.3 V. The phase margin must be at least
+60 degrees, the bound of the OTA's own loop, and the overshoot of the step
+at most 10 %, which a two-pole loop reaches at about 59 degrees.
+
+The figures below are from the gain_boost runs of the CI run of commit
+129762d (schematic bias, extracted OTA and CMFB). With the mirrored core the
+two boosters agree within 0.01 degree.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| phase margin, p / n booster (deg) | 70.3 / 70.3 | 69.6 / 69.6 | 72.4 / 72.4 |
+| overshoot of the 2 mV step, p / n (%) | 8.53 / 8.53 | 8.90 / 8.89 | 7.90 / 7.89 |
+| loop crossover (MHz) | 16.5 | 18.8 | 13.3 |
+| loop gain at 100 kHz (dB) | 23.8 | 25.0 | 21.8 |
+
+A check by hand at tt, outside the project, broke the loop at the cascode
+gates of a copy of the extracted OTA (Tian's method) and read 74.3 and
+75.5 degrees against the bench's 73.0 and 76.3 on the layout of that time.
+The follower estimate reads the loop gain about 3 dB high (crossover
+10.7 MHz against 8.7 MHz) because the booster's tail is finite, but not the
+phase margin.
 
 ## Whole-modulator runs
 
@@ -304,28 +409,34 @@ Without that corner, one offset run at tt stopped on a 0.4 ns step across
 the threshold (`doc/failures.rst`, Synchronous clock generator).
 
 With the synchronous clock generator, the narrower feedback switches with
-their common-mode hold capacitors and the 20 µs supply ramp, every long run
-of the clean-clone CI run of 2026-12-24 at commit 14e3df6 finished: tran_dc
-at tt, slow and fast, offset with three mismatch samples at each corner,
-model_agree at tt, and the cmfb and clockgen benches at every corner. The
-offset by sample (whole modulator on transistors, drawn core extracted):
+their common-mode hold capacitors, the 20 µs supply ramp and the mirrored
+core, every long run of the clean-clone CI run of 2026-12-24 at commit
+129762d finished: tran_dc at tt, slow and fast, offset with three mismatch
+samples at each corner, model_agree at tt, and the cmfb, clockgen and
+gain_boost benches at every corner. The offset by sample (whole modulator on
+transistors, drawn core extracted), beside the transfer run's residual for
+the same seed (`make model-mismatch` at commit 2e6a0f3, same netlist):
 
-| Corner | sample 1 (µV) | sample 2 (µV) | sample 3 (µV) |
-|---|---|---|---|
-| tt | 24.3 | 37.3 | 59.6 |
-| slow | 29.5 | 18.1 | 37.1 |
-| fast | -153.2 | 76.2 | 158.4 |
+| Corner | sample 1 (µV) | sample 2 (µV) | sample 3 (µV) | transfer residual, samples 1 to 3 (µV) |
+|---|---|---|---|---|
+| tt | 11.3 | 7.3 | -40.2 | 11.2, 7.2, -40.3 |
+| slow | 1.0 | 0.0 | -18.2 | 1.7, 0.5, -18.0 |
+| fast | 53.9 | 64.8 | -136.7 | 51.3, 64.5, -140.9 |
 
-The offset row is met at every corner, at most 158.4 µV against 500 µV; the
-150 µV stretch row is missed at fast sample 3 by 8.4 µV.
+![offset by sample](doc/offset.png)
 
-`make robust` (the offset bench with a second draw of mismatch,
-`--seed 2`, three samples at each corner, outside CI) was not run on the
-fixed feedback switches; there was no time left after the CI runs in this
-revision. Its last run, on 2026-12-23 at commit dba3759 with the 6 µm and
-2 µm switches, finished all nine runs with offsets of -85.5, -24.0 and
--27.1 µV at tt, -75.6, -20.6 and -27.6 µV at slow, and -188.3, 146.5 and
--262.2 µV at fast.
+The offset row is met at every corner, at most 136.7 µV against 500 µV, and
+so is the 150 µV stretch row. The previous CI run (commit 5e52cd8, the same
+circuits before the core was mirrored) read 24.3, 37.3 and 59.6 µV at tt,
+29.5, 18.1 and 37.1 µV at slow, and -153.2, 76.2 and 158.4 µV at fast.
+
+`make robust` (the offset bench with a second draw of mismatch, `--seed 2`,
+three samples at each corner, outside CI) ran on 2026-12-24 on the offset
+netlist of commit 861db1c, with the fixed feedback switches and before the
+mirrored core. All nine runs finished, with offsets of -36.9, -7.9 and
+-18.1 µV at tt, -36.9, -13.4 and -10.0 µV at slow, and 62.2, 96.3 and
+-78.9 µV at fast, so every draw also met the 150 µV stretch row. It was not
+run again on the mirrored core.
 
 Before the feedback fix the same CI samples read -2.0, 94.7 and 234.4 µV at
 tt, 23.1, 58.9 and 162.8 µV at slow, and -212.7, 78.4 and 858.8 µV at fast
@@ -342,11 +453,13 @@ switches are now 2 µm (Ch1) and 1 µm (Ch2) wide instead of 6 and 2, and a
 common mode, so the plates fall about 50 mV. plate_margin rose from 54.2 mV
 to 150.7 mV (slow).
 
-At +0.2 V tran_dc reads errors of 36.8 µV (tt), 27.8 µV (slow) and
-630.1 µV (fast), with no DOUT error and the chopper edge 488 ns from both
-phases at every corner. The fast figure, an estimate 0.32 % below the input,
-changed little with the fix (719.2 µV before) and has not been traced; the
-function row allows 2000 µV.
+At +0.2 V tran_dc reads errors of 36.2 µV (tt), 26.8 µV (slow) and
+606.9 µV (fast), with no DOUT error, the chopper edge 488 ns from both
+phases and the plates at least 148.6 mV inside the rails at every corner
+(CI run of commit 129762d). The fast figure, an estimate 0.30 % below the
+input, changed little with the feedback fix (719.2 µV before) or the
+mirrored core (630.1 µV before) and has not been traced; the function row
+allows 2000 µV.
 
 One offset run of the first CI run with the fix (commit 699ff54), slow
 sample 3, stopped at 4.537 µs in the 10 µs supply ramp, where the clock
@@ -379,29 +492,38 @@ slow and fast by `signoff sim` at commit 699ff54).
 ## Offset budget
 
 `make budget` runs the offset bench at tt with mismatch on one block at a time
-(input chopper, sampler, OTA with its CMFB and bias, OTA-side choppers,
-feedback switches, comparator), from copies of the cells with mm_ok=0 on every
-other block, and prints each block's offset by sample. The copies can switch
-mismatch off only in the schematics that they hold, not in the drawn core's
-extracted netlists, so the target runs the schematics (`--schematic`), where
-CI runs the extracted core. It was not run in this revision, because its 18
-runs of 208 sample periods take about 6.5 hours of CPU. It stands in
-`signoff/pending`.
+and once with none. Each block's run simulates what CI simulates, the drawn
+core as extracted, from copies of Magic's extraction and of the schematics in
+which every kit device outside the block has mm_ok=0, and it reads each
+sample's signed estimate. The kit draws a mismatch number only for a device
+with mm_ok=1, so the block's devices take other draws than in the full run of
+the same seed: each share is a draw of that block alone, and the shares are
+not the CI samples split up. The figures below are from its run of
+2026-12-24, whose offset netlist (cells, drawn core and benches) is that of
+commits 7d633e1 and 129762d, with three samples a block (22 runs of 208 sample periods,
+all finished).
 
-The trace of the fast-corner offset (`doc/failures.rst`, Offset at fast) ran
-fast sample 3 by hand with mismatch off in one block at a time. The kit's
-mismatch draws a number only for a device with mm_ok=1, so switching a block
-off gives every later device in the netlist a new draw: such a run is another
-draw of the later blocks, not the same draw less one block, and the copies of
-`make budget` behave the same way. Only the feedback block, the last but the
-comparator, gave a like-for-like figure: 21.5 µV without its mismatch against
-858.8 µV with it, before the fix. After the fix the same sample read
-158.3 µV (commit 699ff54), of which the isolated drift of Ch1 is about
-11 µV and the rest enters in the window while Ch1 is connected. The channel
-charge of Ch1's inner switches is a candidate there; it has not been shown
-apart. A trial with those switches 1 µm wide instead of 2 read 111.5 µV on
-the same sample; it was not kept, because it was not run at slow, where the
-narrower switch settles Ch1 more slowly.
+| Block with mismatch | Offset by sample (µV) | RMS (µV) |
+|---|---|---|
+| none | -0.2 | 0.2 |
+| input chopper | -0.2, -0.3, -0.2 | 0.2 |
+| sampler | -0.2, -0.3, -0.2 | 0.3 |
+| OTA, CMFB and bias | 0.0, 0.1, -0.1 | 0.1 |
+| OTA-side choppers | -4.3, 5.9, -17.3 | 10.8 |
+| feedback switches | -1.0, 61.8, -9.8 | 36.1 |
+| comparator | -0.2, 0.0, 0.0 | 0.1 |
+| clock generator | -0.2, -0.2, -0.2 | 0.2 |
+
+With the mirrored core the systematic offset is -0.2 µV, and the OTA's own
+mismatch, up to 1.6 mV at its input in the model's OTA runs, is chopped down
+to 0.1 µV. The feedback
+switches take the largest share, 36 µV rms and 61.8 µV in one draw, and the
+OTA-side choppers the next, 10.8 µV rms. The next step toward 150 µV at
+every corner is therefore in the Ch1 and Ch2 switches, whose channel charge
+and leakage enter between the OTA-side choppers. The first run of the target
+gave every figure, but signoff refused offsets of 0.3 µV as "not printed in
+uV" against the 500 µV limit, so the offset and tran_dc benches now list
+their microvolt figures as printed.
 
 ## Running
 
@@ -444,21 +566,27 @@ points a sample period, most of them in the few ns after each of the eight
 master edges (`doc/failures.rst`).
 
 The whole CI run (`.ci/run` in a clean clone, 8 cores, empty HOME) took
-50.2 minutes of wall time on 2026-12-24 at commit 5e52cd8, within the 60
-minutes aimed at and CI's 120; the first run with the fixed feedback
-switches, at commit 699ff54, took 50.8 minutes. The thirteen
-whole-modulator runs take about 21 minutes of CPU each. The clean clones
-were made in /tmp, where the project's ../shared folder is absent, so
-signoff reported its lock comparison as not applicable there; `signoff lock`
-in the working tree passed.
+62.6 minutes of wall time on 2026-12-24 at commit 129762d (49.8 minutes in
+the spec stage and 12.3 in the planted faults), over the 60 minutes
+aimed at and within CI's 120. The previous CI run with these circuits
+(commit 7d633e1, whose planted cmfb_polarity patch no longer applied to the
+mirrored layout script) took 71.1 minutes, 56.7 of them in the spec stage,
+and the last one before the mirrored core, at commit 5e52cd8, 50.2 minutes.
+The thirteen whole-modulator runs now take 25 to 27 minutes each with eight
+of them sharing the eight cores, against about 21 before, and they run in
+two waves. The time stands in `signoff/pending`. The clean clones were made
+in /tmp, where the project's ../shared folder is absent, so signoff reported
+its lock comparison as not applicable there; `signoff lock` in the working
+tree passed.
 
 ## Tests
 
 `make test` runs the pytest cases of the charge-balance estimate, the raw-file
 reader, the results table, the FFT SNDR, the model, its block-run fits and
-the decimator's reference, and one that the agreement deck reads in the files
-it includes as signoff does, and of the offset budget's cell and
-configuration copies. No case is listed as a miss now. The earlier listed
+the decimator's reference, one that the agreement deck reads in the files
+it includes as signoff does, one that no block run is made at the agreement
+level, and cases of the offset budget's copies and of the plots' offset
+reader. No case is listed as a miss now. The earlier listed
 miss, test_halfband_dc_gain_is_one of the second half-band, expected a DC
 gain within 1e-4 of 1; a half-band with a centre tap of 0.5 has gains at DC
 and at half its input rate that sum to 1, so its 1.000116 is the mirror of
