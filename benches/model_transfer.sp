@@ -2,9 +2,10 @@ Thessa model parameters: int1 and int2 transfers on transistors
 * The analog path of the modulator and its clock generator, with the
 * comparator held in reset. thessa/blocks.py runs this deck with the corner's
 * header and netlist included after the title, and writes decisions.inc: the
-* input level, the stop time and the comparator's bits d of a fixed
-* sequence, each set a comparator decision time after the rise of latch.
-.param tm=976.5625n tclk={4*tm} tramp=20u tfirst={tramp + 9*tm}
+* input level, the supply ramp, the first sample period, the stop time and
+* the comparator's bits d of a fixed sequence, each set a comparator decision
+* time after the rise of latch.
+.param tm=976.5625n tclk={4*tm}
 .include decisions.inc
 
 * as in the whole-modulator benches, whose clock generator this is

@@ -225,7 +225,7 @@ def transfer(corner, caps, level=TRANSFER_INPUT, cycles=TRANSFER_CYCLES):
     folder = corner.folder / "transfer"
     folder.mkdir(parents=True, exist_ok=True)
     stop = first + (cycles + 0.05) * model.PERIOD
-    header = f".param vdiff={level} tstop={stop:.12g}\n"
+    header = f".param vdiff={level} tramp={TRAMP:.12g} tfirst={first:.12g} tstop={stop:.12g}\n"
     (folder / "decisions.inc").write_text(header + decisions(d, corner.dvdd, first))
     simulate(corner, "model_transfer.sp", "transfer")
 

@@ -14,6 +14,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from thessa import post
+
 
 # "none" keeps the mismatch of no device: the systematic offset, one run
 BLOCKS = {
@@ -47,10 +49,10 @@ def quiet(text):
     return "\n".join(lines) + "\n"
 
 
-def cell_set(source, folder, kept, pattern="*.spice"):
+def cell_set(source, folder, kept):
     """A copy of the netlists in which only those of one block keep their mismatch."""
     folder.mkdir(parents=True, exist_ok=True)
-    for path in sorted(source.glob(pattern)):
+    for path in sorted(source.glob("*.spice")):
         text = path.read_text()
         (folder / path.name).write_text(text if path.stem in kept else quiet(text))
 
@@ -63,25 +65,15 @@ def budget_config(text, extracted):
     return LAYOUT.sub(lambda match: f'{match.group(0)}\nextracted = "{extracted}/{match.group(1)}.spice"', text)
 
 
-ESTIMATE = re.compile(r"^estimate_uv = (\S+)$", re.MULTILINE)
-
-
 def shares(run, count):
     """Signed offset of each sample of one block's run, from the post-processing log of each."""
     folders = sorted((run / "spec" / "offset").glob("*"))
     if len(folders) != count:
         raise BudgetError(f"the run holds {len(folders)} offset runs, not {count}")
-    found = []
-    for folder in folders:
-        log = folder / "post.log"
-        match = ESTIMATE.search(log.read_text()) if log.is_file() else None
-        if not match:
-            raise BudgetError(f"{log} holds no estimate, so its simulation did not finish")
-        try:
-            found.append(float(match.group(1)))
-        except ValueError:
-            raise BudgetError(f"{log}: estimate {match.group(1)!r}") from None
-    return found
+    try:
+        return [post.logged_estimate(folder / "post.log") for folder in folders]
+    except post.PostError as error:
+        raise BudgetError(str(error)) from None
 
 
 def simulated_core(run):
@@ -109,7 +101,7 @@ def start(config, block, cells, arguments, extracted):
     """Writes one block's copies and configuration and starts its offset runs."""
     folder = arguments.out / block.replace(" ", "_")
     cell_set(Path("cells"), folder / "cells", cells)
-    cell_set(extracted, folder / "extracted", cells, pattern="*.spice")
+    cell_set(extracted, folder / "extracted", cells)
     (folder / "thessa.toml").write_text(budget_config(Path(config).read_text(), folder / "extracted"))
     samples = arguments.samples if cells else 0
     command = [

@@ -1,5 +1,4 @@
 import argparse
-import re
 import sys
 from pathlib import Path
 
@@ -8,6 +7,8 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
+
+from thessa import post
 
 CORNERS = ("tt", "slow", "fast")
 SIZE = (6.0, 3.6)
@@ -97,13 +98,11 @@ def offsets(runs):
     found = {}
     for folder in sorted((runs / "offset").glob("*_sample_*")):
         corner, _, sample = folder.name.partition("_sample_")
-        log = folder / "post.log"
-        if not log.is_file():
-            raise PlotError(f"{log} does not exist")
-        match = re.search(r"^estimate_uv = (\S+)$", log.read_text(), re.MULTILINE)
-        if not match:
-            raise PlotError(f"{log} holds no estimate_uv")
-        found.setdefault(corner, []).append((int(sample), float(match.group(1))))
+        try:
+            value = post.logged_estimate(folder / "post.log")
+        except post.PostError as error:
+            raise PlotError(str(error)) from None
+        found.setdefault(corner, []).append((int(sample), value))
     missing = [corner for corner in CORNERS if corner not in found]
     if missing:
         raise PlotError(f"no offset runs at {', '.join(missing)} in {runs / 'offset'}")

@@ -1,5 +1,6 @@
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -64,6 +65,20 @@ def measure(figure, level):
         ("dout_errors", found.dout_errors),
         ("cycles", found.y.size),
     ]
+
+
+def logged_estimate(log):
+    """The signed estimate in uV that a run's post-processing log holds."""
+    log = Path(log)
+    if not log.is_file():
+        raise PostError(f"{log} does not exist")
+    match = re.search(r"^estimate_uv = (\S+)$", log.read_text(), re.MULTILINE)
+    if not match:
+        raise PostError(f"{log} holds no estimate_uv, so its run did not finish")
+    try:
+        return float(match.group(1))
+    except ValueError:
+        raise PostError(f"{log}: estimate_uv {match.group(1)!r}") from None
 
 
 def environment(name):
