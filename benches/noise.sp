@@ -42,6 +42,13 @@ vcmc cmc 0 0.5
 xchi vip vin bip bin hi lo vss chopper_ota
 xcho vop von bop bon hi lo vss chopper_ota
 xfb bip bin bop bon lo hi vss feedback
+* Ch2 floats on its off switches in this phase, and without a DC path on its
+* plates the operating point fell back to a transient one at tt and slow. The
+* resistors are noiseless and moved the in-band figure by under 1e-4 uV.
+rq1 xfb.h2ai vcm 1g noisy=0
+rq2 xfb.h2ao vcm 1g noisy=0
+rq3 xfb.h2bi vcm 1g noisy=0
+rq4 xfb.h2bo vcm 1g noisy=0
 vls1 von lsp 0.1
 rf1 lsp vip 10meg noisy=0
 vls2 vop lsn 0.1
@@ -50,7 +57,13 @@ e2 cs2 0 vol='v(xs2.b1p) - v(xs2.t1p) - v(xs2.b1n) + v(xs2.t1n)'
 
 .control
 set num_threads=1
+* ocm moves about 100 mV per mV of cmc near 0.4 V, so a fine sweep sets the level
 dc vcmc 0 1.2 0.002
+let vocm = (v(vop) + v(von))/2
+meas dc cmc_coarse when vocm=0.4
+let cmc_lo = cmc_coarse - 0.004
+let cmc_hi = cmc_coarse + 0.004
+dc vcmc $&cmc_lo $&cmc_hi 2e-5
 let vocm = (v(vop) + v(von))/2
 meas dc cmc_level when vocm=0.4
 alter vcmc dc = $&cmc_level
@@ -62,12 +75,15 @@ echo "icm_v = $&vicm_op"
 
 * each phase freezes the whole noise across Cs1, so integrate from well below
 * the phase's own bandwidth to far above it
+* the sweeps move ngspice's plot numbers, so each phase reads its own plot
 noise v(cs1) vip1 dec 20 10k 100g
+set phase1_plot = $curplot
 noise v(cs2) vip1 dec 20 10k 100g
+set phase2_plot = $curplot
 
 * each sample is white up to fs/2, so the band holds 2 fb / fs of it
-let phase1 = noise2.onoise_total
-let phase2 = noise4.onoise_total
+let phase1 = {$phase1_plot}.onoise_total
+let phase2 = {$phase2_plot}.onoise_total
 let phase1_uv = phase1*1e6
 let phase2_uv = phase2*1e6
 let inband_uv = sqrt((phase1^2 + phase2^2)*2*1e3/256e3)*1e6

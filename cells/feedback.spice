@@ -2,20 +2,23 @@
 
 * Ch1, int1 in phi2
 * its switches open on phi2e, so Ch1 is isolated before the transfer switch and every chopper edge
-xs1a bip phi2e h1ai vss sg13_lv_nmos w=2u l=0.35u  $ 0.3 V node, 1.2 kohm at slow; narrow, as its channel charge sets the plates' drop on isolation
+* The inner switches are small because the mismatch of their gate tunnelling
+* current (about 1.2 nA/um2 at fast and 105 C) and of their channel charge
+* enters int1 unchopped.
+xs1a bip phi2e h1ai vss sg13_lv_nmos w=0.5u l=0.35u $ 0.3 V node, about 5 kohm at slow; gate current and channel charge land in int1
 xs1b bon phi2e h1ao vss sg13_lv_nmos w=2u l=0.5u   $ 0.49 V node at slow needs the lower threshold of a longer channel, 3.9 kohm there
 xch1a h1ai h1ao cap_cmim w=57.65u l=57.65u         $ two 5 pF plates, the kit's limit is 75 um, a1 = Cs1/Ch1 = 1/8
 xch1a2 h1ai h1ao cap_cmim w=57.65u l=57.65u
-xs1c bin phi2e h1bi vss sg13_lv_nmos w=2u l=0.35u
+xs1c bin phi2e h1bi vss sg13_lv_nmos w=0.5u l=0.35u
 xs1d bop phi2e h1bo vss sg13_lv_nmos w=2u l=0.5u
 xch1b h1bi h1bo cap_cmim w=57.65u l=57.65u
 xch1b2 h1bi h1bo cap_cmim w=57.65u l=57.65u
 
 * Ch2, int2 in phi1
-xs2a bip phi1 h2ai vss sg13_lv_nmos w=1u l=0.35u   $ 2 pF needs less, and half the channel charge of Ch1's
+xs2a bip phi1 h2ai vss sg13_lv_nmos w=0.3u l=0.35u $ 2 pF needs less; its bus-side charge joins int1 at the next phi2
 xs2b bon phi1 h2ao vss sg13_lv_nmos w=1u l=0.5u
 xch2a h2ai h2ao cap_cmim w=36.5u l=36.5u           $ 2 pF, a2 = C2/Ch2 = 1/2
-xs2c bin phi1 h2bi vss sg13_lv_nmos w=1u l=0.35u
+xs2c bin phi1 h2bi vss sg13_lv_nmos w=0.3u l=0.35u
 xs2d bop phi1 h2bo vss sg13_lv_nmos w=1u l=0.5u
 xch2b h2bi h2bo cap_cmim w=36.5u l=36.5u
 

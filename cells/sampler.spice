@@ -12,6 +12,14 @@ xt1n t1n phi1e vcm vss sg13_lv_nmos w=2u l=0.35u
 xt2p t1p phi2 vip vss sg13_lv_nmos w=2u l=0.35u  $ transfer to the OTA input
 xt2n t1n phi2 vin vss sg13_lv_nmos w=2u l=0.35u
 
+* bottom-plate hold
+* In gap 1 both plates of Cs1 float, and the input switches' channel charge
+* pulled them down by up to 0.2 V. The top plate then sat near 0.1 V, where its
+* off switches leak nanoamperes at fast and 105 C, with the input level. Each
+* bottom plate is held to ground to keep that step near 20 mV.
+xh1p b1p vss cap_cmim w=9.1u l=9.1u              $ 125 fF
+xh1n b1n vss cap_cmim w=9.1u l=9.1u
+
 * DAC1 on the bottom plate in phi2, d high puts VREFP on the p side
 xd1 vrefp dacp b1p vss sg13_lv_nmos w=2u l=0.5u
 xd2 vrefp dacpb b1p avdd sg13_lv_pmos w=4u l=0.5u  $ PMOS carries the 0.5 V reference
@@ -22,12 +30,20 @@ xd6 vrefp dacnb b1n avdd sg13_lv_pmos w=4u l=0.5u
 
 * C2 samples the OTA output in phi2 and returns it to the input of the same side in phi1
 * this undoes the chopper flip between int1's transfer and int2's
-xc2p t2p b2p cap_cmim w=25.8u l=25.8u             $ 1 pF, a2 = 1/2 on Ch2
-xc2n t2n b2n cap_cmim w=25.8u l=25.8u
-xo1 vop phi2 b2p vss sg13_lv_nmos w=2u l=0.5u      $ 0.49 V node at slow, longer channel
-xo2 von phi2 b2n vss sg13_lv_nmos w=2u l=0.5u
-xo3 b2p phi1 vcm vss sg13_lv_nmos w=2u l=0.35u
-xo4 b2n phi1 vcm vss sg13_lv_nmos w=2u l=0.35u
+* Each side is two halves whose bottom plates return to vcm and vrefp, so C2
+* moves no common-mode charge at the OTA's 0.4 V and the phi1 bus stays at VCM.
+xc2p t2p b2p cap_cmim w=18.2u l=18.2u           $ 0.5 pF, half of C2 for a2 = 1/2 on Ch2
+xc2p2 t2p b2p2 cap_cmim w=18.2u l=18.2u
+xc2n t2n b2n cap_cmim w=18.2u l=18.2u
+xc2n2 t2n b2n2 cap_cmim w=18.2u l=18.2u
+xo1 vop phi2 b2p vss sg13_lv_nmos w=1u l=0.5u    $ 0.49 V node at slow, longer channel
+xo12 vop phi2 b2p2 vss sg13_lv_nmos w=1u l=0.5u
+xo2 von phi2 b2n vss sg13_lv_nmos w=1u l=0.5u
+xo22 von phi2 b2n2 vss sg13_lv_nmos w=1u l=0.5u
+xo3 b2p phi1 vcm vss sg13_lv_nmos w=1u l=0.35u
+xo32 b2p2 phi1 vrefp vss sg13_lv_nmos w=1u l=0.5u  $ 0.5 V, as the long output switches
+xo4 b2n phi1 vcm vss sg13_lv_nmos w=1u l=0.35u
+xo42 b2n2 phi1 vrefp vss sg13_lv_nmos w=1u l=0.5u
 xo5 t2p phi2e vcm vss sg13_lv_nmos w=1u l=0.35u
 xo6 t2n phi2e vcm vss sg13_lv_nmos w=1u l=0.35u
 xo7 t2p phi1 vip vss sg13_lv_nmos w=1u l=0.35u
@@ -70,8 +86,10 @@ xw6 von vss cparasitic c=20f
 * As with Cs1 (xw3, xw4), the Metal5 bottom plate to substrate, which the kit's
 * cap_cmim leaves out. Each pair floats in both gaps and holds its common mode
 * on this capacitance alone.
-xw7 b2p vss cparasitic c=8f $ 27 um plate
-xw8 b2n vss cparasitic c=8f
+xw7 b2p vss cparasitic c=5f $ 19.4 um plate
+xw72 b2p2 vss cparasitic c=5f
+xw8 b2n vss cparasitic c=5f
+xw82 b2n2 vss cparasitic c=5f
 xw9 b3p vss cparasitic c=2f $ 10.25 um plate
 xw10 b3n vss cparasitic c=2f
 .ends

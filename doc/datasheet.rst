@@ -41,17 +41,60 @@ a3 = a1·a2 gives a noise transfer function of exactly (1 - z^-1)^2. The
 chopper flip between the two transfers inverts int2's inputs, which is why
 C2 and C3 are cross-connected.
 
+Blocks
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Function
+   * - clockgen
+     - master-clock buffer, Johnson counter on both clock edges, phase
+       decoding into phi1 and phi2 with early phases, chopper states ci and
+       c, comparator clock, DAC gating by phi2, DOUT latch, reset (156 MOS
+       devices)
+   * - chopper_in
+     - input chopper, CMOS switches (drawn)
+   * - sampler
+     - Cs1, C2, C3 with their switches and the DAC, 10 pF decoupling on
+       VREFP, VREFN and VCM
+   * - ota
+     - folded-cascode OTA, PMOS input pair, gain-boosted NMOS cascodes,
+       fold-node clamps (drawn)
+   * - cmfb
+     - switched-capacitor common-mode feedback, output common mode 0.4 V
+       (drawn)
+   * - chopper_ota
+     - four-switch NMOS chopper, at the OTA input and output (drawn)
+   * - feedback
+     - Ch1 and Ch2 with their phase switches, and a 120 fF common-mode hold
+       capacitor on each output-side plate
+   * - comparator
+     - StrongARM latch with a PMOS input pair, and a NAND set-reset latch
+       that holds d through reset and is cleared by rstn (29 MOS devices)
+   * - bias
+     - bias voltages mirrored from IBIAS
+   * - thessa
+     - top level, wires the blocks (cells/thessa.spice)
+
+Every MIM plate carries its Metal5 bottom-plate capacitance to substrate as a
+wiring estimate, because the kit's cap_cmim model leaves it out, and an
+isolated capacitor pair holds its common mode on it.
+
 Operation
 ---------
 
-CLK is a 1.024 MHz master clock, four periods a sample period, and every
-edge of the phases, the choppers, the comparator clock and the DAC gates
-follows one of its rising or falling edges by a few gate delays. A Johnson
-counter of four flip-flops on the falling edges counts two sample periods,
-the master latches of its stages give copies on the rising edges, and each
-phase is the exclusive or of two counter outputs that toggle on different
-edges, so no phase can glitch. The gaps and leads below are therefore whole
-half periods of the master clock at every corner.
+CLK is a 1.024 MHz master clock (Tm = 976.6 ns), four periods a sample
+period, and every edge of the phases, the choppers, the comparator clock and
+the DAC gates follows one of its rising or falling edges by a few gate
+delays. A Johnson counter of four flip-flops on the falling edges counts two
+sample periods, the master latches of its stages give copies on the rising
+edges, and each phase is the exclusive or of two counter outputs that toggle
+on different edges, so no phase can glitch. The gaps and leads below are
+therefore whole half periods of the master clock at every corner. The
+generator is static CMOS with clocked feedback, with no delay stage, no
+capacitor and no keeper.
 
 .. list-table::
    :header-rows: 1
@@ -86,13 +129,19 @@ half periods of the master clock at every corner.
      - both OTA-side choppers toggle, 488 ns after phi2 falls and 488 ns
        before phi1 rises
 
-The edge r2 (1953 ns) starts nothing. The chopper state c is a counter
+The edge r2 (1953 ns) starts nothing. Gap 1 and the early-phase leads are
+488 ns, and gap 2 is 977 ns. The half-period slots follow the master clock's
+duty cycle, which the benches drive at 50 %. The chopper state c is a counter
 output, so it toggles once a sample period, and the input chopper state ci
 leads it by half a sample period. rstn is sampled by the counter and clears
 it, the chopper states, DOUT and the comparator's output latch, so c starts in
-a known state and every phase is low while rstn is low. The baseband bit of
-period n is y[n] = c[n]·d[n], where d[n] is the bit that DAC1 applies in phi2
-of that period. DOUT takes y as phi2e falls and holds it for a sample period.
+a known state and every phase is low while rstn is low. The clock must
+therefore run while rstn is low, and rstn should rise in the low half of a
+clock period, so that the first sample period after it is whole.
+
+The baseband bit of period n is y[n] = c[n]·d[n], where d[n] is the bit that
+DAC1 applies in phi2 of that period. DOUT takes y as phi2e falls and holds it
+for a sample period.
 
 Ports
 -----
@@ -215,39 +264,64 @@ Model
 -----
 
 thessa/model.py steps the modulator one clock period at a time in the
-circuit's own phase order, with one method a block (chopper_in, sampler, dac,
-ota, feedback, chopper_ota, comparator). With ideal settings it is the ideal
-loop, whose NTF is exactly (1 - z^-1)^2 and whose SNDR at -6 dBFS is 84.7 dB.
-The model_sndr bench simulates its blocks at each corner before it models,
-so every parameter comes from the netlist or from a transistor run of that
-corner.
+circuit's own phase order, with one method a block, named after it
+(chopper_in, sampler, dac, ota, feedback, chopper_ota, comparator). In phi1
+int2 takes C2 and C3 through the OTA-side choppers while Cs1 samples the
+chopped input, and the comparator reads the OTA output as phi1e falls, half a
+master period into phi1. In phi2 Cs1 and DAC1 charge Ch1 while C2 samples the
+OTA output and C3 the DAC level. Each transfer settles for one master period,
+as phi1 and phi2e last. Both OTA-side choppers flip in gap 2, and the bit is
+y = c·d. The clock generator leaves reset with c low, and the model starts in
+the same chopper state. With ideal settings it is the ideal loop, whose NTF
+is exactly (1 - z^-1)^2 and whose SNDR at -6 dBFS is 84.7 dB
+(tests/test_model.py). The model_sndr bench simulates its blocks at each
+corner (thessa/blocks.py) before it models, so every parameter comes from the
+netlist or from a transistor run of that corner.
 
 .. list-table::
    :header-rows: 1
 
    * - Parameter
      - Source
+     - Use in the model
    * - Cs1, C2, C3, Ch1, Ch2
-     - cap_cmim sizes in the simulated netlist, with the kit's cmim
-       parameters of the corner
+     - cap_cmim w and l in the simulated netlist, with the kit's cmim_core
+       area, perimeter and temperature coefficients of the corner's
+       cornerCAP section
+     - charge transfers and kT/C
    * - static transfer, unity-gain frequency, slew
-     - OTA open loop with 2 pF on each output: DC sweep, ac and a ±25 mV step
+     - OTA open loop with 2 pF on each output (benches/model_ota.sp): DC
+       sweep, ac and a ±25 mV step
+     - output-dependent gain, settling and slew within each phase
    * - input noise
-     - .noise of the same circuit
+     - .noise of the same circuit, least density from 100 kHz to the
+       unity-gain frequency
+     - OTA noise sampled at the end of each phase
    * - int2 gain, leak and chopper injection
      - 32 cycles of the analog path and the clock generator cell on
-       transistors at 0 V input, with the comparator's bits of a fixed
-       sequence driven onto d, fitted over the last 16 phi1 transfers
+       transistors at 0 V input (benches/model_transfer.sp), with the
+       comparator held in reset and its bits of a fixed sequence driven onto
+       d 3 ns after each rise of latch, fitted over the last 16 phi1 transfers
+     - int2, with the critical chopper's charge by edge direction
    * - residual offset
-     - charge-balance estimate of the same run, with the netlist's Ch1 over
-       Cs1 and the reference as sampled in the run
+     - charge-balance estimate of the same run at 0 V, with the netlist's Ch1
+       over Cs1 and the reference as sampled in the run
+     - an input-referred offset of int1
    * - reference
      - vrefp - vrefn as sampled in the same run
+     - the DAC level
    * - clock jitter
      - not simulated, 100 ps rms assumed
+     - instant of the input sample
 
-No block run is made at +0.1 V, the level at which model_agree compares the
-model with the whole modulator on transistors.
+The kT/C noise of Cs1 enters in both phases, that of C2 and C3 in int2. The
+OTA's 1/f noise and offset stay in the OTA's frame and are chopped to fs/2.
+
+The block runs are made at 0 V. No block run is made at +0.1 V, the level at
+which model_agree compares the model with the whole modulator on transistors
+(tests/test_blocks.py holds this), so the agreement is checked at a level
+that the model was not fitted at. model_agree runs the same block runs and
+model, then the whole modulator at +0.1 V over 192 sample periods.
 
 The OTA block run finds the differential input that balances the OTA's
 output, which is its own input offset. With signoff's fixed-seed mismatch
@@ -282,10 +356,13 @@ sample 1).
      - 222.8
      - 1634.6
 
-The SNDR is taken from 256 000 bits under a Hann window, with the tone's bin
-and two on each side as signal and bins 3 to 1000 as noise and distortion.
-Bins 0 to 2 are left out, because the window spreads any DC level into them,
-and the offset has its own row.
+The SNDR is taken by thessa/spectrum.py from 256 000 bits after 4096 lead
+cycles under a Hann window, with the tone's bin and two on each side as
+signal and bins 3 to 1000 as noise and distortion. Bins 0 to 2 are left out,
+because the window spreads any DC level into them, and the offset has its own
+row. The peak SNDR is the best of -12 to -1 dBFS. The decimated SNDR is that
+of the same record after the sinc3 and half-band chain, over its last 2000
+samples at 2 kS/s and over the chain's band of 0 to 500 Hz (bins 3 to 500).
 
 Results
 -------
@@ -298,7 +375,8 @@ and the other blocks as schematics), the model (with its parameters from
 such block runs at the same corner), the decimator's RTL in Icarus, or its
 routed layout. Every row is met, the two stretch rows too. The DVDD power of
 the clock generator at 1.024 MHz is the row clockgen_power (1.55 µW at
-fast, 1.02 µW at tt, 0.89 µW at slow).
+fast, 1.02 µW at tt, 0.89 µW at slow). The runs behind these rows, and the
+runs made outside CI, are described in the Verification chapter.
 
 .. list-table::
    :header-rows: 1
@@ -591,6 +669,10 @@ fast, 1.02 µW at tt, 0.89 µW at slow).
      - 2.05
      - 2.16
      - 1.83
+   * - OTA input noise floor (nV/√Hz)
+     - 18.7
+     - 15.0
+     - 24.7
    * - int2 gain and leak a transfer
      - 1.0007, 1.0000
      - 1.0002, 1.0006
@@ -599,11 +681,21 @@ fast, 1.02 µW at tt, 0.89 µW at slow).
      - -0.17
      - 0.64
      - -4.56
+   * - sampled reference (V)
+     - 0.400
+     - 0.400
+     - 0.400
 
-These figures come from the model_sndr runs of the same CI run. model_agree
-at tt read 99 996.4 µV from the model and 99 980.5 µV from the whole
-modulator on transistors at +0.1 V over 192 cycles, 0.0040 % of full scale
-apart.
+These figures come from the model_sndr runs of the same CI run, each with the
+block runs of its corner on the schematic with the extracted core.
+model_agree at tt read 99 996.4 µV from the model and 99 980.5 µV from the
+whole modulator on transistors at +0.1 V over 192 cycles, 0.0040 % of full
+scale apart against the 0.1 % row. The residual at 0 V is much smaller than
+the one that the earlier fit at +0.1 V read (-24.5 µV at tt), so the
+transistors' error at +0.1 V (about -20 µV) is a gain and level effect that
+the model does not carry. With the clock generator cell in the transfer run
+the fitted int2 leak is within 0.1 % of 1 at every corner, and at slow
+slightly above 1.
 
 The planted fault that draws Cs1 at the size of C3 (0.124 pF read by the
 model at tt) drops the model's SNDR to 67.3 dB at fast and at most 68.8 dB
@@ -626,13 +718,23 @@ whole modulator's offset by mismatch sample (extracted core).
 Gain-boost loops
 ----------------
 
-Each NMOS cascode's gain-boost amplifier closes a loop inside the OTA, so
-benches/gain_boost.sp drives each booster as a follower from its reference
-vbnc and reads the fold node. The loop gain is H/(1 - H), with H the fold
-node's response to vbnc, and a 2 mV step on vbnc gives the step response.
-The OTA sits as int1 in phi2 with Ch1, Cs1 and 2 pF on each output. The
-figures are from the CI run of 2026-12-24 at commit 129762d (schematic bias,
-extracted OTA and CMFB); the bounds are 60 degrees and 10 %.
+Each NMOS cascode of the OTA has its own gain-boost amplifier, which closes a
+local loop from the fold node through the booster to the cascode gate. The
+loop closes inside the cell, so no probe can break it without changing the
+OTA. benches/gain_boost.sp drives each booster instead as the follower it is.
+A source in series with the booster reference vbnc carries an ac signal and a
+2 mV step, and the fold nodes are read as v(xota.foldp) and v(xota.foldn).
+The loop gain is H/(1 - H), with H the fold node's response to vbnc, which
+holds while the booster's tail keeps the paths from its two inputs equal.
+The OTA sits as int1 in phi2 (Ch1 = 10 pF, Cs1 = 1.25 pF, 2 pF on each
+output), with the CMFB held in phi1 and 1 Gohm DC paths that set the input
+bus at 0.3 V. The phase margin must be at least 60 degrees, the bound of the
+OTA's own loop, and the overshoot of the step at most 10 %, which a two-pole
+loop reaches at about 59 degrees.
+
+The figures are from the gain_boost runs of the CI run of 2026-12-24 at
+commit 129762d (schematic bias, extracted OTA and CMFB). With the mirrored
+core the two boosters agree within 0.01 degree.
 
 .. list-table::
    :header-rows: 1
@@ -653,134 +755,31 @@ extracted OTA and CMFB); the bounds are 60 degrees and 10 %.
      - 16.5
      - 18.8
      - 13.3
+   * - loop gain at 100 kHz (dB)
+     - 23.8
+     - 25.0
+     - 21.8
 
-Whole-modulator runs
---------------------
-
-Every bench that runs the clock generator uses method=gear and reltol=1e-4,
-and the bench clock has a corner at 45 % of each 1 ns edge, so that ngspice
-restarts its step just below the clock buffer's threshold. The
-whole-modulator benches ramp the supplies over 20 µs. Every long run of the
-clean-clone CI run of 2026-12-24 at commit 129762d finished (whole
-modulator on transistors, drawn core extracted). Beside each offset stands
-the residual of the model's transfer run for the same seed (``make
-model-mismatch`` at commit 2e6a0f3, the same netlist), whose deck holds the
-same cells in the same order and so takes the same mismatch draws, and the
-OTA's own input offset from its block run of that seed, which holds fewer
-cells and so is another draw of the OTA.
-
-.. list-table:: Offset by mismatch sample, µV
-   :header-rows: 1
-
-   * - Corner
-     - Sample
-     - Whole modulator (CI)
-     - Transfer run residual
-     - OTA input offset
-   * - tt
-     - 1, 2, 3
-     - 11.3, 7.3, -40.2
-     - 11.2, 7.2, -40.3
-     - 1052.2, 25.2, 1596.2
-   * - slow
-     - 1, 2, 3
-     - 1.0, 0.0, -18.2
-     - 1.7, 0.5, -18.0
-     - 1080.5, -83.9, 1592.1
-   * - fast
-     - 1, 2, 3
-     - 53.9, 64.8, -136.7
-     - 51.3, 64.5, -140.9
-     - 862.0, 222.8, 1634.6
-
-.. list-table:: tran_dc at +0.2 V
-   :header-rows: 1
-
-   * - Corner
-     - Error
-     - AVDD current
-     - Least plate margin
-   * - tt
-     - 36.2 µV
-     - 43.7 µA
-     - 157.0 mV
-   * - slow
-     - 26.8 µV
-     - 39.4 µA
-     - 148.6 mV
-   * - fast
-     - 606.9 µV
-     - 47.2 µA
-     - 178.9 mV
-
-The offset is met at every corner, at most 136.7 µV against 500 µV, and so
-is the 150 µV stretch row. The OTA's offset of up to 1.6 mV is chopped away.
-``make robust`` (a second draw of mismatch, outside CI) ran on 2026-12-24 on
-the offset netlist of commit 861db1c, with the fixed feedback switches and
-before the mirrored core, and finished all nine runs: -36.9, -7.9 and
--18.1 µV at tt, -36.9, -13.4 and -10.0 µV at slow, and 62.2, 96.3 and
--78.9 µV at fast. It was not run again on the mirrored core.
-
-Before the fix of the feedback switches the same samples read up to
-858.8 µV at fast (CI run of 2026-12-23 at commit 38dd27d). The isolated Ch1
-and Ch2 plates fell 170 to 220 mV when their switches opened, to 60 to
-100 mV from ground, where the off switches leak nanoamperes at 105 C, and
-the mismatch of those leaks entered between the OTA-side choppers as DC
-offset. Narrower switches (2 µm for Ch1, 1 µm for Ch2) and a 120 fF
-capacitor from each output-side plate to ground keep the drop near 50 mV.
-
-Offset budget
--------------
-
-``make budget`` runs the offset bench at tt on the extracted core with
-mismatch on one block at a time and once with none (run of 2026-12-24, the
-offset netlist of commits 7d633e1 and 129762d, three samples a block, schematic with the
-extracted core). The kit draws mismatch numbers only for devices with
-mm_ok=1, so a block's devices take other draws than in the full run of the
-same seed, and the shares are draws of each block alone.
-
-.. list-table:: Offset with mismatch on one block, µV
-   :header-rows: 1
-
-   * - Block with mismatch
-     - by sample
-     - RMS
-   * - none
-     - -0.2
-     - 0.2
-   * - input chopper
-     - -0.2, -0.3, -0.2
-     - 0.2
-   * - sampler
-     - -0.2, -0.3, -0.2
-     - 0.3
-   * - OTA, CMFB and bias
-     - 0.0, 0.1, -0.1
-     - 0.1
-   * - OTA-side choppers
-     - -4.3, 5.9, -17.3
-     - 10.8
-   * - feedback switches
-     - -1.0, 61.8, -9.8
-     - 36.1
-   * - comparator
-     - -0.2, 0.0, 0.0
-     - 0.1
-   * - clock generator
-     - -0.2, -0.2, -0.2
-     - 0.2
-
-The feedback switches take the largest share and the OTA-side choppers the
-next, so the next step toward 150 µV lies in the Ch1 and Ch2 switches.
+A check by hand at tt, outside the project, broke the loop at the cascode
+gates of a copy of the extracted OTA (Tian's method) and read 74.3 and
+75.5 degrees against the bench's 73.0 and 76.3 on the layout of that time.
+The follower estimate reads the loop gain about 3 dB high (crossover
+10.7 MHz against 8.7 MHz) because the booster's tail is finite, but not the
+phase margin.
 
 Decimator implementation
 ------------------------
 
 flow/run.sh takes rtl/sinc3.sv through the stock OpenROAD flow for
-ihp-sg13g2, with the slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) corners
-repaired together, and times the routed block at each corner with a 5%
-derate on cells and nets. Both corners use the flow's one set of extracted
-parasitics.
+ihp-sg13g2 in build/flow, with the slow (1.08 V, 125 °C) and fast (1.32 V,
+-40 °C) corners repaired together. The routed block is then timed at each
+corner in a session of its own, against the kit's Liberty with the flow's
+extracted parasitics and a 5% derate, late and early, on cells and nets. The
+flow's RC rules hold one set, so both corners use the same parasitics. The
+script prints the worst setup and hold slack, the violations in the detailed
+router's final DRC report, the derate as the timer holds it, and the period
+of the clock that was timed. The flow bench of signoff/thessa.toml runs it,
+and its rows stand in the results table.
 
 .. list-table::
    :header-rows: 1
@@ -789,8 +788,11 @@ parasitics.
      - Value
    * - die
      - 215.52 × 216.72 µm
+   * - core
+     - 180.00 × 177.66 µm, 48 % filled by cells
    * - cells
-     - 966, of which 118 flip-flops
+     - 966, of which 118 flip-flops, 51 clock buffers and inverters and 66
+       repair buffers
    * - setup slack, worst of slow and fast
      - 3121.98 ns at slow
    * - hold slack, worst of slow and fast
@@ -798,64 +800,84 @@ parasitics.
    * - detailed-routing violations
      - 0
 
+The tracks of Metal1 to Metal5 are laid on the cells' grid
+(flow/tracks.tcl), with the core's corner on it as well, because on the
+platform's own tracks, which miss that grid, pin access found 614 patterns
+for the 923 synthesized cells instead of 67.
+
 .. image:: sinc3_route.png
 
-Crossings
----------
-
-``make crossings`` ran the shortest bench of each block once at four
-crossings of the specification's ranges, on 2026-12-23 at commit 699ff54,
-outside CI, on the schematic with the extracted core. Every run finished and
-every row that these benches carry was met at every crossing.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Crossing
-     - ota_ac gain, PM
-     - noise
-     - cmfb
-     - clockgen
-     - timing, 16 cycles
-   * - ss, -40 C, 1.08 V, typical passives
-     - 80.7 dB, 74.8°
-     - 12.8 µV
-     - 8 cycles, 3.3 mV off
-     - 0 bit and logic errors, decides in 1.70 ns, 0.82 µW
-     - finishes, plates down to -0.2 mV
-   * - ff, 105 C, 1.08 V
-     - 67.9 dB, 73.7°
-     - 13.9 µV
-     - 0 cycles, 6.0 mV off
-     - 0 bit and logic errors, decides in 0.64 ns, 1.02 µW
-     - finishes, plates 166 mV inside the rails
-   * - ff, 105 C, 1.32 V, wcs passives
-     - 68.1 dB, 74.2°
-     - 12.6 µV
-     - 1 cycle, 5.7 mV off
-     - 0 bit and logic errors, decides in 0.44 ns, 1.77 µW
-     - finishes, plates 163 mV inside the rails
-   * - ss, -40 C, 1.08 V, bcs passives
-     - 80.7 dB, 74.4°
-     - 13.5 µV
-     - 8 cycles, 3.4 mV off
-     - 0 bit and logic errors, decides in 1.69 ns, 0.75 µW
-     - finishes, plates down to -0.2 mV
-
-The timing bench takes its plate extremes from 20 µs, the first sample
-period after the reset, so at the slow crossings they include the start-up,
-where a plate touched -0.2 mV. The plate_margin row is judged on tran_dc's
-192 measured cycles.
+The picture is reduced from the flow's own after a run, with
+``magick build/flow/reports/ihp-sg13g2/sinc3/base/final_routing.webp.png -resize 480x480 -colors 64 doc/sinc3_route.png``.
 
 Drawn core
 ----------
 
 ota, cmfb, chopper_ota and chopper_in are drawn by layout/core.py with the
-kit's PCells. The OTA and the CMFB are each drawn as one half and its mirror
-image with the p and n nets swapped. The OTA's input pair is a common-centroid
-array of two rows, with xinp (magenta in the plot) and xinn (cyan) in both
-halves, and inp and inn cross once at the axis. The choppers are mirrored
-about their middle, with mirrored track orders.
-signoff/core.toml checks DRC, LVS and the extracted OTA's gain.
+kit's PCells, a klayout.db script that places the PCells one at a time and
+writes build/gds/CELL.gds (``make layout``). The OTA and the CMFB are each
+drawn as one half and its mirror image with the p and n nets swapped, so
+every coupling of a p net equals that of its n net. Nets shared by both
+halves (supplies, bias, clocks, tail and cmc) cross the axis on their own
+tracks. The CMFB is mirrored about its phi1b column. In the OTA the rows end
+at the axis and the columns stand at the outer edges, so that matched devices
+are placed close to the axis.
+
+The OTA's input pair is a common-centroid array of two rows, with xinp
+(magenta in the plot) and xinn (cyan) in both halves. The mirror turns each
+unit of xinp into a unit of xinn, so the rows read A B | A B and B A | B A
+across the axis (A for xinp, B for xinn), with a dummy at each end of each
+half row, in wells tied to the tail. inp and inn, and foldp and foldn, cross
+once, at the axis in the lower pair row. This crossing is the only place
+where the two halves differ. The p net steps across on metal2 and the n net
+bridges it on metal3.
+
+The choppers hold crossed pairs, which no mirror image can split into halves.
+They are mirrored about their middle, every row's tracks are mirrored about
+the middle of the row with a rail outermost, and every column crosses every
+track.
+
+signoff/core.toml checks the four cells (DRC, LVS and extraction) and holds
+the extracted OTA's gain. Every bench of signoff/thessa.toml simulates these
+four cells as extracted, with the other blocks as schematics, so a figure
+whose source reads "schematic" includes the extracted core wherever its bench
+contains one of these cells. The extracted couplings are checked against
+their mirrors (Verification, Couplings).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area (µm²)
+   * - ota
+     - 7367
+   * - cmfb
+     - 3850
+   * - chopper_ota
+     - 285
+   * - chopper_in
+     - 572
+
+Both devices of each matched pair of the OTA have their centroids at the same
+height. Their horizontal distance, from the diffusion boxes in
+build/gds/placement.json, is listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Centroid distance (µm)
+   * - xinp, xinn
+     - 0
+   * - xsbp, xsbn
+     - 20.2
+   * - xscp, xscn
+     - 20.2
+   * - xplp, xpln
+     - 14.3
+   * - xpcp, xpcn
+     - 16.2
+   * - xncp, xncn
+     - 16.2
 
 .. image:: core.png

@@ -2,12 +2,16 @@ Design review
 =============
 
 The plan was reviewed before any circuit was designed. Each row below is a
-failing case that the review showed by reading and arithmetic, with the fix
-now in the design and the test or run of this project that covers it. A
-second review of the plan added the cases D1 and D2, and a review of the
-first cut, which read its netlists and reran its decks, added V1 to V3. A
-review after three landings, which also read ngspice's source, added W1 to
-W6.
+failing case that a review showed, with the fix in the built design and the
+test or run of this project that covers it. The rows R1 to R9 came from reading
+and arithmetic. A second review of the plan added the cases D1 and D2, and a
+review of the first cut, which read its netlists and reran its decks, added
+V1 to V3. A review after three landings, which also read ngspice's source,
+added W1 to W6. A review after six landings, which ran the project at
+commit 50516f3 from a clean clone and ran copies of tran_dc at other
+corners, added W7 to W10, and the review of the gain mode and the isolated
+plates that came with it added X2. Its other cases, X1 and X3 to X5, concern
+the programmable gain, which is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -25,27 +29,35 @@ W6.
      - critical
      - Mirrored integrators: chopper_ota sits between the OTA terminals and
        the feedback bus (cells/thessa.spice), so only Ch1 and Ch2 are chopped.
-     - offset bench, three mismatch samples at each corner. The OTA's own
-       input offset over the same seeds, from the model's OTA block run
-       (up to 1.7 mV), is in the datasheet. The offset runs stop, so the
-       modulator's figure beside it is still missing.
+     - offset bench, three mismatch samples at each corner (rows offset and
+       offset_stretch). The offset runs finish: the clean-clone CI run of
+       commit 129762d read 11.3, 7.3 and -40.2 µV at tt, 1.0, 0.0 and
+       -18.2 µV at slow, and 53.9, 64.8 and -136.7 µV at fast (whole
+       modulator with mismatch, drawn core extracted; README). The OTA's
+       own input offset from the model's OTA block runs of the same seed
+       numbers, up to 1.6 mV, stands beside them in the datasheet.
    * - R2
      - A critical chopper flipping just after phi1 rises splits the charge of
        C2 and C3 between both signs, so int2 leaks and the loop loses 16 to
        20 dB or rails.
      - critical
-     - Both chopper_ota instances are driven by c, which the clock generator
-       moves in gap 2 from a current-starved delay after phi2 falls.
+     - Both chopper_ota instances are driven by c, an output of the clock
+       generator's counter that toggles on the master clock's falling edge
+       f3, half a master period (488 ns) after phi2 falls and as long before
+       phi1 rises, in the middle of gap 2 (cells/clockgen.spice).
      - tran_dc prints chop_after_phi2_ns and chop_before_phi1_ns at every
        corner, and the project rows chop_after_phi2 and chop_before_phi1
-       hold them to 3 ns. model_sndr fits int2's gain, leak and chopper
-       charge from a transistor run of the analog path and models with them.
+       hold them to at least 3 ns (488.0 and 488.4 ns at worst in the CI run
+       of commit 129762d). model_sndr fits int2's gain, leak and chopper
+       charge from a transistor run of the analog path driven by the clock
+       generator cell, and models with them.
    * - R3
      - Demodulating w1 by c, or shifting y against w1 by one cycle, errs by
        2 to 8 mV, yet gives no error at inputs whose bit patterns repeat.
      - major
      - w1 is the plain plate difference, y[n] = c[n]·d[n] with the bit DAC1
-       applied, and rstn clears the divider (thessa/balance.py).
+       applied (thessa/balance.py), and rstn clears the clock generator's
+       counter and chopper states, so c starts in a known state.
      - tests/test_balance.py: 150 µV injected offset, c starting in either
        state, a one-cycle shift and a flipped w1 term, which must fail.
    * - R4
@@ -54,8 +66,10 @@ W6.
        An input chopper lagging c inverts the input.
      - major
      - C2 and C3 return their charge to the same side of the OTA input after
-       the flip, and the input chopper toggles as phi2 rises.
-     - tran_dc at +0.2 V, sign and size of the estimate (function_typical).
+       the flip (cells/sampler.spice), and the input chopper's state ci
+       toggles on f1, as phi2 rises.
+     - tran_dc at +0.2 V, sign and size of the estimate: rows
+       function_typical (tt) and function (every corner).
    * - R5
      - a3 = 2·a1·a2 belongs to another phase order and costs 1.7 dB.
      - minor
@@ -66,11 +80,15 @@ W6.
      - A clock generator built from delay cells makes a whole-modulator run
        last 40 minutes or more, past every time-out.
      - critical
-     - Each long delay is one current-starved stage into a small cap_cmim,
-       DAC1 is gated by the comparator's completion, and the clock generator
-       stays near 100 devices.
-     - The 16-cycle CPU timing at tt and slow, and the CI wall time, in the
-       README.
+     - A synchronous clock generator (W1) with no delay stage: a Johnson
+       counter on both edges of a 1.024 MHz master clock, eight edges a
+       sample period, exclusive-or phase decoding and DAC gating by phi2,
+       156 MOS devices. A 4.096 MHz master clock was measured to multiply
+       the CPU time of a run.
+     - `make timing` (16 sample periods at tt and slow: 5.9 and 6.5 s of
+       CPU a cycle against 3 s) and CI's wall time (62.6 minutes at commit
+       129762d), both in the README. Both misses stand in signoff/pending
+       (cpu_per_cycle, ci_wall_time).
    * - R7
      - Under a Hann window a DC level spreads into bins 0 to 2 and, counted
        as noise, costs 23 dB of SNDR.
@@ -92,18 +110,19 @@ W6.
        9.7 µV, so the 78 dB stretch row would fail.
      - minor
      - Cs1 = 1.25 pF, Ch1 = 10 pF, OTA share held to 7 µV.
-     - noise bench (inband_uv), and model_sndr with the OTA's noise from
-       .noise, held by the row sndr_stretch.
+     - noise bench (inband_uv, row noise), and model_sndr with the OTA's
+       noise from .noise, held by the row sndr_stretch.
    * - D1
      - Read as +1 when high, y = c·d is +1 where c equals d. An XOR output
        is then low in the +1 cycles, so DOUT ships inverted and no bench
        reads it.
      - major
-     - DOUT carries y = XNOR(c, d) of each cycle. Its latch is open in the
-       next phi1e, after c has toggled and before the comparator decides,
-       and takes the complement of XNOR of the new c and the held d, which
-       is y of the cycle before. tran_dc saves DOUT and the post counts the
-       cycles where it differs from y of the cycle before.
+     - DOUT carries y = XNOR(c, d). Its latch is open from the fall of phi2e
+       to the fall of phi2 (master edges f2 to r3), after d has settled and
+       before c toggles on f3, so it takes y of its own cycle and holds it
+       until the next; read in phi2, cycle n + 1 carries y[n]. tran_dc saves
+       DOUT and the post counts the cycles where it differs from y of the
+       cycle before.
      - Project row dout_match on tran_dc.dout_errors, and
        tests/test_post.py with one wrong DOUT bit.
    * - D2
@@ -111,9 +130,9 @@ W6.
        core, yet their benches load only the schematic, so an asymmetric
        coupling of 1 fF in a drawn chopper (about 1 mV) would pass.
      - major
-     - When the core is drawn, the offset, noise and ota_ac benches take the
-       extracted netlists of the drawn cells, built earlier in the same CI
-       run, and fail when one is missing, with mismatch kept on.
+     - Every bench of signoff/thessa.toml simulates ota, cmfb, chopper_ota
+       and chopper_in as extracted from their drawn layout, built earlier in
+       the same CI run, and fails when one is missing, with mismatch kept on.
      - signoff/thessa.toml gives ota, cmfb, chopper_ota and chopper_in their
        layout in build/gds, which `make layout` writes before `signoff run`.
        Every bench then simulates their extracted netlists, and a missing
@@ -125,19 +144,18 @@ W6.
        both devices off on junction capacitance alone, and the benches hid
        it behind tightened tolerances that cost 6.5 to 7.3 s of CPU a cycle.
      - critical
-     - Every stack node in clockgen and the comparator has a tie-off to a
-       rail, latch storage nodes carry their capacitors, the NAND gates
-       that drive phi1eb and phi2eb are sized for their real load, the OTA
-       fold nodes are clamped, the input that switches last sits next to
-       the output of its stack, and the benches keep only method=gear. Runs
-       still stop where one step of a few ns holds a slow edge through a
-       gate with a small output: the iterates take a node volts outside the
-       rails, and ngspice restarts an OSDI device from the diverged iterate
-       (doc/failures.rst). Open.
-     - `make robust` (the clock generator bench and the 16-cycle timing
-       bench at tt, slow and fast, default tolerances) and `make timing`
-       (CPU time a cycle). The timing bench finishes at tt and fast, the
-       clockgen bench at tt and fast, and both stop at slow.
+     - The clock generator with the delay feet gave way to the synchronous
+       one of W1, static CMOS with clocked feedback and reset on every latch
+       loop. The comparator's stack nodes keep their tie-offs to a rail, and
+       the OTA fold nodes are clamped. ngspice restarts an OSDI device from a
+       diverged Newton iterate (doc/failures.rst), so the whole-modulator
+       benches use method=gear and reltol=1e-4, as the review after three
+       landings accepted, and none carries rshunt, cshunt or trtol.
+     - Every long run of the clean-clone CI run of commit 129762d finished
+       (tran_dc at three corners, offset with three samples at each, and
+       model_agree), and `make robust` (offset with a second draw at three
+       corners, outside CI) finished all nine runs on the offset netlist of
+       commit 861db1c. `make timing` gives the CPU time a cycle (R6).
    * - V2
      - rshunt = 1 GΩ on every node leaked Ch1, and the comparator carried a
        deliberate 0.5 % skew to dodge a simulator metastability.
@@ -151,9 +169,13 @@ W6.
        -49 mV, which forward-biases the switch junctions.
      - minor
      - The bottom-plate capacitance to substrate, which the kit's cap_cmim
-       leaves out, is carried as a wiring estimate on every MIM plate.
+       leaves out, is carried as a wiring estimate on every MIM plate. The
+       Ch1 and Ch2 switches are 2 µm and 1 µm wide, and a 120 fF capacitor
+       on each output-side plate holds the pair's common mode
+       (cells/feedback.spice).
      - tran_dc prints the lowest and highest plate voltage, and the project
-       row plate_margin holds both 50 mV inside the rails at every corner.
+       row plate_margin holds both 50 mV inside the rails at every corner
+       (148.6 mV at worst in the CI run of commit 129762d).
    * - W1
      - With method=gear and reltol=1e-4, only 5 of 12 long runs (tran_dc and
        offset at three corners) finished, while the analog path on clean
@@ -171,7 +193,8 @@ W6.
        Synchronous clock generator).
      - tran_dc and offset at tt, slow and fast in CI, model_agree at tt, and
        `make robust` (offset with a second draw at three corners, outside
-       CI). The README records which runs finished.
+       CI). All of them finished in the CI run of commit 129762d and the
+       robust run on commit 861db1c (README).
    * - W2
      - At steps longer than the latch's regeneration time the backward
        formula damps or flips the growing difference, so a slow comparator
@@ -179,11 +202,12 @@ W6.
        three-stage comparator took 7 to 12 ns.
      - major
      - A StrongARM latch with a PMOS input pair and a NAND set-reset latch,
-       clocked a master half period before its bit is used, deciding in about
-       2 ns at slow.
+       clocked on f0, a master period before phi2 applies its bit, deciding
+       in about 2 ns at slow (cells/comparator.spice).
      - The clockgen bench, 64 sample periods at tt, slow and fast, with
        ±100 µV, ±1 mV and ±0.2 V inputs: rows comparator_bits (0 wrong bits)
-       and comparator_decide (at most 5 ns).
+       and comparator_decide (at most 5 ns; 1.74 ns at slow in the CI run of
+       commit 129762d).
    * - W3
      - The model's residual offset was the estimate of a transfer run at
        +0.1 V less 0.1 V, and model_agree compared the model with the
@@ -241,3 +265,79 @@ W6.
        leakage without a window takes the SNDR from 73 dB to 43 dB.
      - tests/test_spectrum.py, and the planted fault spectrum_window (the
        window removed).
+   * - W7
+     - The error of the estimate at +0.2 V grows at the fast corner only:
+       tran_dc reads 607 µV at fast against 36 µV at tt and 27 µV at slow,
+       and the same 607 µV at -0.2 V. Copies of the deck read 80 µV at ff
+       and 27 C and 85 µV at tt and 105 C, so it takes the fast process and
+       the heat together, the signature of off switches leaking onto
+       isolated plates, which also set the fast offset. The model has no
+       such term, so it cannot predict the error.
+     - major
+     - Traced to Cs1, not to Ch1 and Ch2 (design failures, Gain error at
+       fast): in gap 1 both of its plates float, the input switches' charge
+       took the top plate to about 0.1 V, and there its off switches leak at
+       105 C in step with the input level. A 125 fF capacitor from each
+       bottom plate to ground (cells/sampler.spice) holds the step near
+       20 mV. The transfer run at +0.2 V and fast went from -609 µV to
+       -67 µV, and tran_dc at fast reads 66.9 µV.
+     - tran_dc at fast; the project row function_margin (error at +0.2 V
+       at most 200 µV, at every corner); `make agreement` (model_agree at
+       tt, slow and fast, outside CI).
+   * - W8
+     - Three mismatch draws a corner cannot show the tail of the offset.
+       The six whole-modulator draws at fast (CI and `make robust`) have an
+       rms near 87 µV, so \|mean\| + 3σ is about 260 µV, well over the 150 µV
+       stretch row that the three CI draws meet.
+     - major
+     - A Monte Carlo of the offset: at least 30 mismatch draws a corner from
+       the transfer run, whose residual tracks the whole modulator's offset
+       of the same draw within a few µV, reported as mean, σ and
+       \|mean\| + 3σ for each corner.
+     - `make montecarlo` (at least 30 draws a corner from the transfer run,
+       checked against the whole-modulator draws of CI and of
+       `make robust`).
+   * - W9
+     - This table still said that the offset runs stop (R1) and that c comes
+       from a current-starved delay (R2), and other rows still described
+       circuits and runs that the project has since replaced.
+     - minor
+     - Every row's fix and coverage read again against the cells, benches
+       and results of the built design, and brought to them (this update).
+     - This table itself.
+   * - W10
+     - signoff noted that the noise bench's operating point converged only
+       by ngspice's transient fallback. In phase 2 phi1 is low, so Ch2's
+       four plates have no DC path; at tt and slow the DC op failed, and the
+       transient op left the OTA outputs 21 and 18 mV apart and their common
+       mode 10 and 27 mV under 0.4 V. .noise linearised around that point,
+       so the estimate (14.05 µV at worst) rested on an unsettled bias.
+     - minor
+     - benches/noise.sp ties each Ch2 plate to VCM through a noiseless 1 GΩ,
+       a DC path only (the in-band figure with and without it agrees within
+       1e-4 µV at the same bias), and a fine sweep sets the CMFB node where
+       the DC solution gives 0.4 V of output common mode.
+     - The noise bench at tt, slow and fast, with no fallback note (13.07,
+       12.36 and 14.05 µV).
+   * - X2
+     - Switches with charge compensation cannot hold the isolated plates
+       within a thermal voltage of their bus, since the buses differ: C2
+       returns from the OTA's 0.4 V output level to VCM and pulls the phi1
+       bus to about 0.21 V, while the phi2 bus sits near 0.29 V. At tt an
+       off switch leaks under a picoampere, so the feedback switches' 36 µV
+       rms share of the offset there is mismatch of their channel charge,
+       which dummies do not remove.
+     - major
+     - C2 is split into halves returned to VCM and to VREFP, so both buses
+       sit near 0.31 V and Ch2's isolated inner plates near 0.27 V. The
+       budget at fast, run on the transfer run and paired draw by draw, then
+       showed that the feedback and OTA-side chopper shares are neither
+       leakage nor bus level: they barely move at 27 C and with the new
+       levels. They are gate tunnelling current of the switches that are on
+       while int1 is connected (3.7 nA from a 6 µm by 0.5 µm chopper switch at
+       fast and 105 C, 0.29 nA at tt), whose mismatch lands on the
+       unchopped bus. The inner Ch1 and Ch2 switches were halved in width.
+       The input chopper, a drawn cell shared with the output chopper, is
+       unchanged and holds the largest share at fast.
+     - `make budget` at tt and at fast (BUDGET_BENCH=transfer), and
+       `make montecarlo`.

@@ -558,3 +558,42 @@ Offset budget
   the mirrored core's offsets can stand three decades under the limit (slow
   sample 2 read 0.004 µV in CI).
 
+
+Gain error at fast
+------------------
+
+tran_dc at +0.2 V read 606.9 µV of error at fast against 36.2 µV at tt
+(clean-clone CI run of commit 129762d). The transfer run (analog path and
+clock generator, bits from a source, 32 cycles) reproduced it on the same
+netlist at ±0.2 V: -609.2 µV at +0.2 V and +609.1 µV at -0.2 V at fast,
+and -35.2 µV at tt, so the estimate read 0.30 % low at fast. Its residual
+at 0 V was -4.6 µV.
+
+A copy of the fast run saved Cs1's plates and the OTA input. In gap 1 both
+plates of Cs1 float, the top plate since phi1e fell and the bottom plate
+since phi1 fell, on about 13 fF between them. The channel charge of the
+input switches took the bottom plates down by 0.21 V on the side at 0.4 V
+and 0.11 V on the side at 0.2 V, and the top plates followed to 0.09 V and
+0.19 V. At fast and 105 C the top plate's off switches, to VCM and to the
+OTA input, leak nanoamperes at 0.1 V, and the top plate holds the sample,
+so what leaks is lost from the input. The step and the leak both grow with
+the input level, which makes the error a gain error.
+
+- A 250 fF cap_cmim from each bottom plate to ground brought the transfer
+  run at +0.2 V and fast to -78.1 µV. With C2 returned at 0.4 V as well (next
+  entry) it read -68.8 µV, and with 125 fF and 500 fF -66.9 µV and
+  -69.1 µV. The top-plate switches at 0.5 µm in place of 0.35 µm, with
+  250 fF, read -69.8 µV. 125 fF is kept, which holds the step near 20 mV.
+
+C2 return at 0.4 V
+------------------
+
+C2 samples the OTA output at its 0.4 V common mode and returned to VCM in
+phi1, so each phi1 pulled the OTA input common mode down. In the transfer
+run at fast and +0.2 V the phi1 bus sat at 0.227 V against 0.304 V in phi2,
+and Ch2's inner plates, isolated at the phi1 level, sat at 0.19 V through
+phi2, where their off switches draw from int1's summing node. Each side of
+C2 is now two halves, returned to VCM and to VREFP, as in the CMFB. The
+buses then sat at 0.306 V and 0.310 V, Ch2's inner plates at 0.27 V and
+Ch1's at 0.26 V (with the 250 fF hold of the entry above). On its own the
+change moved the error at +0.2 V and fast from -609.2 µV to -570.3 µV.

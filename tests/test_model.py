@@ -89,7 +89,7 @@ def test_capacitors_from_netlist(tmp_path, section, scale, temperature):
     caps = model.read_capacitors(CASES / "capacitors.spice", header(tmp_path, section), temperature)
     expected = {
         "cs1": cmim(28.8, 28.8, scale, temperature),
-        "c2": cmim(25.8, 25.8, scale, temperature),
+        "c2": 2 * cmim(18.2, 18.2, scale, temperature),
         "c3": cmim(9.05, 9.05, scale, temperature),
         "ch1": 2 * cmim(57.65, 57.65, scale, temperature),
         "ch2": cmim(36.5, 36.5, scale, temperature),

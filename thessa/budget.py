@@ -1,4 +1,4 @@
-"""Offset budget: the offset bench at one corner with mismatch on one block at a time.
+"""Offset budget: the offset bench, or the transfer run, at one corner with mismatch on one block at a time.
 
 Each block's run simulates what CI simulates, the drawn core as extracted, but
 from copies in which every kit device outside the block has mm_ok=0. The kit
@@ -65,15 +65,30 @@ def budget_config(text, extracted):
     return LAYOUT.sub(lambda match: f'{match.group(0)}\nextracted = "{extracted}/{match.group(1)}.spice"', text)
 
 
-def shares(run, count):
-    """Signed offset of each sample of one block's run, from the post-processing log of each."""
-    folders = sorted((run / "spec" / "offset").glob("*"))
+def shares(run, count, bench="offset"):
+    """Signed offset of each sample of one block's run, from the log of each."""
+    folders = sorted((run / "spec" / bench).glob("*"))
     if len(folders) != count:
-        raise BudgetError(f"the run holds {len(folders)} offset runs, not {count}")
+        raise BudgetError(f"the run holds {len(folders)} {bench} runs, not {count}")
+    if bench == "transfer":
+        return [logged_residual(folder / "command.log") for folder in folders]
     try:
         return [post.logged_estimate(folder / "post.log") for folder in folders]
     except post.PostError as error:
         raise BudgetError(str(error)) from None
+
+
+def logged_residual(log):
+    """The transfer run's signed residual at 0 V in uV, as its command log holds it."""
+    if not log.is_file():
+        raise BudgetError(f"{log} does not exist")
+    match = re.search(r"^residual_uv = (\S+)$", log.read_text(), re.MULTILINE)
+    if not match:
+        raise BudgetError(f"{log} holds no residual_uv, so its run did not finish")
+    try:
+        return float(match.group(1))
+    except ValueError:
+        raise BudgetError(f"{log}: residual_uv {match.group(1)!r}") from None
 
 
 def simulated_core(run):
@@ -105,7 +120,7 @@ def start(config, block, cells, arguments, extracted):
     (folder / "thessa.toml").write_text(budget_config(Path(config).read_text(), folder / "extracted"))
     samples = arguments.samples if cells else 0
     command = [
-        "signoff", "sim", str(folder / "thessa.toml"), "offset", "--corner", arguments.corner,
+        "signoff", "sim", str(folder / "thessa.toml"), arguments.bench, "--corner", arguments.corner,
         "--samples", str(samples), "-j", str(max(samples, 1)),
         "-D", f"cellset={folder / 'cells'}", "--out", str(folder / "run"),
     ]
@@ -113,7 +128,7 @@ def start(config, block, cells, arguments, extracted):
     return folder, subprocess.Popen(command, stdout=log, stderr=subprocess.STDOUT)
 
 
-def table(outcome, samples):
+def table(outcome, samples, bench="offset"):
     """The README's table of shares, and whether every block's run gave its figures.
 
     signoff's exit status is not read: it also judges the offset row, and a
@@ -125,7 +140,7 @@ def table(outcome, samples):
         folder = outcome[block]
         try:
             simulated_core(folder / "run")
-            figures = shares(folder / "run", samples if cells else 1)
+            figures = shares(folder / "run", samples if cells else 1, bench)
         except (BudgetError, OSError) as error:
             lines.append(f"| {block} | failed: {error} | |")
             failed = True
@@ -141,13 +156,16 @@ def main(argv=None):
     parser.add_argument("--config", default="signoff/thessa.toml")
     parser.add_argument("--samples", type=int, default=3)
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--bench", choices=("offset", "transfer"), default="offset",
+                        help="the whole modulator, or the 32-cycle transfer run")
     parser.add_argument("--out", type=Path, default=Path("build/budget"))
     parser.add_argument("--parallel", type=int, default=2, help="blocks simulated at once")
     parser.add_argument("--table", action="store_true", help="tabulate the runs already in --out")
     arguments = parser.parse_args(argv)
 
     if arguments.table:
-        lines, failed = table({block: arguments.out / block.replace(" ", "_") for block in BLOCKS}, arguments.samples)
+        outcome = {block: arguments.out / block.replace(" ", "_") for block in BLOCKS}
+        lines, failed = table(outcome, arguments.samples, arguments.bench)
         print("\n".join(lines))
         return 1 if failed else 0
 
@@ -169,7 +187,7 @@ def main(argv=None):
         process.wait()
         outcome[block] = folder
 
-    lines, failed = table(outcome, arguments.samples)
+    lines, failed = table(outcome, arguments.samples, arguments.bench)
     print("\n".join(lines))
     return 1 if failed else 0
 

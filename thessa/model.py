@@ -26,7 +26,7 @@ JITTER_SEED = 11
 # instances of cells/sampler.spice and cells/feedback.spice, both sides of each
 CAPACITORS = {
     "cs1": ("sampler", ("xcs1p", "xcs1n"), 1),
-    "c2": ("sampler", ("xc2p", "xc2n"), 1),
+    "c2": ("sampler", ("xc2p", "xc2p2", "xc2n", "xc2n2"), 2),
     "c3": ("sampler", ("xc3p", "xc3n"), 1),
     "ch1": ("feedback", ("xch1a", "xch1a2", "xch1b", "xch1b2"), 2),
     "ch2": ("feedback", ("xch2a", "xch2b"), 1),
