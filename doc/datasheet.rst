@@ -57,8 +57,9 @@ Blocks
    * - chopper_in
      - input chopper, CMOS switches (drawn)
    * - sampler
-     - Cs1, C2, C3 with their switches and the DAC, 10 pF decoupling on
-       VREFP, VREFN and VCM
+     - Cs1 with a 125 fF hold capacitor on each bottom plate, C2 in halves
+       returned to VCM and VREFP, C3, their switches and the DAC, 10 pF
+       decoupling on VREFP, VREFN and VCM
    * - ota
      - folded-cascode OTA, PMOS input pair, gain-boosted NMOS cascodes,
        fold-node clamps (drawn)
@@ -68,8 +69,9 @@ Blocks
    * - chopper_ota
      - four-switch NMOS chopper, at the OTA input and output (drawn)
    * - feedback
-     - Ch1 and Ch2 with their phase switches, and a 120 fF common-mode hold
-       capacitor on each output-side plate
+     - Ch1 and Ch2 with their phase switches (0.5 µm and 0.3 µm wide on the
+       bus side), and a 120 fF common-mode hold capacitor on each
+       output-side plate
    * - comparator
      - StrongARM latch with a PMOS input pair, and a NAND set-reset latch
        that holds d through reset and is cleared by rstn (29 MOS devices)
@@ -81,6 +83,16 @@ Blocks
 Every MIM plate carries its Metal5 bottom-plate capacitance to substrate as a
 wiring estimate, because the kit's cap_cmim model leaves it out, and an
 isolated capacitor pair holds its common mode on it.
+
+Three details of the switched-capacitor network keep charge off int1 at the
+fast corner and 105 C. Cs1's bottom plates are held by 125 fF to ground, so
+the input switches' channel charge cannot drag both floating plates of Cs1
+down in gap 1, where the top plate leaked its sample through its off switches
+(design failures, Gain error at fast). Each side of C2 is two halves whose
+bottom plates return to VCM and to VREFP, so C2 moves no common-mode charge
+at the OTA's 0.4 V output level and both bus phases sit near 0.31 V. The
+bus-side switches of Ch1 and Ch2 are small, because the mismatch of their gate
+tunnelling current and channel charge enters int1 unchopped.
 
 Operation
 ---------

@@ -597,3 +597,52 @@ C2 is now two halves, returned to VCM and to VREFP, as in the CMFB. The
 buses then sat at 0.306 V and 0.310 V, Ch2's inner plates at 0.27 V and
 Ch1's at 0.26 V (with the 250 fF hold of the entry above). On its own the
 change moved the error at +0.2 V and fast from -609.2 µV to -570.3 µV.
+
+Offset shares at fast: gate current
+-----------------------------------
+
+The offset budget at fast, on the transfer run (three draws a block, the
+drawn core extracted), gave the feedback switches -7.5, 120.0 and -28.5 µV
+and the OTA-side choppers 117.5, -55.8 and -20.7 µV, against -1.0, 61.8 and
+-9.8 µV and -4.3, 5.9 and -17.3 µV in the whole-modulator budget at tt. Every
+other block read its systematic -4.6 µV. A block's draws are the same
+mismatch numbers at every corner and in every variant below that keeps the
+block's devices, so the figures can be compared draw by draw.
+
+- The same two blocks at the fast corner's models and supply but 27 C read
+  0.0, 105.4 and -19.3 µV and 66.4, -28.3 and -20.7 µV, so the shares are
+  not leakage, which would fall by one to two decades.
+- With C2 returned at 0.4 V and the Cs1 hold, both buses moved from 0.23 V
+  and 0.30 V to near 0.31 V, and the shares read -0.8, 115.1 and -23.8 µV
+  and 113.7, -56.9 and -4.5 µV, so they do not come from the bus levels.
+- With mismatch on the input chopper's four switches alone the first chopper
+  draw read 114.0 µV, and on the output chopper's alone -4.2 µV. Compared
+  with the run with no mismatch, the whole error entered while Ch1 was
+  connected to the bus (gap 1 and phi2e), none while Ch1 was isolated.
+- A DC operating point of one 6 µm by 0.5 µm chopper switch, on with its
+  gate at the supply and both terminals at 0.3 V, draws 3.67 nA of gate
+  tunnelling current at fast and 105 C, 2.23 nA at fast and 27 C, 0.29 nA at
+  tt and 0.02 nA at slow, half of it out of each terminal. The share of the
+  switch that is on at the bus side enters int1 unchopped, and its mismatch
+  follows the corner as the offset shares do. The inner Ch1 switch adds its
+  own while phi2e is high.
+- The inner Ch1 and Ch2 switches were narrowed from 2 µm to 1 µm and from
+  1 µm to 0.5 µm: the feedback share at fast read 10.5, 73.1 and -26.0 µV.
+  At 0.5 µm and 0.3 µm, kept, it read 14.2, 51.8 and -25.1 µV, and the
+  transfer run at +0.2 V and slow still settled (-4.5 µV). The draw that
+  stays near -25 µV does not scale with the gate area. It is taken to be
+  the channel charge that Ch2's inner switch leaves on the bus when phi1
+  falls, which joins int1 when phi2 rises; this was not run apart.
+- The input chopper is a drawn cell shared with the output chopper, whose
+  0.49 V node needs its long, wide switches, so it was not changed here.
+
+make robust on a loaded machine
+-------------------------------
+
+``make robust`` on the circuit of commit 124e3f9 was started on 2026-12-24
+while the offset budget, the Monte Carlo and ``make agreement`` shared the
+eight cores, some 19 ngspice runs at once. All nine offset runs were stopped
+by the bench's 60-minute time-out after about 18 minutes of CPU each, where
+a run needs about 25. signoff's time-out counts wall time, so a
+whole-modulator run needs close to a core of its own. The target was not run
+again in that session.

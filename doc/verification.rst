@@ -265,8 +265,12 @@ global-routing layer adjustment of 0.05 against 0.3 now, it took
 Offset budget
 -------------
 
-``make budget`` runs the offset bench at tt with mismatch on one block at a
-time and once with none. Each block's run simulates what CI simulates, the
+``make budget`` runs the offset bench with mismatch on one block at a time
+and once with none, at the corner in BUDGET_CORNER (tt by default).
+BUDGET_BENCH=transfer runs the 32-cycle transfer run in place of the whole
+modulator, which costs about 4 minutes of CPU a run instead of 25, and its
+residual at 0 V follows the whole modulator's offset of the same draw (Monte
+Carlo of the offset, below). Each block's run simulates what CI simulates, the
 drawn core as extracted, from copies of Magic's extraction and of the
 schematics in which every kit device outside the block has mm_ok=0, and it
 reads each sample's signed estimate. The kit draws a mismatch number only for
@@ -321,6 +325,75 @@ choppers.
 The first run of the budget gave every figure, but signoff refused offsets of
 0.3 µV as "not printed in uV" against the 500 µV limit. The offset and
 tran_dc benches now list their microvolt figures as printed.
+
+At fast the budget ran on the transfer run, on 2026-12-24 (schematic with
+the extracted core, three draws a block, every run finished). A block keeps
+the same mismatch numbers at every corner and in every circuit that keeps
+its devices, so the columns compare draw by draw. The first column is the
+circuit of commit 129762d, the second the circuit of commit 124e3f9, with
+the Cs1 hold capacitors, C2 returned at 0.4 V and the narrower inner Ch1 and
+Ch2 switches.
+
+.. list-table:: Transfer-run residual at 0 V and fast with mismatch on one block, µV
+   :header-rows: 1
+
+   * - Block with mismatch
+     - 129762d, by draw
+     - RMS
+     - 124e3f9, by draw
+     - RMS
+   * - none
+     - -4.6
+     - 4.6
+     - -4.7
+     - 4.7
+   * - input chopper
+     - -4.5, -4.9, -4.5
+     - 4.6
+     - -4.8, -4.8, -4.7
+     - 4.8
+   * - sampler
+     - -4.9, -2.7, -4.1
+     - 4.0
+     - -4.3, -4.3, -3.5
+     - 4.1
+   * - OTA, CMFB and bias
+     - -4.9, -4.7, -5.4
+     - 5.0
+     - -5.3, -4.9, -5.7
+     - 5.3
+   * - OTA-side choppers
+     - 117.5, -55.8, -20.7
+     - 76.1
+     - 112.9, -58.4, -3.2
+     - 73.4
+   * - feedback switches
+     - -7.5, 120.0, -28.5
+     - 71.3
+     - 14.2, 51.8, -25.1
+     - 34.2
+   * - comparator
+     - -4.6, -4.6, -4.6
+     - 4.6
+     - -4.7, -4.7, -4.7
+     - 4.7
+   * - clock generator
+     - -4.5, -4.5, -4.5
+     - 4.5
+     - -4.7, -4.7, -4.7
+     - 4.7
+
+The systematic offset at fast is -4.7 µV. The OTA-side choppers and the
+feedback switches are the only blocks whose mismatch moves it. The budget at
+fast and 27 C (the same runs of commit 129762d with the temperature set to
+27 C) read 0.0, 105.4 and -19.3 µV for the feedback switches and 66.4,
+-28.3 and -20.7 µV for the choppers, so neither share is leakage. Both are
+the mismatch of the gate tunnelling current of the switches that are on while
+Ch1 is connected to the bus, which grows about thirteen times from tt to fast
+(Design failures, Offset shares at fast: gate current). Narrower inner Ch1
+and Ch2 switches halved the feedback share. Nearly all of the chopper share
+comes from the input chopper, which is a drawn cell shared with the output
+chopper and is unchanged.
 
 Crossings
 ---------

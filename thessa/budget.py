@@ -70,25 +70,12 @@ def shares(run, count, bench="offset"):
     folders = sorted((run / "spec" / bench).glob("*"))
     if len(folders) != count:
         raise BudgetError(f"the run holds {len(folders)} {bench} runs, not {count}")
-    if bench == "transfer":
-        return [logged_residual(folder / "command.log") for folder in folders]
+    name = "residual_uv" if bench == "transfer" else "estimate_uv"
+    log = "command.log" if bench == "transfer" else "post.log"
     try:
-        return [post.logged_estimate(folder / "post.log") for folder in folders]
+        return [post.logged(folder / log, name) for folder in folders]
     except post.PostError as error:
         raise BudgetError(str(error)) from None
-
-
-def logged_residual(log):
-    """The transfer run's signed residual at 0 V in uV, as its command log holds it."""
-    if not log.is_file():
-        raise BudgetError(f"{log} does not exist")
-    match = re.search(r"^residual_uv = (\S+)$", log.read_text(), re.MULTILINE)
-    if not match:
-        raise BudgetError(f"{log} holds no residual_uv, so its run did not finish")
-    try:
-        return float(match.group(1))
-    except ValueError:
-        raise BudgetError(f"{log}: residual_uv {match.group(1)!r}") from None
 
 
 def simulated_core(run):
@@ -129,7 +116,7 @@ def start(config, block, cells, arguments, extracted):
 
 
 def table(outcome, samples, bench="offset"):
-    """The README's table of shares, and whether every block's run gave its figures.
+    """The table of shares, and whether every block's run gave its figures.
 
     signoff's exit status is not read: it also judges the offset row, and a
     share is a figure, not a verdict.

@@ -1,5 +1,4 @@
 import argparse
-import math
 import re
 import statistics
 import sys
@@ -16,7 +15,6 @@ from thessa import post
 
 CORNERS = ("tt", "slow", "fast")
 FOLDER = re.compile(r"^(.+)_sample_(\d+)$")
-RESIDUAL = re.compile(r"^residual_uv = (.*)$", re.MULTILINE)
 SEED = re.compile(r"^\.option seed=(\d+)\b", re.MULTILINE)
 CONDITION = re.compile(r"^\.(lib|temp|param|option seed)\b")
 SUBCIRCUIT = re.compile(r"^\.subckt (\S+).*?^\.ends\b", re.MULTILINE | re.DOTALL | re.IGNORECASE)
@@ -60,32 +58,18 @@ def conditions(deck):
 
 
 def residual(log):
-    if not log.is_file():
-        raise MonteCarloError(f"{log} does not exist")
-    found = RESIDUAL.findall(log.read_text())
-    if not found:
-        raise MonteCarloError(f"{log} holds no residual_uv, so its run did not finish")
-    if len(found) > 1:
-        raise MonteCarloError(f"{log} holds {len(found)} lines of residual_uv")
-    return number(found[0], log, "residual_uv")
+    return logged(log, "residual_uv")
 
 
 def estimate(log):
+    return logged(log, "estimate_uv")
+
+
+def logged(log, name):
     try:
-        value = post.logged_estimate(log)
+        return post.logged(log, name)
     except post.PostError as error:
         raise MonteCarloError(str(error)) from None
-    return number(str(value), log, "estimate_uv")
-
-
-def number(text, source, name):
-    try:
-        value = float(text)
-    except ValueError:
-        raise MonteCarloError(f"{source}: {name} {text.strip()!r} is no number") from None
-    if not math.isfinite(value):
-        raise MonteCarloError(f"{source}: {name} is {value}")
-    return value
 
 
 # each bench's deck (title and header) and the log of its signed figure, in uV

@@ -69,16 +69,26 @@ def measure(figure, level):
 
 def logged_estimate(log):
     """The signed estimate in uV that a run's post-processing log holds."""
+    return logged(log, "estimate_uv")
+
+
+def logged(log, name):
+    """The one figure `name` that a run's log holds, in the unit it was printed in."""
     log = Path(log)
     if not log.is_file():
         raise PostError(f"{log} does not exist")
-    match = re.search(r"^estimate_uv = (\S+)$", log.read_text(), re.MULTILINE)
-    if not match:
-        raise PostError(f"{log} holds no estimate_uv, so its run did not finish")
+    found = re.findall(rf"^{name} = (.*)$", log.read_text(), re.MULTILINE)
+    if not found:
+        raise PostError(f"{log} holds no {name}, so its run did not finish")
+    if len(found) > 1:
+        raise PostError(f"{log} holds {len(found)} lines of {name}")
     try:
-        return float(match.group(1))
+        value = float(found[0])
     except ValueError:
-        raise PostError(f"{log}: estimate_uv {match.group(1)!r}") from None
+        raise PostError(f"{log}: {name} {found[0].strip()!r} is no number") from None
+    if not np.isfinite(value):
+        raise PostError(f"{log}: {name} is {value}")
+    return value
 
 
 def environment(name):

@@ -95,7 +95,9 @@ is signed off. SIGNOFF OPEN means that every failure stands in
 | `bash flow/run.sh` | routes the decimator in build/flow and prints its timing and DRC figures |
 | `make robust` | the offset bench with a second draw of mismatch (`--seed 2`, three samples) at tt, slow and fast, outside CI |
 | `make timing` | CPU time of the timing bench (ramp, reset and 16 sample periods) at tt and slow |
-| `make budget` | offset at tt on the extracted core with mismatch on one block at a time, and once with none |
+| `make budget` | offset on the extracted core with mismatch on one block at a time, and once with none (`BUDGET_CORNER=fast`, `BUDGET_BENCH=transfer` for the transfer run) |
+| `make montecarlo` | the transfer run's residual at 0 V for 30 mismatch draws at tt, slow and fast, its mean, σ and \|mean\| + 3σ, and `doc/montecarlo.png`; then the three `--seed 2` draws of `make robust` |
+| `make agreement` | model against transistors at +0.1 V (model_agree) at tt, slow and fast, outside CI |
 | `make couplings` | extracts the core and prints each coupling beside its mirror, failing on an unbalanced one |
 | `make plots` | the datasheet's plots from the runs of the last `make check` (`RUNS=` another spec folder) |
 | `make crossings` | the shortest bench of each block at the four crossings |
@@ -108,7 +110,7 @@ is signed off. SIGNOFF OPEN means that every failure stands in
 The datasheet (`doc/datasheet.rst`) describes the design, its blocks, ports
 and timing, the drawn core, the decimator and its layout, the model and the
 results with their sources. The verification chapter (`doc/verification.rst`)
-holds the whole-modulator runs, the coupling check, the tests, the run time,
-the offset budget and the crossings. `doc/design_review.rst` holds the design
+holds the whole-modulator runs, the Monte Carlo of the offset, the coupling
+check, the tests, the run time, the offset budget and the crossings. `doc/design_review.rst` holds the design
 review table with the test that covers each case, and `doc/failures.rst` the
 design failures met so far, with the attempts on the whole-modulator runs.
