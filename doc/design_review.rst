@@ -294,9 +294,11 @@ the programmable gain, which is not built yet.
        the transfer run, whose residual tracks the whole modulator's offset
        of the same draw within a few µV, reported as mean, σ and
        \|mean\| + 3σ for each corner.
-     - `make montecarlo` (at least 30 draws a corner from the transfer run,
-       checked against the whole-modulator draws of CI and of
-       `make robust`).
+     - `make montecarlo` (30 draws a corner from the transfer run): 47.4,
+       31.0 and 204.3 µV at tt, slow and fast on commit 124e3f9, so the goal
+       is missed at fast and stands in signoff/pending. Checked against the
+       nine whole-modulator draws of CI; `make robust` was not rerun on this
+       circuit.
    * - W9
      - This table still said that the offset runs stop (R1) and that c comes
        from a current-starved delay (R2), and other rows still described
@@ -317,8 +319,8 @@ the programmable gain, which is not built yet.
        a DC path only (the in-band figure with and without it agrees within
        1e-4 µV at the same bias), and a fine sweep sets the CMFB node where
        the DC solution gives 0.4 V of output common mode.
-     - The noise bench at tt, slow and fast, with no fallback note (13.07,
-       12.36 and 14.05 µV).
+     - The noise bench at tt, slow and fast, with no fallback note: 13.08,
+       12.33 and 14.11 µV in the clean-clone CI run of commit a70ae6c.
    * - X2
      - Switches with charge compensation cannot hold the isolated plates
        within a thermal voltage of their bus, since the buses differ: C2

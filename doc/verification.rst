@@ -115,7 +115,13 @@ In the same CI run (commit 129762d) tran_dc found no DOUT error, the chopper
 edge 488 ns from both phases and the plates at least 148.6 mV inside the
 rails at every corner. The error at fast, an estimate 0.30 % below the input,
 changed little with the feedback fix (719.2 µV before) or the mirrored core
-(630.1 µV before) and has not been traced. The function row allows 2000 µV.
+(630.1 µV before). It was traced to Cs1 (Design failures, Gain error at fast)
+and fixed with a hold capacitor on each bottom plate. The clean-clone CI run
+of commit a70ae6c reads 12.9 µV at tt, 4.1 µV at slow and 78.2 µV at fast,
+within the project row function_margin (200 µV at every corner), with the
+plates at least 187.0 mV inside the rails. Its offset draws are -11.7, 17.7
+and -20.2 µV at tt, -4.9, 8.1 and -9.2 µV at slow, and -46.2, 122.1 and
+-85.1 µV at fast (whole modulator, drawn core extracted).
 
 One offset run of the first CI run with the fix (commit 699ff54), slow
 sample 3, stopped at 4.537 µs in the 10 µs supply ramp, where the clock
@@ -123,6 +129,109 @@ generator's nodes, lagging the supply at -40 C, snapped to their reset states
 together. In 100 draws of that ramp at slow, 3 runs stopped. With the 20 µs
 ramp that the whole-modulator benches now use, 0 of 200 stopped at slow and
 0 of 80 at tt and fast (Design failures, Supply ramp at slow).
+
+Monte Carlo of the offset
+-------------------------
+
+Three whole-modulator draws a corner cannot show the tail of the offset, so
+``make montecarlo`` states it as \|mean\| + 3σ over 30 mismatch draws a
+corner. Each draw is a transfer run (benches/model_transfer.sp through
+benches/transfer.py): the analog path and the clock generator with the
+comparator's bits from a fixed sequence, 32 sample periods after the supply
+ramp, whose charge-balance residual at 0 V over the last 16 periods follows
+the whole modulator's offset of the same draw, because its deck holds the
+cells in the same order and so takes the same mismatch numbers. signoff
+numbers the draws by seed, sample k of the default seed being seed k, so
+draws 1 to 3 are the three draws of the CI offset row. σ is the sample
+standard deviation.
+
+The figures below are from ``make montecarlo`` of 2026-12-24 on the circuit
+of commit 124e3f9 (schematic with the extracted core). All 90 runs finished.
+
+.. list-table:: Transfer-run residual at 0 V over 30 mismatch draws, µV
+   :header-rows: 1
+
+   * - Corner
+     - Mean
+     - σ
+     - \|mean\| + 3σ
+   * - tt
+     - -3.05
+     - 14.80
+     - 47.4
+   * - slow
+     - -2.58
+     - 9.47
+     - 31.0
+   * - fast
+     - -2.24
+     - 67.35
+     - 204.3
+
+.. image:: montecarlo.png
+
+The goal of 150 µV at every corner is met at tt and slow and missed at fast,
+where the draws spread from -178 µV to +110 µV. The offset budget at fast
+(above) puts nearly all of that spread in two shares, the input chopper's and
+the inner feedback switches', and both come from the mismatch of the gate
+tunnelling current of switches that are on while Ch1 is connected to the bus.
+The fast figure stands in signoff/pending. The next step is an input chopper
+of its own with a fraction of today's gate area, which is a change of the
+drawn core.
+
+Draws 1 to 3 of each corner are the draws of the CI offset row. Against the
+clean-clone CI run of commit a70ae6c (whole modulator, same circuit) the
+transfer residual differed by -1.3, -2.3 and 1.0 µV at tt, -0.9, -1.2 and
+0.0 µV at slow, and -7.7, -12.4 and -8.3 µV at fast, where the whole
+modulator read -46.2, 122.1 and -85.1 µV. The largest difference is 12.4 µV,
+and at fast the transfer run reads about 8 % low, so the whole modulator's
+\|mean\| + 3σ at fast is likely near 220 µV. The pairs were taken by hand
+from the run folders, because ``--compare`` refused the CI run's decks,
+whose title line names the process and not the corner.
+
+Model agreement at three corners
+--------------------------------
+
+CI runs model_agree at tt alone, as the specification asks. ``make
+agreement`` runs it at tt, slow and fast: block runs, the model, and the whole
+modulator at +0.1 V over 192 cycles, compared by the charge-balance estimate.
+
+.. list-table:: Model against transistors at +0.1 V
+   :header-rows: 1
+
+   * - Corner
+     - Model (µV)
+     - Transistors (µV)
+     - Difference (% of full scale)
+     - Run
+   * - tt
+     - 99 995.6
+     - 99 993.3
+     - 0.0006
+     - model_agree in the clean-clone CI run of commit a70ae6c
+   * - slow
+     - 99 996.9
+     - 99 998.1
+     - 0.0003
+     - model_agree by ``signoff sim``, 2026-12-24, commit 124e3f9
+   * - fast
+     - 99 988.7
+     - 99 954.9
+     - 0.0084
+     - model_agree by ``signoff sim``, 2026-12-24, commit 124e3f9
+
+The model carries no leakage or gate current, so its agreement at fast is the
+check that those stay small at +0.1 V after the Cs1 hold (design review, W7).
+The row's limit is 0.1 %.
+
+make robust
+-----------
+
+``make robust`` was started on the circuit of commit 124e3f9 but every run
+hit the bench's 60-minute time-out, because the machine was shared with other
+runs (Design failures, make robust on a loaded machine). It has not been
+rerun on this circuit. Its last figures, on the circuit of commit 861db1c,
+stand under Whole-modulator runs.
 
 Couplings
 ---------

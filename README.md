@@ -26,28 +26,36 @@ shaped. The bit is chopped back to baseband in logic (y = c·d).
 
 The table below is written by `python3 -m thessa.results --run "CI, 2026-12-24"`
 from `build/signoff/thessa/spec/values.csv` of the clean-clone CI run of
-2026-12-24 at commit 129762d (`.ci/run`, SIGNOFF PASS for signoff/core.toml
-and for signoff/thessa.toml). Every figure is the worst over the row's
-corners. "schematic" is a transistor bench with the drawn core extracted and
-the other blocks as schematics, "model" the Python model with its parameters
-from such block runs at the same corner, "RTL" the decimator in Icarus and
-"routed layout" the decimator after the OpenROAD flow. Every row is met, the two stretch rows
-too, and `signoff/pending` holds two of the project's own rows, the CPU time
-a cycle and CI's wall time.
+2026-12-24 at commit a70ae6c (`.ci/run` with an empty HOME, SIGNOFF PASS for signoff/core.toml and for signoff/thessa.toml, 74.5 minutes).
+Every figure is the worst over the row's corners. "schematic" is a transistor
+bench with the drawn core extracted and the other blocks as schematics,
+"model" the Python model with its parameters from such block runs at the same
+corner, "RTL" the decimator in Icarus and "routed layout" the decimator after
+the OpenROAD flow. Every binding row is met. The SNDR stretch row reads
+77.85 dB at fast against 78 dB, 0.17 dB under the 78.02 dB of commit 129762d,
+and is printed without gating. `signoff/pending` holds the project's own rows
+that are not met: the CPU time a cycle, CI's wall time, the offset's
+\|mean\| + 3σ at fast and the SNDR stretch row.
+
+The offset over 30 mismatch draws a corner (`make montecarlo`, transfer run,
+commit 124e3f9, the circuit of a70ae6c) is 47.4 µV at tt, 31.0 µV at slow and
+204.3 µV at fast as \|mean\| + 3σ, against a goal of 150 µV. The offset
+budget at tt and at fast, the comparison with the CI draws and `make
+agreement` at three corners are in the verification chapter.
 
 | Row | Limit | Figure | Corner | Source | Status | Run |
 |---|---|---|---|---|---|---|
-| offset | ≤ 500 uV | 136.65 | fast sample 3 | schematic | met | CI, 2026-12-24 |
-| sndr | ≥ 72 dB | 78.0156 | fast | model | met | CI, 2026-12-24 |
-| noise | ≤ 25 uV | 14.0499 | fast temp=105 | schematic | met | CI, 2026-12-24 |
+| offset | ≤ 500 uV | 122.13 | fast sample 2 | schematic | met | CI, 2026-12-24 |
+| sndr | ≥ 72 dB | 77.8456 | fast | model | met | CI, 2026-12-24 |
+| noise | ≤ 25 uV | 14.1148 | fast temp=105 | schematic | met | CI, 2026-12-24 |
 | ota_gain | ≥ 55 dB | 68.0537 | fast | schematic | met | CI, 2026-12-24 |
 | ota_pm | ≥ 60 deg | 76.5492 | fast | schematic | met | CI, 2026-12-24 |
-| supply | ≤ 120 uA | 43.6775 | tt | schematic | met | CI, 2026-12-24 |
-| model_agreement | ≤ 0.1 %FS | 0.003955 | tt | model and schematic | met | CI, 2026-12-24 |
-| sndr_stretch | ≥ 78 dB | 78.0156 | fast | model | met (stretch) | CI, 2026-12-24 |
-| offset_stretch | ≤ 150 uV | 136.65 | fast sample 3 | schematic | met (stretch) | CI, 2026-12-24 |
-| function_typical | ≤ 2000 uV | 36.227 | tt | schematic | met | CI, 2026-12-24 |
-| function | ≤ 2000 uV | 606.868 | fast | schematic | met | CI, 2026-12-24 |
+| supply | ≤ 120 uA | 43.641 | tt | schematic | met | CI, 2026-12-24 |
+| model_agreement | ≤ 0.1 %FS | 0.000576 | tt | model and schematic | met | CI, 2026-12-24 |
+| sndr_stretch | ≥ 78 dB | 77.8456 | fast | model | unmet (stretch) | CI, 2026-12-24 |
+| offset_stretch | ≤ 150 uV | 122.13 | fast sample 2 | schematic | met (stretch) | CI, 2026-12-24 |
+| function_typical | ≤ 2000 uV | 12.856 | tt | schematic | met | CI, 2026-12-24 |
+| function | ≤ 2000 uV | 78.235 | fast | schematic | met | CI, 2026-12-24 |
 | cmfb_settle | ≤ 16 cycles | 7 | tt | schematic | met | CI, 2026-12-24 |
 | cmfb_overshoot | ≤ 30 % | 0.00525056 | tt | schematic | met | CI, 2026-12-24 |
 | decimator_bench | ≤ 0 outputs | 0 | none, logic | RTL | met | CI, 2026-12-24 |
@@ -60,9 +68,10 @@ a cycle and CI's wall time.
 | flow_derate | ≥ 5 % | 5 | slow and fast | routed layout | met | CI, 2026-12-24 |
 | flow_period | ≤ 3906.25 ns | 3906.25 | slow and fast | routed layout | met | CI, 2026-12-24 |
 | dout_match | ≤ 0 cycles | 0 | tt | schematic | met | CI, 2026-12-24 |
-| chop_after_phi2 | ≥ 3 ns | 488.011 | slow | schematic | met | CI, 2026-12-24 |
-| chop_before_phi1 | ≥ 3 ns | 488.356 | fast | schematic | met | CI, 2026-12-24 |
-| plate_margin | ≥ 50 mV | 148.598 | slow | schematic | met | CI, 2026-12-24 |
+| chop_after_phi2 | ≥ 3 ns | 488.012 | slow | schematic | met | CI, 2026-12-24 |
+| chop_before_phi1 | ≥ 3 ns | 488.353 | fast | schematic | met | CI, 2026-12-24 |
+| function_margin | ≤ 200 uV | 78.235 | fast | schematic | met | CI, 2026-12-24 |
+| plate_margin | ≥ 50 mV | 186.958 | slow | schematic | met | CI, 2026-12-24 |
 | gain_boost_pm_p | ≥ 60 deg | 69.5948 | slow | schematic | met | CI, 2026-12-24 |
 | gain_boost_overshoot_p | ≤ 10 % | 8.89653 | slow | schematic | met | CI, 2026-12-24 |
 | gain_boost_pm_n | ≥ 60 deg | 69.6031 | slow | schematic | met | CI, 2026-12-24 |
