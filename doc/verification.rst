@@ -185,9 +185,9 @@ transfer residual differed by -1.3, -2.3 and 1.0 µV at tt, -0.9, -1.2 and
 0.0 µV at slow, and -7.7, -12.4 and -8.3 µV at fast, where the whole
 modulator read -46.2, 122.1 and -85.1 µV. The largest difference is 12.4 µV,
 and at fast the transfer run reads about 8 % low, so the whole modulator's
-\|mean\| + 3σ at fast is likely near 220 µV. The pairs were taken by hand
-from the run folders, because ``--compare`` refused the CI run's decks,
-whose title line names the process and not the corner.
+\|mean\| + 3σ at fast is likely near 220 µV. The pairs come from
+``python3 -m thessa.montecarlo --compare`` on the CI run's folders and
+``build/montecarlo``.
 
 Model agreement at three corners
 --------------------------------

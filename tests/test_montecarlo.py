@@ -31,7 +31,8 @@ def offset_run(root, values, seed=0):
         for number, value in zip(montecarlo.seeds(seed, len(figures)), figures):
             folder = root / "spec" / "offset" / f"{corner}_sample_{number}"
             folder.mkdir(parents=True)
-            (folder / "run.sp").write_text(f"* run at {corner}, 1.2 V, 27 C\n" + header(corner, number) + ".include cells.spice\n.param vdd=9\n")
+            process = SETTINGS[corner][0]
+            (folder / "run.sp").write_text(f"* run at {process}, 1.2 V, 27 C\n" + header(corner, number) + ".include cells.spice\n.param vdd=9\n")
             (folder / "cells.spice").write_text(CELLS.format(bench="offset"))
             (folder / "post.log").write_text(f"offset_uv = {abs(value)}\nestimate_uv = {value}\n")
     return root

@@ -90,8 +90,10 @@ def read_draw(folder, bench):
     given = [int(value) for value in SEED.findall("\n".join(setting))]
     if given != [seed]:
         raise MonteCarloError(f"{folder / deck} sets seed {given}, not the folder's {seed}")
+    # signoff run titles a deck by its process (ff), signoff sim by its corner
+    # (fast), so only the latter is checked; pairs compare models and conditions
     words = title.lstrip("* ").replace(",", " ").split()
-    if corner not in words:
+    if bench == "transfer" and corner not in words:
         raise MonteCarloError(f"{folder / deck} is titled {title!r}, not corner {corner}")
     return Draw(corner, seed, figure(folder / log), folder, setting)
 
