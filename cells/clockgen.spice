@@ -50,7 +50,7 @@ xr2p run rst dvdd dvdd sg13_lv_pmos w=0.6u l=0.13u $ twice the nmos
 * johnson counter on the falling edges
 * Four flops count the eight falling edges of two sample periods, and each
 * output toggles once a sample period on its own edge f0 to f3. Reset clears
-* the first stage, and the zeros shift through in four master periods.
+* every master at once and every slave on the next falling edge.
 * The master of each flop is open while the clock is high, so it takes the
 * stage before it on the rising edge after that stage moved. Masters of the
 * first, second and last stage give the rising edges r0, r1 and r3, and r0 is
@@ -65,7 +65,7 @@ xf3 f2 f3 f3b r3 r3b ckb ck rst dvdd vss clockgen_flop
 
 * phase decoding
 * Each phase is the exclusive or of two counter outputs that toggle on
-* different master edges, so no decoded node can glitch.
+* different master edges, so no decoded node can glitch while rstn is high.
 xp1an r1 r0 n1 vss sg13_lv_nmos w=0.3u l=0.13u $ phi1 from r0 to r1
 xp1ap r1 r0b n1 dvdd sg13_lv_pmos w=0.3u l=0.13u $ as xp1an
 xp1bn r1b r0b n1 vss sg13_lv_nmos w=0.3u l=0.13u $ as xp1an

@@ -103,10 +103,10 @@ the DAC gates follows one of its rising or falling edges by a few gate
 delays. A Johnson counter of four flip-flops on the falling edges counts two
 sample periods, the master latches of its stages give copies on the rising
 edges, and each phase is the exclusive or of two counter outputs that toggle
-on different edges, so no phase can glitch. The gaps and leads below are
-therefore whole half periods of the master clock at every corner. The
-generator is static CMOS with clocked feedback, with no delay stage, no
-capacitor and no keeper.
+on different edges, so no phase can glitch while rstn is high. The gaps and
+leads below are therefore whole half periods of the master clock at every
+corner. The generator is static CMOS with clocked feedback, with no delay
+stage, no capacitor and no keeper.
 
 .. list-table::
    :header-rows: 1
@@ -145,11 +145,17 @@ The edge r2 (1953 ns) starts nothing. Gap 1 and the early-phase leads are
 488 ns, and gap 2 is 977 ns. The half-period slots follow the master clock's
 duty cycle, which the benches drive at 50 %. The chopper state c is a counter
 output, so it toggles once a sample period, and the input chopper state ci
-leads it by half a sample period. rstn is sampled by the counter and clears
-it, the chopper states, DOUT and the comparator's output latch, so c starts in
-a known state and every phase is low while rstn is low. The clock must
-therefore run while rstn is low, and rstn should rise in the low half of a
-clock period, so that the first sample period after it is whole.
+leads it by half a sample period.
+
+rstn clears DOUT, the comparator's output latch (d) and the counter's master
+latches at once, and the counter's slave latches at the next falling clock
+edge. From that edge, for as long as rstn stays low, every phase is low and c
+and ci are in a known state. If rstn falls while the clock is high, phi2 (and
+with it a DAC gate), phi2e and phi1e can stay high or go high until that edge,
+for up to half a master period, and phi1e can overlap phi2 there. rstn does
+not clear the integrators. The clock must therefore run while rstn is low, and
+rstn should rise in the low half of a clock period, so that the first sample
+period after it is whole.
 
 The baseband bit of period n is y[n] = c[n]·d[n], where d[n] is the bit that
 DAC1 applies in phi2 of that period. DOUT takes y as phi2e falls and holds it
@@ -178,8 +184,9 @@ Ports
      - 1.024 MHz master clock, both edges used, DVDD logic levels
    * - rstn
      - input
-     - active low, sampled on the master clock, clears the counter, the
-       chopper states, DOUT and the comparator's output latch
+     - active low, clears DOUT, d and the counter's master latches at once,
+       and the phases and chopper states are low from the next falling clock
+       edge
    * - dout
      - output
      - baseband bitstream y, high for +1, taken as phi2e falls

@@ -11,7 +11,8 @@ added W1 to W6. A review after six landings, which ran the project at
 commit 50516f3 from a clean clone and ran copies of tran_dc at other
 corners, added W7 to W10, and the review of the gain mode and the isolated
 plates that came with it added X2. Its other cases, X1 and X3 to X5, concern
-the programmable gain, which is not built yet.
+the programmable gain, which is not built yet. A run of the clock generator
+alone with rstn pulled low while the clock ran added Y1.
 
 .. list-table::
    :header-rows: 1
@@ -343,3 +344,9 @@ the programmable gain, which is not built yet.
        unchanged and holds the largest share at fast.
      - `make budget` at tt and at fast (BUDGET_BENCH=transfer), and
        `make montecarlo`.
+   * - Y1
+     - rstn falling while CLK is high leaves phi2, phi2e and phi1e free to
+       stay or go high until the next falling edge.
+     - minor
+     - Stated in the datasheet (Operation, Ports).
+     - None. The clockgen bench asserts rstn only from power-up.
