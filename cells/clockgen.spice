@@ -39,9 +39,10 @@ xcb2n ck ckb vss vss sg13_lv_nmos w=1u l=0.13u $ as xcb1n
 xcb2p ck ckb dvdd dvdd sg13_lv_pmos w=2u l=0.13u $ twice the nmos
 
 * reset
-* The counter takes reset through its first stage on the clock. Each closed
-* latch loop is also cleared directly, so that none has to resolve from the
-* balance point while the supply ramps with the clock stopped.
+* The counter takes reset through its first stage on the clock. Each master
+* and the DOUT latch are also cleared directly, so that none has to resolve
+* from the balance point while the supply ramps with the clock stopped. The
+* slaves follow on the next falling edge.
 xr1n rst rstn vss vss sg13_lv_nmos w=0.3u l=0.13u $ a few gate loads
 xr1p rst rstn dvdd dvdd sg13_lv_pmos w=0.6u l=0.13u $ twice the nmos
 xr2n run rst vss vss sg13_lv_nmos w=0.3u l=0.13u $ a few gate loads
@@ -49,8 +50,7 @@ xr2p run rst dvdd dvdd sg13_lv_pmos w=0.6u l=0.13u $ twice the nmos
 
 * johnson counter on the falling edges
 * Four flops count the eight falling edges of two sample periods, and each
-* output toggles once a sample period on its own edge f0 to f3. Reset clears
-* every master at once and every slave on the next falling edge.
+* output toggles once a sample period on its own edge f0 to f3.
 * The master of each flop is open while the clock is high, so it takes the
 * stage before it on the rising edge after that stage moved. Masters of the
 * first, second and last stage give the rising edges r0, r1 and r3, and r0 is
