@@ -366,6 +366,18 @@ waves. The time stands in signoff/pending. The clean clones were made in
 lock comparison as not applicable there. ``signoff lock`` in the working tree
 passed.
 
+On 2026-12-25 the machine ran about 2.5 times slower a core. The timing bench
+at tt (``signoff sim``, no other run on the machine) took 230.9 s of CPU at
+commit 14e3df6, against the 94.1 s above, and 276.6 s at commit b73addb. A
+clean-clone run of commit b73addb took 138.3 minutes and failed: the
+model_agree command at tt, whose 60 minutes cover its OTA run, its transfer
+run and a whole-modulator run in sequence, had not finished. Every other
+figure equalled that of commit a70ae6c. The next clean-clone run, of commit
+e016db9 (circuits unchanged), passed in 134.1 minutes, with 104.4 minutes in
+the spec stage and 28.7 in the planted faults. The first wave of
+whole-modulator runs took 46 to 49 minutes, and model_agree finished within
+its 60. Both runs exceed CI's 120 minutes.
+
 The decimator's flow (``bash flow/run.sh``) takes 3 to 4 minutes on 2 cores,
 timing included. On the platform's own tracks, and with the platform's
 global-routing layer adjustment of 0.05 against 0.3 now, it took

@@ -24,9 +24,13 @@ shaped. The bit is chopped back to baseband in logic (y = c·d).
 
 ## Results
 
-The table below is written by `python3 -m thessa.results --run "CI, 2026-12-24"`
+The table below is written by `python3 -m thessa.results --run "CI, 2026-12-25"`
 from `build/signoff/thessa/spec/values.csv` of the clean-clone CI run of
-2026-12-24 at commit a70ae6c (`.ci/run` with an empty HOME, SIGNOFF PASS for signoff/core.toml and for signoff/thessa.toml, 74.5 minutes).
+2026-12-25 at commit e016db9 (`bash .ci/run` in a clone made by `mktemp -d`,
+SIGNOFF PASS for signoff/core.toml and for signoff/thessa.toml, 134.1
+minutes). That clone had no ../shared beside it, so signoff reported the lock
+comparison as not applicable. Every figure equals that of the run of commit
+a70ae6c on 2026-12-24.
 Every figure is the worst over the row's corners. "schematic" is a transistor
 bench with the drawn core extracted and the other blocks as schematics,
 "model" the Python model with its parameters from such block runs at the same
@@ -45,42 +49,42 @@ agreement` at three corners are in the verification chapter.
 
 | Row | Limit | Figure | Corner | Source | Status | Run |
 |---|---|---|---|---|---|---|
-| offset | ≤ 500 uV | 122.13 | fast sample 2 | schematic | met | CI, 2026-12-24 |
-| sndr | ≥ 72 dB | 77.8456 | fast | model | met | CI, 2026-12-24 |
-| noise | ≤ 25 uV | 14.1148 | fast temp=105 | schematic | met | CI, 2026-12-24 |
-| ota_gain | ≥ 55 dB | 68.0537 | fast | schematic | met | CI, 2026-12-24 |
-| ota_pm | ≥ 60 deg | 76.5492 | fast | schematic | met | CI, 2026-12-24 |
-| supply | ≤ 120 uA | 43.641 | tt | schematic | met | CI, 2026-12-24 |
-| model_agreement | ≤ 0.1 %FS | 0.000576 | tt | model and schematic | met | CI, 2026-12-24 |
-| sndr_stretch | ≥ 78 dB | 77.8456 | fast | model | unmet (stretch) | CI, 2026-12-24 |
-| offset_stretch | ≤ 150 uV | 122.13 | fast sample 2 | schematic | met (stretch) | CI, 2026-12-24 |
-| function_typical | ≤ 2000 uV | 12.856 | tt | schematic | met | CI, 2026-12-24 |
-| function | ≤ 2000 uV | 78.235 | fast | schematic | met | CI, 2026-12-24 |
-| cmfb_settle | ≤ 16 cycles | 7 | tt | schematic | met | CI, 2026-12-24 |
-| cmfb_overshoot | ≤ 30 % | 0.00525056 | tt | schematic | met | CI, 2026-12-24 |
-| decimator_bench | ≤ 0 outputs | 0 | none, logic | RTL | met | CI, 2026-12-24 |
-| decimator_outputs | ≥ 1000 outputs | 1312 | none, logic | RTL | met | CI, 2026-12-24 |
-| decimator_reset | ≤ 0 outputs | 0 | none, logic | RTL | met | CI, 2026-12-24 |
-| decimator_reset_checks | ≥ 100 outputs | 128 | none, logic | RTL | met | CI, 2026-12-24 |
-| flow_setup | ≥ 0 ns | 3121.96 | slow and fast | routed layout | met | CI, 2026-12-24 |
-| flow_hold | ≥ 0 ns | 0.126 | slow and fast | routed layout | met | CI, 2026-12-24 |
-| flow_route | ≤ 0 violations | 0 | slow and fast | routed layout | met | CI, 2026-12-24 |
-| flow_derate | ≥ 5 % | 5 | slow and fast | routed layout | met | CI, 2026-12-24 |
-| flow_period | ≤ 3906.25 ns | 3906.25 | slow and fast | routed layout | met | CI, 2026-12-24 |
-| dout_match | ≤ 0 cycles | 0 | tt | schematic | met | CI, 2026-12-24 |
-| chop_after_phi2 | ≥ 3 ns | 488.012 | slow | schematic | met | CI, 2026-12-24 |
-| chop_before_phi1 | ≥ 3 ns | 488.353 | fast | schematic | met | CI, 2026-12-24 |
-| function_margin | ≤ 200 uV | 78.235 | fast | schematic | met | CI, 2026-12-24 |
-| plate_margin | ≥ 50 mV | 186.958 | slow | schematic | met | CI, 2026-12-24 |
-| gain_boost_pm_p | ≥ 60 deg | 69.5948 | slow | schematic | met | CI, 2026-12-24 |
-| gain_boost_overshoot_p | ≤ 10 % | 8.89653 | slow | schematic | met | CI, 2026-12-24 |
-| gain_boost_pm_n | ≥ 60 deg | 69.6031 | slow | schematic | met | CI, 2026-12-24 |
-| gain_boost_overshoot_n | ≤ 10 % | 8.89124 | slow | schematic | met | CI, 2026-12-24 |
-| comparator_bits | ≤ 0 bits | 0 | tt | schematic | met | CI, 2026-12-24 |
-| comparator_decide | ≤ 5 ns | 1.74 | slow | schematic | met | CI, 2026-12-24 |
-| clockgen_logic | ≤ 0 cycles | 0 | tt | schematic | met | CI, 2026-12-24 |
-| clockgen_power | ≤ 10 uW | 1.54996 | fast | schematic | met | CI, 2026-12-24 |
-| decimator_other_ratio | ≤ 0 outputs | 0 | none, logic | RTL | met | CI, 2026-12-24 |
+| offset | ≤ 500 uV | 122.13 | fast sample 2 | schematic | met | CI, 2026-12-25 |
+| sndr | ≥ 72 dB | 77.8456 | fast | model | met | CI, 2026-12-25 |
+| noise | ≤ 25 uV | 14.1148 | fast temp=105 | schematic | met | CI, 2026-12-25 |
+| ota_gain | ≥ 55 dB | 68.0537 | fast | schematic | met | CI, 2026-12-25 |
+| ota_pm | ≥ 60 deg | 76.5492 | fast | schematic | met | CI, 2026-12-25 |
+| supply | ≤ 120 uA | 43.641 | tt | schematic | met | CI, 2026-12-25 |
+| model_agreement | ≤ 0.1 %FS | 0.000576 | tt | model and schematic | met | CI, 2026-12-25 |
+| sndr_stretch | ≥ 78 dB | 77.8456 | fast | model | unmet (stretch) | CI, 2026-12-25 |
+| offset_stretch | ≤ 150 uV | 122.13 | fast sample 2 | schematic | met (stretch) | CI, 2026-12-25 |
+| function_typical | ≤ 2000 uV | 12.856 | tt | schematic | met | CI, 2026-12-25 |
+| function | ≤ 2000 uV | 78.235 | fast | schematic | met | CI, 2026-12-25 |
+| cmfb_settle | ≤ 16 cycles | 7 | tt | schematic | met | CI, 2026-12-25 |
+| cmfb_overshoot | ≤ 30 % | 0.00525056 | tt | schematic | met | CI, 2026-12-25 |
+| decimator_bench | ≤ 0 outputs | 0 | none, logic | RTL | met | CI, 2026-12-25 |
+| decimator_outputs | ≥ 1000 outputs | 1312 | none, logic | RTL | met | CI, 2026-12-25 |
+| decimator_reset | ≤ 0 outputs | 0 | none, logic | RTL | met | CI, 2026-12-25 |
+| decimator_reset_checks | ≥ 100 outputs | 128 | none, logic | RTL | met | CI, 2026-12-25 |
+| flow_setup | ≥ 0 ns | 3121.96 | slow and fast | routed layout | met | CI, 2026-12-25 |
+| flow_hold | ≥ 0 ns | 0.126 | slow and fast | routed layout | met | CI, 2026-12-25 |
+| flow_route | ≤ 0 violations | 0 | slow and fast | routed layout | met | CI, 2026-12-25 |
+| flow_derate | ≥ 5 % | 5 | slow and fast | routed layout | met | CI, 2026-12-25 |
+| flow_period | ≤ 3906.25 ns | 3906.25 | slow and fast | routed layout | met | CI, 2026-12-25 |
+| dout_match | ≤ 0 cycles | 0 | tt | schematic | met | CI, 2026-12-25 |
+| chop_after_phi2 | ≥ 3 ns | 488.012 | slow | schematic | met | CI, 2026-12-25 |
+| chop_before_phi1 | ≥ 3 ns | 488.353 | fast | schematic | met | CI, 2026-12-25 |
+| function_margin | ≤ 200 uV | 78.235 | fast | schematic | met | CI, 2026-12-25 |
+| plate_margin | ≥ 50 mV | 186.958 | slow | schematic | met | CI, 2026-12-25 |
+| gain_boost_pm_p | ≥ 60 deg | 69.5948 | slow | schematic | met | CI, 2026-12-25 |
+| gain_boost_overshoot_p | ≤ 10 % | 8.89653 | slow | schematic | met | CI, 2026-12-25 |
+| gain_boost_pm_n | ≥ 60 deg | 69.6031 | slow | schematic | met | CI, 2026-12-25 |
+| gain_boost_overshoot_n | ≤ 10 % | 8.89124 | slow | schematic | met | CI, 2026-12-25 |
+| comparator_bits | ≤ 0 bits | 0 | tt | schematic | met | CI, 2026-12-25 |
+| comparator_decide | ≤ 5 ns | 1.74 | slow | schematic | met | CI, 2026-12-25 |
+| clockgen_logic | ≤ 0 cycles | 0 | tt | schematic | met | CI, 2026-12-25 |
+| clockgen_power | ≤ 10 uW | 1.54996 | fast | schematic | met | CI, 2026-12-25 |
+| decimator_other_ratio | ≤ 0 outputs | 0 | none, logic | RTL | met | CI, 2026-12-25 |
 
 ## Tools
 
