@@ -69,7 +69,9 @@ xl15 dacn vss cparasitic c=150f
 xl16 dacnb vss cparasitic c=150f
 xl17 dout vss cparasitic c=50f
 
-* reltol 1e-4 as in the whole-modulator benches, which these timing margins stand for
+* reltol 1e-4 as in the whole-modulator benches, which these timing margins
+* stand for. chgtol stays at its default here (1e-14, where those benches set
+* 1e-13), so the decisions and the logic's edges are resolved in finer steps.
 .option method=gear reltol=1e-4
 .control
 set num_threads=1

@@ -41,8 +41,9 @@ xl2 phi1b vss cparasitic c=300f
 xl3 phi2 vss cparasitic c=300f
 xl4 phi2b vss cparasitic c=300f
 
-* reltol 1e-4, as in every long bench that runs the clock generator
-.option method=gear reltol=1e-4
+* reltol 1e-4 and chgtol 1e-13, as in the whole-modulator benches
+* (benches/modulator.inc gives the reasons)
+.option method=gear reltol=1e-4 chgtol=1e-13
 .control
 set num_threads=1
 save v(outp) v(outn) v(vcm) v(vrefp)

@@ -51,6 +51,13 @@ def partial(corner, record):
 def main():
     try:
         corner = blocks.Corner()
+        # The transistor run needs nothing from the block runs, so it starts
+        # first and runs beside them on a core of its own.
+        started = blocks.start(corner, "model_agree.sp", "modulator")
+    except (blocks.BlockError, OSError) as error:
+        print(f"model_agree: {error}", file=sys.stderr)
+        return 1
+    try:
         parameters, figures = blocks.parameters(corner)
         record = model.Modulator(parameters, c_start=blocks.C_START).run(model.level(LEVEL), CYCLES)
         from_model = model_estimate(record, CYCLES - balance.CYCLES - 1, balance.CYCLES)
@@ -58,7 +65,7 @@ def main():
         print(f"residual_uv = {figures['residual_uv']:.3f}")
 
         try:
-            folder = blocks.simulate(corner, "model_agree.sp", "modulator")
+            folder = blocks.finish(started)
         except blocks.BlockError:
             try:
                 partial(corner, record)
@@ -70,6 +77,11 @@ def main():
             rawfile.RawFileError, OSError) as error:
         print(f"model_agree: {error}", file=sys.stderr)
         return 1
+    finally:
+        process = started[2]
+        if process.poll() is None:
+            process.kill()
+            process.wait()
 
     print(f"transistor_estimate_uv = {from_transistors * 1e6:.3f}")
     print(f"error_pct_fs = {abs(from_transistors - from_model) / FULL_SCALE * 100:.6f}")

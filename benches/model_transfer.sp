@@ -9,7 +9,8 @@ Thessa model parameters: int1 and int2 transfers on transistors
 .include decisions.inc
 
 * as in the whole-modulator benches, whose clock generator this is
-.option method=gear reltol=1e-4
+* (benches/modulator.inc gives the reason for chgtol)
+.option method=gear reltol=1e-4 chgtol=1e-13
 .tran 20n {tstop} 0 50n uic
 
 * supplies and references, ramped from zero

@@ -9,7 +9,14 @@
 
 * reltol 1e-4: the charge-balance estimate reads microvolts, and at the default
 * a node solve at 0.3 V may be off by 0.3 mV
-.option method=gear reltol=1e-4
+* chgtol 1e-13 (the default is 1e-14): the floor of the charge that sets each
+* step's truncation tolerance. It only acts where a charge is under 0.1 pC, as
+* on the gates and junctions of the logic in the first 2 ns after each master
+* edge, where two thirds of the time points were spent; the Newton tolerance
+* (reltol) is the same. The 16-cycle timing bench at tt took 443 time points a
+* sample period against 777, and at 1e-12 it stopped at 40 us
+* (doc/failures.rst, CI wall time).
+.option method=gear reltol=1e-4 chgtol=1e-13
 .tran 20n {tstop} 0 50n uic
 
 * supplies and references, ramped from zero

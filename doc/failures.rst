@@ -646,3 +646,43 @@ by the bench's 60-minute time-out after about 18 minutes of CPU each, where
 a run needs about 25. signoff's time-out counts wall time, so a
 whole-modulator run needs close to a core of its own. The target was not run
 again in that session.
+
+CI wall time
+------------
+
+The clean-clone CI run of commit e016db9 on 2026-12-25 took 134.1 minutes,
+and the CI of that submission was stopped at its 120-minute limit. On that
+day the timing bench at tt took 283.3 s of CPU on an idle machine at commit
+e016db9, against 94.1 s for commit 14e3df6 on 2026-12-24, so every run took
+about three times as long.
+
+- The 13 whole-modulator runs of the rows (offset at three corners and three
+  samples, tran_dc at three corners, model_agree at tt) take two waves on
+  eight cores, about 48 minutes each that day. model_agree ran its block runs
+  (OTA and transfer, 7.7 minutes) before its transistor run, so the second
+  wave took 55 minutes. The planted faults took 28.7 minutes more: signoff
+  ran the corners of each fault in turn, and cs1_value (model_sndr, whose
+  transfer run holds the clock generator) and cmfb_polarity (the cmfb bench,
+  which also runs it) took about 9.5 minutes a corner.
+- Time points of the 16-cycle timing bench at tt: 777 a sample period, of
+  which 64 at each master edge fell in the first 2 ns after it (31 while the
+  bench clock's 1 ns ramp passed the clock buffer, 33 in the next
+  nanosecond), and 33 in the rest of the half period. The steps were set by
+  the logic's edges, not by the analog path's settling.
+- The truncation tolerance of a charge in ngspice is reltol times the
+  larger of the charge and chgtol. The logic's gate and junction charges are
+  far below the default chgtol of 1e-14 C, so chgtol set their steps. On the
+  timing bench at tt, chgtol 3e-14 took 221.4 s of CPU, 1e-13 took 175.4 s
+  (443 points a sample period, 31 of them in the first 2 ns after an edge),
+  and 1e-12 stopped at 40.00 µs with "timestep too small". The benches that
+  run the clock generator over many cycles (benches/modulator.inc for
+  tran_dc, offset, model_agree and timing; the transfer run; cmfb) now set
+  chgtol 1e-13. The clockgen bench keeps the default, so that its decision
+  and logic timing is resolved in finer steps. reltol, which also bounds each
+  Newton solve, stays 1e-4.
+- model_agree now starts its transistor run before its block runs, which
+  then run beside it on a second core.
+- At tt with chgtol 1e-13, the cmfb bench read 7 cycles and 0.023 %
+  (7 cycles and 0.005 % in the run of e016db9) and model_sndr read 79.23 dB
+  (79.29 dB), with int2's fitted leak 0.999874 (0.999795) and injections of
+  2.46 and 2.42 µV (1.97 and 1.73 µV); signoff sim, one corner each.

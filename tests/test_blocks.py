@@ -133,3 +133,31 @@ def test_agreement_deck_reads_in_its_includes():
     assert any(line.startswith("vclk ") for line in lines)
     assert any(line.startswith(".subckt thessa ") for line in lines)
     assert not any("ROOT/" in line and line.lower().lstrip().startswith(".include") for line in lines)
+
+
+class FinishedRun:
+    """A finished ngspice process as finish() sees it: its merged log and exit status."""
+
+    def __init__(self, log, returncode):
+        self.log = log
+        self.returncode = returncode
+
+    def communicate(self):
+        return self.log, None
+
+
+def test_finish_returns_the_folder_of_a_run_that_ended_well(tmp_path):
+    run = FinishedRun("Note: Simulation executed from .control section\n", 0)
+    assert blocks.finish(("modulator", tmp_path, run)) == tmp_path
+    assert "executed" in (tmp_path / "run.log").read_text()
+
+
+@pytest.mark.parametrize("log, status", [
+    ("doAnalyses: TRAN:  Timestep too small; time = 4.00202e-05\n", 0),
+    ("Error: incomplete or empty netlist\n", 0),
+    ("", 1),
+])
+def test_finish_fails_on_a_stopped_run_and_keeps_its_log(tmp_path, log, status):
+    with pytest.raises(blocks.BlockError, match="modulator: ngspice failed"):
+        blocks.finish(("modulator", tmp_path, FinishedRun(log, status)))
+    assert (tmp_path / "run.log").read_text() == log

@@ -83,30 +83,43 @@ def expand(path):
     return lines
 
 
-def simulate(corner, deck, name):
-    """Run one bench deck of benches/ in its own folder below the corner's, with the corner's header and netlist."""
+def start(corner, deck, name):
+    """Start one bench deck of benches/ in its own folder below the corner's, with the corner's header and netlist.
+
+    ngspice runs in the background on one thread; finish() waits for it and reads its log.
+    """
     folder = corner.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder, corner.kit)
     source = expand(ROOT / "benches" / deck)
     text = [source[0], f".include {corner.header}", f".include {corner.netlist}"] + source[1:]
     (folder / "run.sp").write_text("\n".join(text) + "\n")
-
     try:
-        result = subprocess.run(
-            ["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+        process = subprocess.Popen(
+            ["ngspice", "-b", "run.sp"], cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
         )
     except FileNotFoundError:
         raise BlockError("ngspice is not installed") from None
-    log = result.stdout + result.stderr
+    return name, folder, process
+
+
+def finish(started):
+    """Wait for a run of start() and return its folder; a failed or stopped run raises BlockError."""
+    name, folder, process = started
+    log, _ = process.communicate()
     (folder / "run.log").write_text(log)
     lines = [line.strip() for line in log.splitlines()]
     problems = [line for line in lines if "timestep too small" in line.lower()]
     problems += [line for line in lines if line.lower().startswith("error")]
-    if result.returncode != 0 or problems:
-        shown = "; ".join(problems[:3]) or f"exit status {result.returncode}"
+    if process.returncode != 0 or problems:
+        shown = "; ".join(problems[:3]) or f"exit status {process.returncode}"
         raise BlockError(f"{name}: ngspice failed ({shown}), see {folder / 'run.log'}")
     return folder
+
+
+def simulate(corner, deck, name):
+    """Run one bench deck of benches/ to its end (start, then finish)."""
+    return finish(start(corner, deck, name))
 
 
 def table(path, columns):
