@@ -8,9 +8,10 @@ Thessa model parameters: int1 and int2 transfers on transistors
 .param tm=976.5625n tclk={4*tm}
 .include decisions.inc
 
-* as in the whole-modulator benches, whose clock generator this is
-* (benches/modulator.inc gives the reason for chgtol)
-.option method=gear reltol=1e-4 chgtol=1e-13
+* as in the whole-modulator benches, whose clock generator this is, with
+* chgtol 1e-13 set at the end of the ramp (benches/modulator.inc gives the reasons)
+.option method=gear reltol=1e-4
+.csparam tramp={tramp}
 .tran 20n {tstop} 0 50n uic
 
 * supplies and references, ramped from zero
@@ -55,10 +56,15 @@ cdb db vss 20f
 
 .control
 set num_threads=1
+* breakpoint 1 pauses the run at the end of the ramp
+stop when time > $&tramp
 save v(xfb.h1ai) v(xfb.h1ao) v(xfb.h1bi) v(xfb.h1bo) v(xfb.h2ai) v(xfb.h2ao) v(xfb.h2bi) v(xfb.h2bo)
 + v(xsamp.t2p) v(xsamp.b2p) v(xsamp.t2n) v(xsamp.b2n) v(xsamp.t3p) v(xsamp.b3p) v(xsamp.t3n) v(xsamp.b3n)
 + v(vop) v(von) v(vrefp) v(vrefn) v(c) v(phi1) v(phi2) v(phi1e) v(phi2e)
 run
+delete 1
+option chgtol=1e-13
+resume
 let w1 = (v(xfb.h1ao) - v(xfb.h1ai)) - (v(xfb.h1bo) - v(xfb.h1bi))
 let w2 = (v(xfb.h2ao) - v(xfb.h2ai)) - (v(xfb.h2bo) - v(xfb.h2bi))
 let s2 = (v(xsamp.b2p) - v(xsamp.t2p)) - (v(xsamp.b2n) - v(xsamp.t2n))

@@ -9,14 +9,18 @@
 
 * reltol 1e-4: the charge-balance estimate reads microvolts, and at the default
 * a node solve at 0.3 V may be off by 0.3 mV
-* chgtol 1e-13 (the default is 1e-14): the floor of the charge that sets each
-* step's truncation tolerance. It only acts where a charge is under 0.1 pC, as
-* on the gates and junctions of the logic in the first 2 ns after each master
-* edge, where two thirds of the time points were spent; the Newton tolerance
-* (reltol) is the same. The 16-cycle timing bench at tt took 443 time points a
-* sample period against 777, and at 1e-12 it stopped at 40 us
-* (doc/failures.rst, CI wall time).
-.option method=gear reltol=1e-4 chgtol=1e-13
+* chgtol 1e-13 from the end of the supply ramp (the default, 1e-14, before
+* it): the floor of the charge that sets each step's truncation tolerance. It
+* only acts where a charge is under 0.1 pC, as on the gates and junctions of
+* the logic in the first 2 ns after each master edge, where two thirds of the
+* time points were spent; the Newton tolerance (reltol) is the same. The
+* 16-cycle timing bench at tt took 443 time points a sample period against
+* 777. With 1e-13 from the start, offset at slow sample 1 stopped in the ramp
+* at 8.85 us, where the logic leaves its balance points, and 1e-12 stopped the
+* timing bench at 40 us (doc/failures.rst, CI wall time). The control block
+* below pauses the run at tramp to set it.
+.option method=gear reltol=1e-4
+.csparam tramp={tramp}
 .tran 20n {tstop} 0 50n uic
 
 * supplies and references, ramped from zero
@@ -47,10 +51,16 @@ cd d vss 20f
 
 .control
 set num_threads=1
+* the first breakpoint of the run, deleted by its number 1 once it has paused
+* the run at the end of the ramp; a run that stops there fails its cycle count
+stop when time > $&tramp
 save v(xdut.phi1) v(xdut.phi2) v(xdut.c) v(d) v(dout) v(xdut.xfb.h1ai) v(xdut.xfb.h1ao)
 + v(xdut.xfb.h1bi) v(xdut.xfb.h1bo) v(xdut.xfb.h2ai) v(xdut.xfb.h2ao) v(xdut.xfb.h2bi)
 + v(xdut.xfb.h2bo) v(avdd) i(vavdd) i(vdvdd)
 run
+delete 1
+option chgtol=1e-13
+resume
 let phi1 = v(xdut.phi1)
 let phi2 = v(xdut.phi2)
 let chop = v(xdut.c)

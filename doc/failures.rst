@@ -674,12 +674,21 @@ about three times as long.
   far below the default chgtol of 1e-14 C, so chgtol set their steps. On the
   timing bench at tt, chgtol 3e-14 took 221.4 s of CPU, 1e-13 took 175.4 s
   (443 points a sample period, 31 of them in the first 2 ns after an edge),
-  and 1e-12 stopped at 40.00 µs with "timestep too small". The benches that
-  run the clock generator over many cycles (benches/modulator.inc for
-  tran_dc, offset, model_agree and timing; the transfer run; cmfb) now set
-  chgtol 1e-13. The clockgen bench keeps the default, so that its decision
-  and logic timing is resolved in finer steps. reltol, which also bounds each
-  Newton solve, stays 1e-4.
+  and 1e-12 stopped at 40.00 µs with "timestep too small".
+- A clean-clone CI run of commit f7f6d73, with chgtol 1e-13 from the start
+  of every run, was ended after 24 minutes, because offset at slow sample 1
+  had stopped at 8.85 µs of the supply ramp ("timestep too small"), where
+  the logic leaves its balance points near 0.45 V (Supply ramp at slow).
+  The same deck cut to 3 cycles stopped there again when run by hand; with
+  the default chgtol until the end of the ramp and 1e-13 after it, it
+  finished, and so did chgtol 3e-14 from the start.
+- The benches that run the clock generator over many cycles
+  (benches/modulator.inc for tran_dc, offset, model_agree and timing; the
+  transfer run; cmfb) now pause at the end of the ramp (a stop breakpoint),
+  set chgtol 1e-13 and resume. On the timing bench at tt this gives the same
+  443 points a sample period. The clockgen bench keeps the default, so that
+  its decision and logic timing is resolved in finer steps. reltol, which
+  also bounds each Newton solve, stays 1e-4.
 - model_agree now starts its transistor run before its block runs, which
   then run beside it on a second core.
 - At tt with chgtol 1e-13, the cmfb bench read 7 cycles and 0.023 %

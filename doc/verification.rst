@@ -15,8 +15,8 @@ Every bench that runs the clock generator (tran_dc, offset, model_agree,
 cmfb, clockgen and timing) uses method=gear and reltol=1e-4, because the
 charge-balance estimate reads microvolts, and none carries rshunt, cshunt or
 trtol. All of them but clockgen, and the model's transfer run, also set
-chgtol=1e-13, which halves the time points at the master edges (Design
-failures, CI wall time). The bench clock (benches/clock.inc) has a corner at 45 % of each 1 ns
+chgtol=1e-13 from the end of the supply ramp, which halves the time points
+at the master edges (Design failures, CI wall time). The bench clock (benches/clock.inc) has a corner at 45 % of each 1 ns
 edge, just below the clock buffer's threshold, so that ngspice restarts its
 step there, and its waveform repeats from the middle of the low half. Without
 that corner, one offset run at tt stopped on a 0.4 ns step across the
