@@ -41,19 +41,12 @@ xl2 phi1b vss cparasitic c=300f
 xl3 phi2 vss cparasitic c=300f
 xl4 phi2b vss cparasitic c=300f
 
-* reltol 1e-4, and chgtol 1e-13 from the end of the ramp, as in the
-* whole-modulator benches (benches/modulator.inc gives the reasons)
+* reltol 1e-4, as in every long bench that runs the clock generator
 .option method=gear reltol=1e-4
-.csparam tramp={tramp}
 .control
 set num_threads=1
-* breakpoint 1 pauses the run at the end of the ramp
-stop when time > $&tramp
 save v(outp) v(outn) v(vcm) v(vrefp)
 tran 10n 270u 0 50n uic
-delete 1
-option chgtol=1e-13
-resume
 
 let tm = 976.5625e-9
 let tclk = 4*tm

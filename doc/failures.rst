@@ -682,16 +682,24 @@ about three times as long.
   The same deck cut to 3 cycles stopped there again when run by hand; with
   the default chgtol until the end of the ramp and 1e-13 after it, it
   finished, and so did chgtol 3e-14 from the start.
-- The benches that run the clock generator over many cycles
-  (benches/modulator.inc for tran_dc, offset, model_agree and timing; the
-  transfer run; cmfb) now pause at the end of the ramp (a stop breakpoint),
-  set chgtol 1e-13 and resume. On the timing bench at tt this gives the same
-  443 points a sample period. The clockgen bench keeps the default, so that
-  its decision and logic timing is resolved in finer steps. reltol, which
-  also bounds each Newton solve, stays 1e-4.
+- The whole-modulator benches (benches/modulator.inc, for tran_dc, offset,
+  model_agree and timing) and the model's transfer run now pause at the end
+  of the ramp (a stop breakpoint), set chgtol 1e-13 and resume. On the
+  timing bench at tt this gives the same 443 points a sample period. The
+  clockgen bench keeps the default, so that its decision and logic timing is
+  resolved in finer steps. reltol, which also bounds each Newton solve,
+  stays 1e-4.
+- The cmfb bench had the same change in commit a27151e, but it starts its
+  transient with the tran command of its control block, not with .tran and
+  run, and there the option set while paused did not act: in the CI run of
+  a27151e it took 43,851 to 45,634 time points at the three corners, against
+  43,988 to 45,641 before, and read the same figures at tt and slow. It was
+  returned to its earlier deck.
 - model_agree now starts its transistor run before its block runs, which
   then run beside it on a second core.
-- At tt with chgtol 1e-13, the cmfb bench read 7 cycles and 0.023 %
-  (7 cycles and 0.005 % in the run of e016db9) and model_sndr read 79.23 dB
-  (79.29 dB), with int2's fitted leak 0.999874 (0.999795) and injections of
-  2.46 and 2.42 µV (1.97 and 1.73 µV); signoff sim, one corner each.
+- The clean-clone CI run of commit a27151e passed in 84.9 minutes. Run side
+  by side after it, the timing bench at tt took 182.9 s of CPU with the
+  decks of e016db9 and 115.4 s with those of a27151e. The machine's speed
+  changed during the day (283.3 s for the old decks that morning), so the
+  two CI times are not a measure of the change alone; the figures and run
+  times are in the verification chapter (Run time).

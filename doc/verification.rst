@@ -14,21 +14,24 @@ Whole-modulator runs
 Every bench that runs the clock generator (tran_dc, offset, model_agree,
 cmfb, clockgen and timing) uses method=gear and reltol=1e-4, because the
 charge-balance estimate reads microvolts, and none carries rshunt, cshunt or
-trtol. All of them but clockgen, and the model's transfer run, also set
-chgtol=1e-13 from the end of the supply ramp, which halves the time points
-at the master edges (Design failures, CI wall time). The bench clock (benches/clock.inc) has a corner at 45 % of each 1 ns
-edge, just below the clock buffer's threshold, so that ngspice restarts its
-step there, and its waveform repeats from the middle of the low half. Without
-that corner, one offset run at tt stopped on a 0.4 ns step across the
-threshold (Design failures, Synchronous clock generator). The
-whole-modulator benches ramp the supplies over 20 µs.
+trtol. tran_dc, offset, model_agree, timing and the model's transfer run
+also set chgtol=1e-13 from the end of the supply ramp, which takes 43 % off
+their time points (Design failures, CI wall time). The bench clock
+(benches/clock.inc) has a corner at 45 % of each 1 ns edge, just below the
+clock buffer's threshold, so that ngspice restarts its step there, and its
+waveform repeats from the middle of the low half. Without that corner, one
+offset run at tt stopped on a 0.4 ns step across the threshold (Design
+failures, Synchronous clock generator). The whole-modulator benches ramp the
+supplies over 20 µs.
 
 With the synchronous clock generator, the narrower feedback switches with
 their common-mode hold capacitors, the 20 µs supply ramp and the mirrored
 core, every long run of the clean-clone CI run of 2026-12-24 at commit
 129762d finished. These are tran_dc at tt, slow and fast, offset with three
 mismatch samples at each corner, model_agree at tt, and the cmfb, clockgen
-and gain_boost benches at every corner.
+and gain_boost benches at every corner. With chgtol=1e-13 from the end of
+the ramp, every one of them finished again in the clean-clone CI run of
+2026-12-25 at commit a27151e, whose figures the README's table holds.
 
 The table gives the offset of the whole modulator on transistors, with the
 drawn core extracted, by mismatch sample. Beside it stands the residual of
@@ -379,6 +382,33 @@ e016db9 (circuits unchanged), passed in 134.1 minutes, with 104.4 minutes in
 the spec stage and 28.7 in the planted faults. The first wave of
 whole-modulator runs took 46 to 49 minutes, and model_agree finished within
 its 60. Both runs exceed CI's 120 minutes.
+
+Since commit a27151e, tran_dc, offset, model_agree, timing and the model's
+transfer run set chgtol=1e-13 from the end of the supply ramp, and
+model_agree runs its transistor run beside its block runs (Design failures,
+CI wall time). The clean-clone CI run of a27151e on 2026-12-25 (empty HOME,
+in a clone beside ../shared, lock compared) passed in 84.9 minutes: 57.2 in
+the spec stage and 26.6 in the planted faults. Its 13 whole-modulator runs
+took 25 to 30 minutes each with eight sharing the cores, and 90,773 to
+93,585 time points, against 46 to 49 minutes and 156,077 to 166,678 in the
+run of e016db9. The planted faults are led by cmfb_polarity, whose cmfb
+bench runs its three corners in turn, about 9 minutes each; cs1_value took
+19.2 minutes. The cmfb bench had the chgtol change in that commit too, where
+it did not act, and was then returned to its earlier deck: ``signoff sim``
+of it at tt afterwards read 7 cycles and 0.005250563 %, as in the run of
+e016db9. ``make timing`` after the CI run took 117.6 s of CPU at tt and
+108.2 s at slow (7.35 s and 6.76 s a sample period), and the timing bench
+at tt, run with the old and the new decks side by side, 182.9 s and
+115.4 s.
+
+The change of step control moved the figures of the long runs, with the
+same circuit and seeds: the offsets by up to 7.7 µV (tt sample 2 from
+17.708 to 10.038 µV, slow sample 3 from 9.157 to 1.519 µV; the fast samples
+by 0.2 to 1.2 µV), the function error by up to 1.9 µV, model agreement from
+0.000576 to 0.000646 %FS and the model's SNDR by up to 0.18 dB (77.85 to
+78.02 dB at fast, through the fitted int2 leak and injection of the transfer
+run). So much the step control alone moves these figures. The SNDR stretch
+row is met in this run by 0.02 dB, less than that.
 
 The decimator's flow (``bash flow/run.sh``) takes 3 to 4 minutes on 2 cores,
 timing included. On the platform's own tracks, and with the platform's

@@ -26,20 +26,21 @@ shaped. The bit is chopped back to baseband in logic (y = c·d).
 
 The table below is written by `python3 -m thessa.results --run "CI, 2026-12-25"`
 from `build/signoff/thessa/spec/values.csv` of the clean-clone CI run of
-2026-12-25 at commit e016db9 (`bash .ci/run` in a clone made by `mktemp -d`,
-SIGNOFF PASS for signoff/core.toml and for signoff/thessa.toml, 134.1
-minutes). That clone had no ../shared beside it, so signoff reported the lock
-comparison as not applicable. Every figure equals that of the run of commit
-a70ae6c on 2026-12-24.
+2026-12-25 at commit a27151e (`bash .ci/run` with an empty HOME, in a clone
+beside ../shared, so signoff compared the lock: SIGNOFF PASS for
+signoff/core.toml and for signoff/thessa.toml, 84.9 minutes). The tree
+submitted after it differs in one deck, benches/cmfb.sp, returned to the
+text of commit e016db9 (verification chapter, Run time).
 Every figure is the worst over the row's corners. "schematic" is a transistor
 bench with the drawn core extracted and the other blocks as schematics,
 "model" the Python model with its parameters from such block runs at the same
 corner, "RTL" the decimator in Icarus and "routed layout" the decimator after
-the OpenROAD flow. Every binding row is met. The SNDR stretch row reads
-77.85 dB at fast against 78 dB, 0.17 dB under the 78.02 dB of commit 129762d,
-and is printed without gating. `signoff/pending` holds the project's own rows
-that are not met: the CPU time a cycle, CI's wall time, the offset's
-\|mean\| + 3σ at fast and the SNDR stretch row.
+the OpenROAD flow. Every binding row is met, and both stretch rows. The SNDR
+stretch row reads 78.02 dB at fast, 0.02 dB over its 78 dB; the same circuit
+read 77.85 dB before the time-step change of this run, so the margin is
+within the simulator's spread. `signoff/pending` holds the project's own rows
+that are not met: the CPU time a cycle, CI's wall time and the offset's
+\|mean\| + 3σ at fast.
 
 The offset over 30 mismatch draws a corner (`make montecarlo`, transfer run,
 commit 124e3f9, the circuit of a70ae6c) is 47.4 µV at tt, 31.0 µV at slow and
@@ -49,17 +50,17 @@ agreement` at three corners are in the verification chapter.
 
 | Row | Limit | Figure | Corner | Source | Status | Run |
 |---|---|---|---|---|---|---|
-| offset | ≤ 500 uV | 122.13 | fast sample 2 | schematic | met | CI, 2026-12-25 |
-| sndr | ≥ 72 dB | 77.8456 | fast | model | met | CI, 2026-12-25 |
+| offset | ≤ 500 uV | 121.653 | fast sample 2 | schematic | met | CI, 2026-12-25 |
+| sndr | ≥ 72 dB | 78.0234 | fast | model | met | CI, 2026-12-25 |
 | noise | ≤ 25 uV | 14.1148 | fast temp=105 | schematic | met | CI, 2026-12-25 |
 | ota_gain | ≥ 55 dB | 68.0537 | fast | schematic | met | CI, 2026-12-25 |
 | ota_pm | ≥ 60 deg | 76.5492 | fast | schematic | met | CI, 2026-12-25 |
-| supply | ≤ 120 uA | 43.641 | tt | schematic | met | CI, 2026-12-25 |
-| model_agreement | ≤ 0.1 %FS | 0.000576 | tt | model and schematic | met | CI, 2026-12-25 |
-| sndr_stretch | ≥ 78 dB | 77.8456 | fast | model | unmet (stretch) | CI, 2026-12-25 |
-| offset_stretch | ≤ 150 uV | 122.13 | fast sample 2 | schematic | met (stretch) | CI, 2026-12-25 |
-| function_typical | ≤ 2000 uV | 12.856 | tt | schematic | met | CI, 2026-12-25 |
-| function | ≤ 2000 uV | 78.235 | fast | schematic | met | CI, 2026-12-25 |
+| supply | ≤ 120 uA | 43.6414 | tt | schematic | met | CI, 2026-12-25 |
+| model_agreement | ≤ 0.1 %FS | 0.000646 | tt | model and schematic | met | CI, 2026-12-25 |
+| sndr_stretch | ≥ 78 dB | 78.0234 | fast | model | met (stretch) | CI, 2026-12-25 |
+| offset_stretch | ≤ 150 uV | 121.653 | fast sample 2 | schematic | met (stretch) | CI, 2026-12-25 |
+| function_typical | ≤ 2000 uV | 13.084 | tt | schematic | met | CI, 2026-12-25 |
+| function | ≤ 2000 uV | 77.361 | fast | schematic | met | CI, 2026-12-25 |
 | cmfb_settle | ≤ 16 cycles | 7 | tt | schematic | met | CI, 2026-12-25 |
 | cmfb_overshoot | ≤ 30 % | 0.00525056 | tt | schematic | met | CI, 2026-12-25 |
 | decimator_bench | ≤ 0 outputs | 0 | none, logic | RTL | met | CI, 2026-12-25 |
@@ -72,10 +73,10 @@ agreement` at three corners are in the verification chapter.
 | flow_derate | ≥ 5 % | 5 | slow and fast | routed layout | met | CI, 2026-12-25 |
 | flow_period | ≤ 3906.25 ns | 3906.25 | slow and fast | routed layout | met | CI, 2026-12-25 |
 | dout_match | ≤ 0 cycles | 0 | tt | schematic | met | CI, 2026-12-25 |
-| chop_after_phi2 | ≥ 3 ns | 488.012 | slow | schematic | met | CI, 2026-12-25 |
-| chop_before_phi1 | ≥ 3 ns | 488.353 | fast | schematic | met | CI, 2026-12-25 |
-| function_margin | ≤ 200 uV | 78.235 | fast | schematic | met | CI, 2026-12-25 |
-| plate_margin | ≥ 50 mV | 186.958 | slow | schematic | met | CI, 2026-12-25 |
+| chop_after_phi2 | ≥ 3 ns | 488.021 | slow | schematic | met | CI, 2026-12-25 |
+| chop_before_phi1 | ≥ 3 ns | 488.358 | fast | schematic | met | CI, 2026-12-25 |
+| function_margin | ≤ 200 uV | 77.361 | fast | schematic | met | CI, 2026-12-25 |
+| plate_margin | ≥ 50 mV | 186.055 | tt | schematic | met | CI, 2026-12-25 |
 | gain_boost_pm_p | ≥ 60 deg | 69.5948 | slow | schematic | met | CI, 2026-12-25 |
 | gain_boost_overshoot_p | ≤ 10 % | 8.89653 | slow | schematic | met | CI, 2026-12-25 |
 | gain_boost_pm_n | ≥ 60 deg | 69.6031 | slow | schematic | met | CI, 2026-12-25 |
