@@ -30,8 +30,8 @@ core, every long run of the clean-clone CI run of 2026-12-24 at commit
 129762d finished. These are tran_dc at tt, slow and fast, offset with three
 mismatch samples at each corner, model_agree at tt, and the cmfb, clockgen
 and gain_boost benches at every corner. With chgtol=1e-13 from the end of
-the ramp, every one of them finished again in the clean-clone CI run of
-2026-12-25 at commit a27151e, whose figures the README's table holds.
+the ramp, every one of them finished again in the clean-clone CI runs of
+2026-12-25 at commits a27151e and 333bead.
 
 The table gives the offset of the whole modulator on transistors, with the
 drawn core extracted, by mismatch sample. Beside it stands the residual of
@@ -409,6 +409,13 @@ by 0.2 to 1.2 µV), the function error by up to 1.9 µV, model agreement from
 78.02 dB at fast, through the fitted int2 leak and injection of the transfer
 run). So much the step control alone moves these figures. The SNDR stretch
 row is met in this run by 0.02 dB, less than that.
+
+The clean-clone CI run of commit 333bead, with the cmfb bench returned and
+nothing else changed in the benches, passed in 84.3 minutes on the same day
+(56.5 in the spec stage, 27.1 in the planted faults, lock compared). Every
+figure equalled that of the run of a27151e but cmfb_overshoot at fast,
+which read 0.0044354 % as in the run of e016db9. The README's table holds
+this run's values.
 
 The decimator's flow (``bash flow/run.sh``) takes 3 to 4 minutes on 2 cores,
 timing included. On the platform's own tracks, and with the platform's

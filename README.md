@@ -26,11 +26,9 @@ shaped. The bit is chopped back to baseband in logic (y = c·d).
 
 The table below is written by `python3 -m thessa.results --run "CI, 2026-12-25"`
 from `build/signoff/thessa/spec/values.csv` of the clean-clone CI run of
-2026-12-25 at commit a27151e (`bash .ci/run` with an empty HOME, in a clone
+2026-12-25 at commit 333bead (`bash .ci/run` with an empty HOME, in a clone
 beside ../shared, so signoff compared the lock: SIGNOFF PASS for
-signoff/core.toml and for signoff/thessa.toml, 84.9 minutes). The tree
-submitted after it differs in one deck, benches/cmfb.sp, returned to the
-text of commit e016db9 (verification chapter, Run time).
+signoff/core.toml and for signoff/thessa.toml, 84.3 minutes).
 Every figure is the worst over the row's corners. "schematic" is a transistor
 bench with the drawn core extracted and the other blocks as schematics,
 "model" the Python model with its parameters from such block runs at the same
