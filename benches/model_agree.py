@@ -78,10 +78,9 @@ def main():
         print(f"model_agree: {error}", file=sys.stderr)
         return 1
     finally:
-        process = started[2]
-        if process.poll() is None:
-            process.kill()
-            process.wait()
+        if started.process.poll() is None:
+            started.process.kill()
+            started.process.wait()
 
     print(f"transistor_estimate_uv = {from_transistors * 1e6:.3f}")
     print(f"error_pct_fs = {abs(from_transistors - from_model) / FULL_SCALE * 100:.6f}")

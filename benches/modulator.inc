@@ -52,7 +52,9 @@ cd d vss 20f
 .control
 set num_threads=1
 * the first breakpoint of the run, deleted by its number 1 once it has paused
-* the run at the end of the ramp; a run that stops there fails its cycle count
+* the run at the end of the ramp; a run left stopped there is short of the 192
+* cycles that tran_dc, offset and model_agree read, and fails (the timing
+* bench has no such check)
 stop when time > $&tramp
 save v(xdut.phi1) v(xdut.phi2) v(xdut.c) v(d) v(dout) v(xdut.xfb.h1ai) v(xdut.xfb.h1ao)
 + v(xdut.xfb.h1bi) v(xdut.xfb.h1bo) v(xdut.xfb.h2ai) v(xdut.xfb.h2ao) v(xdut.xfb.h2bi)

@@ -3,6 +3,7 @@ import os
 import re
 import subprocess
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -83,6 +84,14 @@ def expand(path):
     return lines
 
 
+class Started(NamedTuple):
+    """An ngspice run of start(): its name, its folder and its process."""
+
+    name: str
+    folder: Path
+    process: subprocess.Popen
+
+
 def start(corner, deck, name):
     """Start one bench deck of benches/ in its own folder below the corner's, with the corner's header and netlist.
 
@@ -100,7 +109,7 @@ def start(corner, deck, name):
         )
     except FileNotFoundError:
         raise BlockError("ngspice is not installed") from None
-    return name, folder, process
+    return Started(name, folder, process)
 
 
 def finish(started):
